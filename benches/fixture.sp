@@ -1,0 +1,59 @@
+.include circuits/cloak_rx.sp
+
+.param lgnd=250p lsupply=250p lbump=60p cpad=40f iref_dc=100u
+
+* IP
+xdut rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 cmp ready vcc vddl chipgnd cloak_rx
+
+* BONDS
+lgnd chipgnd 0 {lgnd}
+lsupply vsupply vcc {lsupply}
+rvddl vddl_supply vddl 1
+
+* BUMPS AND PADS
+xbump_rfp rfp_board rfp coil l={lbump}
+xbump_rfn rfn_board rfn coil l={lbump}
+xbump_lop lop_board lop coil l={lbump}
+xbump_lon lon_board lon coil l={lbump}
+xbump_ifp ifp ifp_load coil l={lbump}
+xbump_ifn ifn ifn_load coil l={lbump}
+cpad_rfp rfp chipgnd {cpad}
+cpad_rfn rfn chipgnd {cpad}
+cpad_lop lop chipgnd {cpad}
+cpad_lon lon chipgnd {cpad}
+cpad_ifp ifp chipgnd {cpad}
+cpad_ifn ifn chipgnd {cpad}
+
+* IF LOADS
+rload_ifp ifp_load 0 50
+rload_ifn ifn_load 0 50
+
+* REFERENCE CURRENT
+* A user's PMOS mirror on the same vcc feeds the pin, so a pin voltage too close
+* to vcc starves it. viref meters the current that enters the pin.
+ireference iref_gate chipgnd {iref_dc}
+xiref_ref iref_gate iref_gate vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+xiref_out iref_drain iref_gate vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+viref iref_drain iref 0
+rleak_iref iref vcc 100meg
+cleak_iref iref vcc 0.5p
+
+* LOGIC BUFFERS
+xbuf_trim3 trim3 trim3_in vddl chipgnd sg13g2_buf_1
+xbuf_trim2 trim2 trim2_in vddl chipgnd sg13g2_buf_1
+xbuf_trim1 trim1 trim1_in vddl chipgnd sg13g2_buf_1
+xbuf_trim0 trim0 trim0_in vddl chipgnd sg13g2_buf_1
+xbuf_cmp cmp_out cmp vddl chipgnd sg13g2_buf_1
+xbuf_ready ready_out ready vddl chipgnd sg13g2_buf_1
+
+
+* OPERATING-POINT HINTS
+* Inside its hysteresis band the comparator has two stable operating points and
+* Newton from a cold start wanders into the HBT self-heating model's NaN. These
+* hints start it near the tt solution with cmp low.
+.nodeset v(xdut.xbias.vm)=1.14 v(iref)=1.69 v(xdut.rep)=0.35 v(xdut.xbias.top)=1.93
+.nodeset v(xdut.lnab)=1.195 v(xdut.vbm)=1.13 v(xdut.vbb)=1.13 v(xdut.xbias.hlp)=0.92
+.nodeset v(xdut.xcomparator.d1)=0.388 v(xdut.xcomparator.d2)=0.362 v(xdut.xcomparator.cs1)=0.86
+.nodeset v(xdut.xcomparator.hs)=1.19 v(xdut.xcomparator.pb)=1.107 v(xdut.xcomparator.cs2)=0.927
+.nodeset v(xdut.xcomparator.g1)=0.394 v(xdut.xcomparator.o1)=0.713 v(xdut.xcomparator.o2)=0.045
+.nodeset v(xdut.xcomparator.a)=1.2 v(xdut.xcomparator.cmpo)=0 v(xdut.xcomparator.cmpb)=1.2

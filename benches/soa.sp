@@ -1,0 +1,24 @@
+soa: every bipolar device's VBE, VBC and VCE against the model's limits
+.include benches/fixture.sp
+.include benches/opsearch.sp
+
+vsupply_source vsupply 0 {vdd}
+vvddl_source vddl_supply 0 {vddl}
+rlo_p lop_board 0 50
+rlo_n lon_board 0 50
+rrf_p rfp_board 0 50
+rrf_n rfn_board 0 50
+
+* The fast corner at 85 C pairs the top rail with the hottest VBE drop, which no
+* locked corner does, so each run is repeated at 85 C.
+.control
+op
+echo "setup: soa_temp corner"
+show q : vbe vbc
+option temp=85
+reset
+op
+echo "setup: soa_temp 85"
+show q : vbe vbc
+.endc
+.end

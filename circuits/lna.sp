@@ -1,0 +1,21 @@
+.subckt lna rfp rfn outp outn bias rep tail1 vcc gnd
+xcore in1p in1n e1p e1n tail1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep vcc gnd lna_core
+
+* INPUT BASE COILS
+* Base and degeneration coils together match the pads and bumps to 100 ohm differential
+xlb1p rfp in1p coil l=165p
+xlb1n rfn in1n coil l=165p
+
+* DEGENERATION
+* Stage 2 keeps only 8 pH because its input real part loads the stage-1 tank
+xle1p e1p tail1 coil l=37p
+xle1n e1n tail1 coil l=37p
+xle2p e2p tail2 coil l=8p
+xle2n e2n tail2 coil l=8p
+
+* LOADS
+xld1p d1p vcc coil l=87p
+xld1n d1n vcc coil l=87p
+xld2p d2p vcc coil l=130p
+xld2n d2n vcc coil l=130p
+.ends lna

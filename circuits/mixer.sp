@@ -1,0 +1,49 @@
+.subckt mixer rfp rfn lop lon ifp ifn vbm vcc gnd
+
+* RF INPUT COUPLING AND BIAS
+xcrfp rfp brfp cap_cmim w=10u l=10u
+xcrfn rfn brfn cap_cmim w=10u l=10u
+xrbp vbm brfp gnd rppd w=0.5u l=3.6u
+xrbn vbm brfn gnd rppd w=0.5u l=3.6u
+cwrfp brfp gnd 3f
+cwrfn brfn gnd 3f
+
+* RF PAIR
+* Nx=2 at 1 mA per Nx keeps fT near 310 GHz (ngspice sweep at tt) and halves
+* the model's own 28 ohm emitter resistance of an Nx=1 device.
+xq1 cmp brfp ep gnd npn13G2 Nx=2
+xq2 cmn brfn en gnd npn13G2 Nx=2
+xrep ep tail gnd rppd w=10u l=0.52u
+xren en tail gnd rppd w=10u l=0.52u
+xrtail tail gnd gnd rppd w=8u l=1.63u
+cwcmp cmp gnd 3f
+cwcmn cmn gnd 3f
+
+* SWITCHING QUAD
+* Nx=2 so the quad emitter resistance stays low against the LO swing.
+xq3 ifp blop cmp gnd npn13G2 Nx=2
+xq4 ifn blon cmp gnd npn13G2 Nx=2
+xq5 ifp blon cmn gnd npn13G2 Nx=2
+xq6 ifn blop cmn gnd npn13G2 Nx=2
+
+* LOADS
+xrlp vcc ifp gnd rppd w=4u l=3.63u
+xrln vcc ifn gnd rppd w=4u l=3.63u
+
+* LO INPUT COUPLING AND BIAS
+* The LO bias resistors are low on purpose. At 35 ohm a side they load the
+* 0 dBm LO down to about 0.15 V peak on each base, which limits the forward
+* base-collector bias of the quad at the LO peak. The gain is flat against LO
+* level there.
+xclop lop blop cap_cmim w=14u l=14u
+xclon lon blon cap_cmim w=14u l=14u
+xrlbp blop lobias gnd rppd w=6u l=0.56u
+xrlbn blon lobias gnd rppd w=6u l=0.56u
+cwlop blop gnd 4f
+cwlon blon gnd 4f
+
+* LO BIAS DIVIDER
+xrdtop vcc lobias gnd rppd w=0.5u l=3.05u
+xrdbot lobias gnd gnd rppd w=0.5u l=12.0u
+xcdec lobias gnd cap_cmim w=20u l=20u
+.ends mixer

@@ -1,0 +1,206 @@
+"""Measurements on ngspice bench output: tones, gain, S-parameters, noise, device limits."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(ValueError):
+    """Bench output that cannot give the figure."""
+
+
+# BENCH FILES
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose columns are (scale, value) pairs, one pair per name.
+
+    Returns the scale and a dict of value columns. A missing file, a short row, text in
+    a number or a scale that differs between pairs is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    scale = data[:, 0]
+    for k in range(1, len(names)):
+        if not np.allclose(data[:, 2 * k], scale, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: column {names[k]} has another scale")
+    return scale, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def read_complex_columns(path, names):
+    """Read wrdata of complex vectors: each name gives scale, real, imaginary."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {3 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    scale = data[:, 0]
+    return scale, {name: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, name in enumerate(names)}
+
+
+# TONES
+
+def tone_phasor(time, value, frequency, start, stop):
+    """Complex amplitude of one tone over a window holding whole periods.
+
+    The samples may be unevenly spaced (a transient's own steps), so the
+    Fourier integral is taken by the trapezoid rule on the raw points.
+    """
+    periods = (stop - start) * frequency
+    if stop <= start or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not a whole number of periods at {frequency:g} Hz")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"data from {time[0]:g} to {time[-1]:g} s does not cover the window")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    samples = np.interp(grid, time, value)
+    rotation = np.exp(-2j * math.pi * frequency * grid)
+    return 2.0 * np.trapezoid(samples * rotation, grid) / (stop - start)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over a window."""
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"data does not cover {start:g} to {stop:g} s")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def dbm_to_watt(dbm):
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+def transducer_gain_db(differential_amplitude, load_ohm, available_dbm):
+    """Power into a differential load of load_ohm from a peak amplitude, over available power."""
+    delivered = abs(differential_amplitude) ** 2 / (2 * load_ohm)
+    if delivered <= 0:
+        raise MeasureError("no output tone")
+    return 10 * math.log10(delivered / dbm_to_watt(available_dbm))
+
+
+def emf_amplitude(available_dbm, source_ohm):
+    """Peak open-circuit voltage of a source of source_ohm with that available power."""
+    return math.sqrt(8 * source_ohm * dbm_to_watt(available_dbm))
+
+
+# S-PARAMETERS
+
+def mixed_mode(s4):
+    """Differential and common-mode two-ports from a four-port.
+
+    Ports 1 and 2 are the input pair (p, n), ports 3 and 4 the output pair.
+    s4 has shape (points, 4, 4). Returns (sdd, scc), each (points, 2, 2).
+    """
+    s4 = np.asarray(s4)
+    if s4.ndim != 3 or s4.shape[1:] != (4, 4):
+        raise MeasureError(f"four-port expected, got shape {s4.shape}")
+    root = 1 / math.sqrt(2)
+    differential = root * np.array([[1, -1, 0, 0], [0, 0, 1, -1]])
+    common = root * np.array([[1, 1, 0, 0], [0, 0, 1, 1]])
+    sdd = differential @ s4 @ differential.T
+    scc = common @ s4 @ common.T
+    return sdd, scc
+
+
+def rollett(s2):
+    """Rollett K and |delta| of two-ports of shape (points, 2, 2)."""
+    s2 = np.asarray(s2)
+    if s2.ndim != 3 or s2.shape[1:] != (2, 2):
+        raise MeasureError(f"two-port expected, got shape {s2.shape}")
+    s11, s12, s21, s22 = s2[:, 0, 0], s2[:, 0, 1], s2[:, 1, 0], s2[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    coupling = np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * coupling)
+    k = np.where(coupling == 0, np.inf, k)
+    return k, np.abs(delta)
+
+
+def db20(value):
+    return 20 * np.log10(np.abs(value))
+
+
+# NOISE
+
+def noise_figure_db(input_noise_v2, source_ohm, temperature=T0):
+    """Noise figure from ngspice's input-referred noise density of a source of source_ohm at T0."""
+    source = 4 * BOLTZMANN * temperature * source_ohm
+    if input_noise_v2 <= 0 or not math.isfinite(input_noise_v2):
+        raise MeasureError(f"input noise {input_noise_v2} is not a positive number")
+    ratio = input_noise_v2 / source
+    if ratio < 1 - 1e-6:
+        raise MeasureError("input noise below the source's own noise")
+    return 10 * math.log10(ratio)
+
+
+# DEVICE LIMITS
+
+SHOW_ROW = re.compile(r"^\s*(device|vbe|vbc)\s+(.*)$")
+
+
+def read_show(text):
+    """Each bipolar device's (vbe, vbc) from ngspice 'show q : vbe vbc' output."""
+    devices = {}
+    names = []
+    for line in text.splitlines():
+        match = SHOW_ROW.match(line)
+        if not match:
+            continue
+        key, values = match.group(1), match.group(2).split()
+        if key == "device":
+            names = values
+            continue
+        if len(values) != len(names):
+            raise MeasureError(f"show row '{line.strip()}' does not match its devices")
+        for name, value in zip(names, values):
+            try:
+                devices.setdefault(name, {})[key] = float(value)
+            except ValueError:
+                raise MeasureError(f"device {name}: {key} is '{value}'") from None
+    for name, values in devices.items():
+        if set(values) != {"vbe", "vbc"}:
+            raise MeasureError(f"device {name} lacks vbe or vbc")
+    return devices
+
+
+def limit_excess(devices, vbe_max, vbc_max, vce_max):
+    """Devices beyond any limit, and the largest VCE."""
+    over = []
+    largest_vce = -math.inf
+    for name, values in devices.items():
+        vbe, vbc = values["vbe"], values["vbc"]
+        vce = vbe - vbc
+        largest_vce = max(largest_vce, vce)
+        if abs(vbe) > vbe_max or abs(vbc) > vbc_max or abs(vce) > vce_max:
+            over.append(name)
+    return over, largest_vce

@@ -1,0 +1,247 @@
+"""Figures from the benches' own output files, printed as 'name = number'.
+
+Run from the project root after a deck, with the run folder in SIGNOFF_DIR
+(or given with --dir): python3 -m cloak.post BENCH.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cloak import measure
+from cloak.measure import MeasureError
+
+SOURCE_OHM = 100.0    # differential RF source
+LOAD_OHM = 100.0      # both IF loads in series
+HBT_LIMITS = {"vbe_max": 1.6, "vbc_max": 5.1, "vce_max": 1.6}
+
+
+# SETUP LINES
+
+def read_setup(log_path):
+    """Key and value pairs that a deck echoes as 'setup: key value'."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise MeasureError(f"{log_path}: no such file")
+    setup = {}
+    for line in log_path.read_text(errors="replace").splitlines():
+        if line.startswith("setup: "):
+            fields = line[len("setup: "):].split()
+            if len(fields) < 2:
+                raise MeasureError(f"setup line '{line}' has no value")
+            setup[fields[0]] = fields[1:]
+    return setup
+
+
+def setup_number(setup, key):
+    if key not in setup:
+        raise MeasureError(f"the deck gave no setup '{key}'")
+    try:
+        return float(setup[key][0])
+    except ValueError:
+        raise MeasureError(f"setup '{key}' is '{setup[key][0]}'") from None
+
+
+# TRANSIENT BENCHES
+
+def search_done_before(time, done, vddl, moment):
+    """True when done is high from some time up to moment and stays so."""
+    high = done > vddl / 2
+    if not high[-1]:
+        return False
+    falls = np.nonzero(~high)[0]
+    rise_time = time[falls[-1] + 1] if falls.size else time[0]
+    return rise_time <= moment
+
+
+def chain_figures(folder, setup):
+    time, data = measure.read_columns(folder / "chain.dat", ["ifp", "ifn", "psupply", "done", "vddl"])
+    start, stop = setup_number(setup, "window_start"), setup_number(setup, "window_stop")
+    if not search_done_before(time, data["done"], data["vddl"][-1], start - setup_number(setup, "settle")):
+        raise MeasureError("the trim search had not finished before the settling time")
+    figures = {}
+    tones = setup.get("tone", [])
+    if not tones:
+        raise MeasureError("the deck gave no tone")
+    for index, tone in enumerate(tones):
+        rf = float(tone)
+        tone_start = start + index * setup_number(setup, "segment")
+        tone_stop = tone_start + (stop - start)
+        amplitude = measure.tone_phasor(time, data["ifp"] - data["ifn"], setup_number(setup, "if_hz"),
+                                        tone_start, tone_stop)
+        figures[f"gain_{rf / 1e9:.0f}g_db"] = measure.transducer_gain_db(
+            amplitude, LOAD_OHM, setup_number(setup, "pin_dbm"))
+    figures["power_mw"] = 1e3 * measure.window_mean(time, data["psupply"], start, stop)
+    return figures
+
+
+def bench_chain(folder):
+    setup = read_setup(folder / "run.log")
+    figures = chain_figures(folder, setup)
+    gains = [value for name, value in figures.items() if name.startswith("gain_")]
+    figures["gain_db"] = gains[0]
+    return figures
+
+
+def bench_ripple(folder):
+    setup = read_setup(folder / "run.log")
+    figures = chain_figures(folder, setup)
+    gains = [value for name, value in figures.items() if name.startswith("gain_")]
+    figures["ripple_db"] = max(gains) - min(gains)
+    figures["gain_min_db"] = min(gains)
+    del figures["power_mw"]
+    return figures
+
+
+def tail_error_pct(current, reference, ratio):
+    return 100 * abs(current / (ratio * reference) - 1)
+
+
+def bench_trim(folder):
+    setup = read_setup(folder / "run.log")
+    names = ["tail1", "tail2", "pin", "trim3", "trim2", "trim1", "trim0", "done", "vddl", "headroom"]
+    time, data = measure.read_columns(folder / "trim.dat", names)
+    vddl = data["vddl"][-1]
+    ratios = setup_number(setup, "ratio1"), setup_number(setup, "ratio2")
+    start, stop = setup_number(setup, "window_start"), setup_number(setup, "window_stop")
+    if not search_done_before(time, data["done"], vddl, start):
+        raise MeasureError("the trim search had not finished before the window")
+
+    bits = [data[f"trim{k}"] > vddl / 2 for k in (3, 2, 1, 0)]
+    code = sum(bit.astype(int) << (3 - k) for k, bit in enumerate(bits))
+    final = code[time >= start]
+    if np.any(final != final[0]):
+        raise MeasureError("the code moved inside the window")
+
+    # untrimmed: the reset code 1000 just before the search first moves it
+    moved = np.nonzero((time > setup_number(setup, "search_after")) & (code != 8))[0]
+    if not moved.size:
+        raise MeasureError("the search never left code 1000")
+    first_move = time[moved[0]]
+    before = (first_move - setup_number(setup, "untrimmed_span"), first_move - 0.05e-9)
+    if code[np.searchsorted(time, before[0])] != 8:
+        raise MeasureError("code 1000 did not hold long enough before the search")
+
+    figures = {"code": float(final[0])}
+    for label, (start_time, stop_time) in (("untrimmed", before), ("trimmed", (start, stop))):
+        pin = measure.window_mean(time, data["pin"], start_time, stop_time)
+        errors = [tail_error_pct(measure.window_mean(time, data[tail], start_time, stop_time), pin, ratio)
+                  for tail, ratio in zip(("tail1", "tail2"), ratios)]
+        figures[f"{label}_error_pct"] = max(errors)
+        if label == "trimmed":
+            figures["tail1_ma"] = 1e3 * measure.window_mean(time, data["tail1"], start_time, stop_time)
+            figures["tail2_ma"] = 1e3 * measure.window_mean(time, data["tail2"], start_time, stop_time)
+            figures["iref_ua"] = 1e6 * pin
+            figures["iref_headroom_v"] = measure.window_mean(time, data["headroom"], start_time, stop_time)
+    figures["tail_error_pct"] = figures.pop("trimmed_error_pct")
+    return figures
+
+
+def bench_kick(folder):
+    setup = read_setup(folder / "run.log")
+    probes = setup.get("probes")
+    if not probes:
+        raise MeasureError("the deck gave no probes")
+    time, data = measure.read_columns(folder / "kick.dat", probes)
+    pulses = [float(value) for value in setup.get("pulses", [])]
+    if not pulses:
+        raise MeasureError("the deck gave no pulses")
+    slot = setup_number(setup, "slot")
+    quiet = setup_number(setup, "quiet")
+    threshold = setup_number(setup, "threshold")
+
+    idle = max(np.ptp(values[(time >= pulses[0] - quiet) & (time < pulses[0])]) for values in data.values())
+    worst_ratio, worst_late = 0.0, 0.0
+    seen = 0
+    for pulse in pulses:
+        for values in data.values():
+            baseline = measure.window_mean(time, values, pulse - quiet, pulse)
+            early = np.abs(values[(time >= pulse) & (time < pulse + 1e-9)] - baseline).max()
+            late = np.abs(values[(time >= pulse + slot - 1e-9) & (time < pulse + slot)] - baseline).max()
+            worst_late = max(worst_late, late)
+            if early >= threshold:
+                seen += 1
+                worst_ratio = max(worst_ratio, late / early)
+    if seen == 0:
+        raise MeasureError("no probe saw any kick")
+    return {"decay_ratio_max": worst_ratio, "late_deviation_mv": 1e3 * worst_late,
+            "idle_ripple_mv": 1e3 * idle, "responses": float(seen)}
+
+
+# SMALL-SIGNAL BENCHES
+
+def bench_match(folder):
+    frequency, data = measure.read_complex_columns(folder / "match.dat", ["s11", "s12", "s21", "s22"])
+    sdd11 = (data["s11"] - data["s12"] - data["s21"] + data["s22"]) / 2
+    return {"s11_max_db": float(measure.db20(sdd11).max()),
+            "s11_at_61g_db": float(np.interp(61e9, frequency, measure.db20(sdd11)))}
+
+
+def bench_stability(folder):
+    names = [f"s{row}{column}" for row in range(1, 5) for column in range(1, 5)]
+    frequency, data = measure.read_complex_columns(folder / "stability.dat", names)
+    s4 = np.stack([np.stack([data[f"s{row}{column}"] for column in range(1, 5)], axis=-1)
+                   for row in range(1, 5)], axis=-2)
+    sdd, scc = measure.mixed_mode(s4)
+    figures = {}
+    for mode, s2 in (("dm", sdd), ("cm", scc)):
+        k, delta = measure.rollett(s2)
+        figures[f"k_{mode}_min"] = float(k.min())
+        figures[f"delta_{mode}_max"] = float(delta.max())
+        figures[f"k_{mode}_min_at_ghz"] = float(frequency[int(np.argmin(k))] / 1e9)
+    return figures
+
+
+def bench_noise(folder):
+    frequency, data = measure.read_columns(folder / "noise.dat", ["inoise"])
+    setup = read_setup(folder / "run.log")
+    target = setup_number(setup, "frequency")
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-6 * target:
+        raise MeasureError(f"no noise point at {target:g} Hz")
+    return {"nf_db": measure.noise_figure_db(data["inoise"][index] ** 2, SOURCE_OHM)}
+
+
+def bench_soa(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    blocks = log.split("setup: soa_temp")[1:]
+    if not blocks:
+        raise MeasureError("the deck printed no device table")
+    over_all, largest = set(), -math.inf
+    for block in blocks:
+        devices = measure.read_show(block)
+        if not devices:
+            raise MeasureError("a device table is empty")
+        over, vce = measure.limit_excess(devices, **HBT_LIMITS)
+        over_all.update(over)
+        largest = max(largest, vce)
+    return {"over_count": float(len(over_all)), "vce_max_v": largest}
+
+
+BENCHES = {"chain": bench_chain, "ripple": bench_ripple, "trim": bench_trim, "kick": bench_kick,
+           "match": bench_match, "stability": bench_stability, "noise": bench_noise, "soa": bench_soa}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+    try:
+        figures = BENCHES[args.bench](Path(args.dir))
+    except MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+# Chip ground in the block benches
+
+ngspice renames every node called `gnd` to the global node 0 while it reads the deck, also inside subcircuits and on `.subckt` port lists. Every block uses `gnd` as its ground port, so in a bench whose chip ground sits behind the 250 pH bond the devices still return straight to board ground, and the bond carries nothing. Our first buffer bench failed its operating point with a singular matrix on the bond inductor, because both of its ends had become node 0. The transient fallback then returned wrong node voltages (vcc at 2.5008 V, the input 0.38 V off its source).
+
+## Fix
+
+The mixbuf run folder's `.spiceinit` adds `set no_auto_gnd`, which turns the renaming off. Every bench that models the ground bond needs the same line, or must give chip ground another name at the top level.
