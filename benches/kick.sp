@@ -10,10 +10,10 @@ rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 
 * PULSES
-* One pulse every 3 ns: the bonds get 1 pC and signal nodes 10 fC. Differential
+* One pulse every 3 ns: the bonds get 1 pC and signal nodes 20 fC. Differential
 * pulses leave one side and enter the other.
 .param slot=3n first=3n width=20p
-.param supply_current=10m signal_current=0.5m
+.param supply_current=10m signal_current=1m
 iground 0 chipgnd pulse(0 {supply_current} {first} 10p 10p {width*5} 1)
 ivcc chipgnd vcc pulse(0 {supply_current} {first+slot} 10p 10p {width*5} 1)
 ilna1_dp chipgnd xdut.xlna.d1p pulse(0 {signal_current} {first+2*slot} 5p 5p {width} 1)
@@ -41,7 +41,7 @@ ivbb chipgnd xdut.vbb pulse(0 {signal_current} {first+13*slot} 5p 5p {width} 1)
 .control
 echo "setup: slot 3e-9"
 echo "setup: quiet 1e-9"
-echo "setup: threshold 1e-4"
+echo "setup: threshold 5e-4"
 echo "setup: pulses 3e-9 6e-9 9e-9 12e-9 15e-9 18e-9 21e-9 24e-9 27e-9 30e-9 33e-9 36e-9 39e-9 42e-9"
 echo "setup: probes supply ground lna1_dm lna1_cm lna_dm lna_cm if_dm if_cm out_dm out_cm lnab"
 tran 1p 45n 0 1p

@@ -1,8 +1,7 @@
-* trim search logic run by Icarus through d_cosim
-* The compiled logic is looked up relative to the folder that ngspice runs in
-* (the project root, or a run folder that holds a copy or link of build/rtl).
+* Trim search logic, run by Icarus through d_cosim. signoff replaces $ROOT with the
+* project root, where make rtl leaves the compiled logic.
 
-.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["build/rtl/trim_sar.vvp"]
+.model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 .model search_adc adc_bridge in_low={vddl/2} in_high={vddl/2}
 .model search_dac dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 

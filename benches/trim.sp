@@ -9,13 +9,13 @@ rlo_n lon_board 0 50
 
 .save v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vddl) v(vcc) v(iref) i(viref)
 + i(l.xdut.xlna.xle1p.l1) i(l.xdut.xlna.xle1n.l1) i(l.xdut.xlna.xle2p.l1) i(l.xdut.xlna.xle2n.l1)
-.tran 10p 100n 0 10p
+.tran 10p 110n 0 10p
 
 .control
 echo "setup: ratio1 50"
 echo "setup: ratio2 60"
-echo "setup: window_start 96e-9"
-echo "setup: window_stop 100e-9"
+echo "setup: window_start 106e-9"
+echo "setup: window_stop 110e-9"
 echo "setup: search_after 4e-9"
 echo "setup: untrimmed_span 2e-9"
 run

@@ -2,7 +2,7 @@
 
 * STAGE 1 PAIR
 * Nx=5 at 2.5 mA and Nx=6 at 3.0 mA keep both stages at 0.5 mA per Nx, where fT is
-* 243 GHz against a peak of 345 GHz near 2.5 mA per Nx (ngspice sweep at tt)
+* 243 GHz against a peak of 345 GHz near 2.5 mA per Nx (device tables in doc/devices, tt)
 xq1p c1p b1p e1p gnd npn13G2 Nx=5
 xq1n c1n b1n e1n gnd npn13G2 Nx=5
 xq3p d1p cas1 c1p gnd npn13G2 Nx=5

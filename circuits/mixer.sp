@@ -9,7 +9,7 @@ cwrfp brfp gnd 3f
 cwrfn brfn gnd 3f
 
 * RF PAIR
-* Nx=2 at 1 mA per Nx keeps fT near 310 GHz (ngspice sweep at tt) and halves
+* Nx=2 at 1 mA per Nx keeps fT near 300 GHz (device tables in doc/devices, tt) and halves
 * the model's own 28 ohm emitter resistance of an Nx=1 device.
 xq1 cmp brfp ep gnd npn13G2 Nx=2
 xq2 cmn brfn en gnd npn13G2 Nx=2

@@ -110,17 +110,26 @@ that will bring it where that part is not built yet.
        a wrong code.
      - serious
      - ready trips between the lowest vcc at which trimming holds and
-       2.375 V, with hysteresis.
-     - see the first-cut results in the README
+       2.375 V, with hysteresis. The first cut trips at 1.89 V at tt and
+       2.01 V at ss_cold, but at ss_cold its falling trip lies above the
+       rising one, and the lowest vcc at which the trim holds is not
+       measured yet.
+     - a trim run that holds vcc just above the trip until done, not built
+       yet (pending as slow_ramp_trim)
    * - 13
      - A code trimmed at a cold power-up does not follow the LNA's
        density-dependent VBE offset when the chip warms.
      - serious
-     - see the first-cut results in the README
-     - see the first-cut results in the README
+     - The bias line sits a PTAT step above the master base, made by two
+       npn13G2 at about six times different current density, so the
+       density offset follows temperature.
+     - drift bench, rows tail_current_cold_trim and tail_current_hot_trim
+       (trim at one end of -20 to 85 C, run at the other)
    * - 14
      - The iref pin sits within about 0.2 V of vcc, which an ideal bench
        source hides.
      - serious
-     - The fixture feeds iref from a kit PMOS mirror on vcc.
+     - The beta helper's emitter sits about 0.2 V below the master base, so
+       the pin is at 1.69 V at tt and 1.83 V at ss_cold. The fixture feeds
+       iref from a kit PMOS mirror on vcc.
      - trim bench, row iref_headroom, at every corner

@@ -1,0 +1,61 @@
+drift: tail current error after a trim at one end of the temperature range, with the code held at the other
+.include benches/fixture.sp
+
+vsupply_source vsupply 0 {vdd}
+vvddl_source vddl_supply 0 {vddl}
+rlo_p lop_board 0 50
+rlo_n lon_board 0 50
+rrf_p rfp_board 0 50
+rrf_n rfn_board 0 50
+
+.param code3=1 code2=0 code1=0 code0=0
+vtrim3 trim3_in chipgnd {code3*vddl}
+vtrim2 trim2_in chipgnd {code2*vddl}
+vtrim1 trim1_in chipgnd {code1*vddl}
+vtrim0 trim0_in chipgnd {code0*vddl}
+
+* The search over operating points runs at the trim temperature and the held code
+* is then measured at the other end. A reset restores the corner's .temp, so the
+* temperature is set again after every reset.
+.control
+foreach phase 1 2
+  if $phase = 1
+    set trim_temp = -20
+    set run_temp = 85
+  else
+    set trim_temp = 85
+    set run_temp = -20
+  end
+  alterparam code3 = 1
+  alterparam code2 = 0
+  alterparam code1 = 0
+  alterparam code0 = 0
+  foreach bit 3 2 1 0
+    alterparam code$bit = 1
+    reset
+    option temp = $trim_temp
+    op
+    if v(cmp_out) > v(vddl) / 2
+      alterparam code$bit = 0
+    end
+  end
+  reset
+  option temp = $run_temp
+  op
+  let tail1 = i(l.xdut.xlna.xle1p.l1) + i(l.xdut.xlna.xle1n.l1)
+  let tail2 = i(l.xdut.xlna.xle2p.l1) + i(l.xdut.xlna.xle2n.l1)
+  let error1 = 100 * abs(tail1 / (50 * i(viref)) - 1)
+  let error2 = 100 * abs(tail2 / (60 * i(viref)) - 1)
+  if error1 > error2
+    let worst = error1
+  else
+    let worst = error2
+  end
+  if $phase = 1
+    echo "cold_trim_hot_pct = $&worst"
+  else
+    echo "hot_trim_cold_pct = $&worst"
+  end
+end
+.endc
+.end

@@ -4,4 +4,4 @@ ngspice renames every node called `gnd` to the global node 0 while it reads the 
 
 ## Fix
 
-The mixbuf run folder's `.spiceinit` adds `set no_auto_gnd`, which turns the renaming off. Every bench that models the ground bond needs the same line, or must give chip ground another name at the top level.
+`set no_auto_gnd` turns the renaming off. The sign-off configuration puts it into the `.spiceinit` of every run (`[spice] init`), and the fixture names chip ground `chipgnd` at the top level.
