@@ -16,11 +16,10 @@ class MeasureError(ValueError):
 
 # BENCH FILES
 
-def read_columns(path, names):
-    """Read an ngspice wrdata file whose columns are (scale, value) pairs, one pair per name.
+def read_rows(path, width):
+    """Rows of numbers from an ngspice wrdata file, each exactly width fields wide.
 
-    Returns the scale and a dict of value columns. A missing file, a short row, text in
-    a number or a scale that differs between pairs is an error.
+    A missing file, a short row, text in a number or fewer than two rows is an error.
     """
     path = Path(path)
     if not path.is_file():
@@ -30,15 +29,20 @@ def read_columns(path, names):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(names)}")
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read_columns(path, names):
+    """Scale and value columns of wrdata written as (scale, value) pairs, one pair per name."""
+    data = read_rows(path, 2 * len(names))
     scale = data[:, 0]
     for k in range(1, len(names)):
         if not np.allclose(data[:, 2 * k], scale, rtol=1e-9, atol=0):
@@ -47,26 +51,9 @@ def read_columns(path, names):
 
 
 def read_complex_columns(path, names):
-    """Read wrdata of complex vectors: each name gives scale, real, imaginary."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {3 * len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    scale = data[:, 0]
-    return scale, {name: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, name in enumerate(names)}
+    """Scale and complex columns of wrdata of complex vectors: scale, real, imaginary per name."""
+    data = read_rows(path, 3 * len(names))
+    return data[:, 0], {name: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, name in enumerate(names)}
 
 
 # TONES

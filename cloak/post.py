@@ -1,8 +1,4 @@
-"""Figures from the benches' own output files, printed as 'name = number'.
-
-Run from the project root after a deck, with the run folder in SIGNOFF_DIR
-(or given with --dir): python3 -m cloak.post BENCH.
-"""
+"""Figures from the benches' own output files, printed as 'name = number'."""
 
 import argparse
 import math

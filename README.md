@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no block is drawn yet) in one full 
 | stability_delta_cm | below 1 | 0.753 | 0.769 / 0.765 / 0.736 | met |
 | tail_current, late_vcc 0 and 1 | at most 5% | 0.88% / 0.91% | ss_hot 0.46% / 0.51%, ff_cold late_vcc 1 0.88%, others no value | pending |
 | tail_current_mismatch, 30 samples at tt | at most 5% | worst 4.45% of 20 | 10 samples give no value | pending |
-| tail_error_untrimmed | reported | 0.91% | ss_hot 4.67% | stretch |
+| tail_error_untrimmed | reported | 0.91% | ss_hot 4.67%, ff_cold 2.31% (late_vcc 1) | stretch |
 | tail_spread_untrimmed, 30 samples | reported | 0.32% to 4.56% over 20 | | stretch |
 | model_agreement | at most 1.5 dB | | | pending: no model yet |
 | input_p1db_stretch | at least -30 dBm | | | pending: no model yet |
@@ -50,9 +50,9 @@ The project's own rows:
 | kick_decay: response after 2 ns over the first ns | at most 0.3 | 0.237 | worst 0.403 at ss_cold | pending (ss_cold) |
 | kick_idle: movement before the first kick | at most 1 mV | 0.0002 mV | worst 0.0003 mV | met |
 | device_limits: HBTs beyond vbe_max, vbc_max, vce_max | 0 | 0 (largest VCE 1.33 V) | 0 | met |
-| iref_headroom: vcc less the iref pin voltage | at least 0.4 V | 0.81 V | ss_hot 0.83 V, ff_cold 0.83 V, ss_cold no value | pending |
-| tail_current_cold_trim: trim at -20 C, run at 85 C | at most 5% | no value | ss_hot and ss_cold 2.36% | pending |
-| tail_current_hot_trim: trim at 85 C, run at -20 C | at most 5% | no value | ss_hot and ss_cold 3.49% | pending |
+| iref_headroom: vcc less the iref pin voltage | at least 0.4 V | 0.81 V | ss_hot 0.83 V, ss_cold and ff_cold no value (0.83 V in the ff_cold run with late_vcc 1) | pending |
+| tail_current_cold_trim: trim at -20 C, run at 85 C | at most 5% | no value | ss_hot and ss_cold 2.36%, ff_cold no value | pending |
+| tail_current_hot_trim: trim at 85 C, run at -20 C | at most 5% | no value | ss_hot and ss_cold 3.49%, ff_cold no value | pending |
 
 The drift rows came from `signoff sim signoff/cloak.toml drift --corner C` runs, which force both ends of the temperature range at each corner's process and supply. The kick, soa and ground rows ran at every corner in the full run. Halving the chain bench's time step (`--at tstep=0.25p`) moved the conversion gain at tt from 35.0666 dB to 35.0667 dB.
 

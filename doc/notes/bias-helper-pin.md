@@ -4,7 +4,7 @@ The master npn13G2 (Nx=1) carries iref with its emitter on the replica resistor,
 
 ## First sizing
 
-We first used a thick-oxide NMOS follower (sg13_hv_nmos, W=40u, L=1u) as the helper, expecting one VGS of about 0.7 V. Its body sits on gnd while its source is at the master base, and the body effect raised VGS to 0.98 V. The pin reached 2.08 V at tt (bias_op.sp in the biaslogic run folder), and the bench's hv PMOS mirror delivered only 90 uA.
+We first used a thick-oxide NMOS follower (sg13_hv_nmos, W=40u, L=1u) as the helper, expecting one VGS of about 0.7 V. Its body sits on gnd while its source is at the master base, and the body effect raised VGS to 0.98 V. The pin reached 2.08 V at tt (bias_op.sp, an uncommitted block testbench), and the bench's hv PMOS mirror delivered only 90 uA.
 
 ## Fix
 

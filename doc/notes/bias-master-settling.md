@@ -4,7 +4,7 @@ The master loop holds iref in the master npn13G2 by driving its base (vm) from t
 
 ## First sizing
 
-With 216 fF across xrdrop the master loop rang with a period of about 25 ns. A 1% step of iref (step_tt.sp in the bias2 run folder, tt) overshot by 40% and took 45 ns to settle. In the search run (search_tt.sp in the biaslogic run folder) rep reached 0.64 V during the vcc ramp and was still 7% high at the first decision.
+With 216 fF across xrdrop the master loop rang with a period of about 25 ns. A 1% step of iref (step_tt.sp, an uncommitted block testbench, tt) overshot by 40% and took 45 ns to settle. In the search run (search_tt.sp, an uncommitted block testbench) rep reached 0.64 V during the vcc ramp and was still 7% high at the first decision.
 
 ## Fix
 

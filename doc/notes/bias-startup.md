@@ -4,7 +4,7 @@ The line transistor Qa (xqa) is fed from a PMOS mirror and returns its current i
 
 ## First sizing
 
-With NMOS sinks from the common gate line vn, a vcc ramp of 5 ns (search_tt.sp and dbg.sp in the biaslogic run folder, tt) drove vm to 1.8 V and the replica node to 0.97 V about 20 ns into the run. The master saturated, the pin fell to 0.8 V, and ngspice stopped with "timestep too small" in xqm. The vn line has about 1 pF of gate and charges from 27 uA, so the sinks lagged the PMOS sources by tens of ns, and during that time Qa pushed its whole current into vm.
+With NMOS sinks from the common gate line vn, a vcc ramp of 5 ns (search_tt.sp and dbg.sp, an uncommitted block testbench, tt) drove vm to 1.8 V and the replica node to 0.97 V about 20 ns into the run. The master saturated, the pin fell to 0.8 V, and ngspice stopped with "timestep too small" in xqm. The vn line has about 1 pF of gate and charges from 27 uA, so the sinks lagged the PMOS sources by tens of ns, and during that time Qa pushed its whole current into vm.
 
 ## Fix
 

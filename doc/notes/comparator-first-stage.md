@@ -4,7 +4,7 @@ The comparator has a PMOS input pair (sg13_hv_pmos, W=20u, L=3u, 60 um2 per devi
 
 ## First sizing
 
-With a mirror and a second-stage device of W=4u, L=2u, the mirror diode sat at 1.1 V. The first-stage output could not rise far enough to turn the second stage on, and cmp never switched for a tail input 10 mV above rep (cmp_dc.sp in the biaslogic run folder, tt).
+With a mirror and a second-stage device of W=4u, L=2u, the mirror diode sat at 1.1 V. The first-stage output could not rise far enough to turn the second stage on, and cmp never switched for a tail input 10 mV above rep (cmp_dc.sp, an uncommitted block testbench, tt).
 
 ## Fix
 

@@ -4,7 +4,7 @@ The comparator is a thin-oxide PMOS preamp (sg13_lv_pmos, W=40u, L=1u, 40 um2 pe
 
 ## First sizing
 
-The first cut took about 1 uA from one side of its NMOS mirror load through switched hv NMOS devices. In search_tt.sp (biaslogic run folder, tt, stand-in LNA) cmp stayed at 1 for 9 ns with the tail 20 mV below rep, and the search cleared trim2 at code 0100, ending on 0011 with a tail error of -8.9%. A slow triangle on the tail input gave trips at +6.3 mV and -9.3 mV, so the hysteresis was 15.5 mV, three LSBs of tail drop. The high-gain mirror stage moved its output by a large step when the switched current changed, and the same stage made the decision slow.
+The first cut took about 1 uA from one side of its NMOS mirror load through switched hv NMOS devices. In search_tt.sp (uncommitted block testbench, tt, stand-in LNA) cmp stayed at 1 for 9 ns with the tail 20 mV below rep, and the search cleared trim2 at code 0100, ending on 0011 with a tail error of -8.9%. A slow triangle on the tail input gave trips at +6.3 mV and -9.3 mV, so the hysteresis was 15.5 mV, three LSBs of tail drop. The high-gain mirror stage moved its output by a large step when the switched current changed, and the same stage made the decision slow.
 
 ## Fix
 
@@ -22,6 +22,6 @@ The first cut took about 1 uA from one side of its NMOS mirror load through swit
 | decision, 2 mV step across the falling trip | 3.93 ns | cmp_step.sp |
 | supply current | 152 uA from vcc, 45 to 90 uA from vddl | cmp_op.sp |
 
-Decks are in the bias2 run folder. The step starts 1 mV on the far side of the trip and ends 1 mV beyond it, and the delay includes the input RC.
+The decks are block testbenches that are not committed. The step starts 1 mV on the far side of the trip and ends 1 mV beyond it, and the delay includes the input RC.
 
 A bistable load (diode plus cross-coupled NMOS) was tried as well. It made 2 to 4 mV of hysteresis but took 8 to 12 ns to flip with 1 mV of overdrive, because the starved side regenerates slowly.

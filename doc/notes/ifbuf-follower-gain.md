@@ -1,6 +1,6 @@
 # IF buffer gain
 
-The first buffer used Nx=2 followers and Nx=2 sinks. Its gain from the mixer load to the 50 ohm loads was -3.9 dB at 5 GHz and tt (deck `buf_ac.sp` in the mixbuf run folder), against about -1.5 dB planned.
+The first buffer used Nx=2 followers and Nx=2 sinks. Its gain from the mixer load to the 50 ohm loads was -3.9 dB at 5 GHz and tt (deck `buf_ac.sp`, an uncommitted block testbench), against about -1.5 dB planned.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # IF buffer input resistance
 
-The follower's base shows negative resistance wherever its emitter load is capacitive and the frequency is above the beta corner. With a 5.4 pF output capacitor and a 200 ohm base stopper, the input resistance per side was positive at tt but fell to -218 ohm at 1 GHz at ff_cold (deck `buf_ac.sp` run at ff_cold in the mixbuf run folder). The bare base reached -409 ohm there, because the high cold beta moves the beta corner down and the output capacitor is the capacitive part of the load at low GHz. Near 61 GHz the pad gives only a few ohms of negative resistance in our bench.
+The follower's base shows negative resistance wherever its emitter load is capacitive and the frequency is above the beta corner. With a 5.4 pF output capacitor and a 200 ohm base stopper, the input resistance per side was positive at tt but fell to -218 ohm at 1 GHz at ff_cold (deck `buf_ac.sp` run at ff_cold, an uncommitted block testbench). The bare base reached -409 ohm there, because the high cold beta moves the beta corner down and the output capacitor is the capacitive part of the load at low GHz. Near 61 GHz the pad gives only a few ohms of negative resistance in our bench.
 
 ## Fix
 

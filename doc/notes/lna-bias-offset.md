@@ -1,6 +1,6 @@
 # LNA bias line offset
 
-Both pairs run at 0.5 mA per Nx (Nx=5 at 2.5 mA, Nx=6 at 3.0 mA), five times the density of the Nx=1 master at 100 uA. Their VBE is therefore higher than the master's, and a line taken straight from the master base (master VBE plus 0.353 V across the replica) gave only 3.8 mA in stage 1 with the tail at 0.26 V (op.sp in the LNA run folder, tt).
+Both pairs run at 0.5 mA per Nx (Nx=5 at 2.5 mA, Nx=6 at 3.0 mA), five times the density of the Nx=1 master at 100 uA. Their VBE is therefore higher than the master's, and a line taken straight from the master base (master VBE plus 0.353 V across the replica) gave only 3.8 mA in stage 1 with the tail at 0.26 V (op.sp, an uncommitted block testbench, tt).
 
 The line must sit above the master base by the VBE difference plus the base resistor drop. In our benches an ideal follower and a bench-only offset stand in for the beta helper and the DAC, and a 12-step bisection sets the offset for 5.0 mA in stage 1.
 

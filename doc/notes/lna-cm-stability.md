@@ -4,7 +4,7 @@ With the ground bond at 250 pH the common-mode two-port between the RF input and
 
 ## First cut and fix
 
-- An undamped 1 pF supply capacitor in the core gave K_cm = 0.993 at 97 GHz and delta_cm = 1.01 (sp_tt.sp in the LNA run folder, tt, estimated mixer load).
+- An undamped 1 pF supply capacitor in the core gave K_cm = 0.993 at 97 GHz and delta_cm = 1.01 (sp_tt.sp, an uncommitted block testbench, tt, estimated mixer load).
 - Removing the capacitor made it worse (K_cm = 0.62), so the supply resonance is part of the path.
 - The core now has a 2 pF MIM with 3 ohm of rsil in series. K_cm is 1.008 at 73.5 GHz and delta_cm 0.82 at tt with the real mixer input, 1.017 at ss_cold, but 0.958 at 77 GHz at ff_cold.
 

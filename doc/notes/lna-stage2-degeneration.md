@@ -1,6 +1,6 @@
 # LNA stage-2 degeneration
 
-The first cut gave stage 2 the same kind of degeneration as stage 1 (40 pH) and tuned both loads by hand near 56 and 63 GHz. The differential power gain into the mixer input was only 8.0 dB at 61 GHz and peaked at 53 GHz (gain_tt.sp in the LNA run folder, tt, with the estimated mixer load).
+The first cut gave stage 2 the same kind of degeneration as stage 1 (40 pH) and tuned both loads by hand near 56 and 63 GHz. The differential power gain into the mixer input was only 8.0 dB at 61 GHz and peaked at 53 GHz (gain_tt.sp, an uncommitted block testbench, tt, with the estimated mixer load).
 
 ## Cause
 

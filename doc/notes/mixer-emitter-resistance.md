@@ -1,6 +1,6 @@
 # Mixer gain and the HBT emitter resistance
 
-The first mixer had Nx=1 devices in the RF pair and the quad, with 30 ohm emitter resistors. It gave 4.8 dB of conversion gain at tt (RF 61 GHz, LO 56 GHz, deck `mix_tran.sp` in the mixbuf run folder), against 7.5 dB planned.
+The first mixer had Nx=1 devices in the RF pair and the quad, with 30 ohm emitter resistors. It gave 4.8 dB of conversion gain at tt (RF 61 GHz, LO 56 GHz, deck `mix_tran.sp`, an uncommitted block testbench), against 7.5 dB planned.
 
 ## Cause
 
