@@ -9,16 +9,9 @@ rlo_n lon_board 0 50
 rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 
-* The fast corner at 85 C pairs the top rail with the hottest VBE drop, which no
-* locked corner does, so each run is repeated at 85 C. A reset would restore the
-* corner's .temp, so the second operating point follows without one.
 .control
 op
 echo "setup: soa_temp corner"
-show q : vbe vbc
-option temp=85
-op
-echo "setup: soa_temp 85"
 show q : vbe vbc
 .endc
 .end

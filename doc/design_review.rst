@@ -83,7 +83,8 @@ that will bring it where that part is not built yet.
        against vce_max of 1.6 V.
      - serious
      - The helper's collector hangs below vcc.
-     - soa bench, row device_limits, at every corner and again at 85 C
+     - soa bench, row device_limits, at every corner, and soa_hot, row
+       device_limits_hot, at each corner's process and supply and 85 C
    * - 9
      - A tail transistor and 0.1 V of degeneration under a cascode leave both
        HBTs near VCB = 0 at 2.375 V and -20 C.

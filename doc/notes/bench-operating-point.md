@@ -15,3 +15,7 @@ The small-signal benches (match, noise, stability, ground, soa, kick) find the t
 - The search over operating points reloads the circuit for each code (alterparam and reset).
 
 After the fix every small-signal bench runs at tt with no gmin stepping at all.
+
+## Still open
+
+Operating points at 85 C with the tt and ff models still fail at some codes: the drift bench at tt and ff_cold, and the soa_hot bench at ff_cold (`signoff sim signoff/cloak.toml soa_hot --corner ff_cold`). The same benches converge with the ss models at 85 C. Stepping the temperature up from a converged point in 20 C steps failed at 60 C at tt.
