@@ -61,7 +61,8 @@ that will bring it where that part is not built yet.
      - serious
      - A 1 GHz search clock, tones from the start of one transient, one
        search for all five ripple tones, coarse steps in the trim bench.
-     - every bench's run time in its log, and the CI time in the README
+     - the CI time and the run times of the longest benches in the README.
+       Per-run times in the benches' own logs are not printed yet.
    * - 6
      - If the logic leaves reset while vcc ramps over 10 us, all four
        decisions fall on a dead comparator and the code holds at 0000 or 1111.

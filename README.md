@@ -16,7 +16,7 @@ The LNA is differential, so its signal current returns through the emitters' com
 
 ## Results of the first cut
 
-Every figure below comes from the schematic (no block is drawn yet) in one full run of `signoff run signoff/cloak.toml` on this first cut, unless the run column says otherwise. Corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C). A row is met only where it holds at every corner that it names. Open rows stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no block is drawn yet) in one full run of `signoff run signoff/cloak.toml` on this first cut, unless the text below the tables says otherwise. Corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 85 C), ss_cold (2.375 V, -20 C) and ff_cold (2.625 V, -20 C). A row is met only where it holds at every corner that it names. Open rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from the schematic (no block is drawn yet) in one full 
 | tail_error_untrimmed | reported | 0.91% | ss_hot 4.67%, ff_cold 2.31% (late_vcc 1) | stretch |
 | tail_spread_untrimmed, 30 samples | reported | 0.32% to 4.56% over 20 | | stretch |
 | model_agreement | at most 1.5 dB | | | pending: no model yet |
-| input_p1db_stretch | at least -30 dBm | | | pending: no model yet |
+| input_p1db_stretch | at least -30 dBm | | | stretch, no model yet |
 | logic_bench, logic_reset | 0 | | | pending: not built |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, 0 ns, 0 ns | | | pending: no flow yet |
 
@@ -61,7 +61,7 @@ Planted faults: the exchanged base and degeneration coils (tests/faults/coils_ex
 
 ## Run time
 
-The whole of CI (`.ci/run` in a fresh clone with an empty HOME) took 22 minutes 54 seconds on 8 cores, 144 CPU-minutes, of which the sign-off's spec check took 19 minutes and its faults about 4. That run came before the soa_hot bench was split out, which adds four short operating-point runs. The longest single bench is ripple at about 8 minutes at tt, followed by chain at about 3.7 minutes. The trim bench takes about 2.5 minutes a run, and its 30 mismatch samples are the largest share of the CPU time. Every run's own time is in its log under build/signoff.
+The whole of CI (`.ci/run` in a fresh clone with an empty HOME) took 21 minutes 23 seconds on 8 cores, 131 CPU-minutes, of which the sign-off's spec check took 17 minutes and its faults 4. The longest single bench is ripple at about 8 minutes at tt, followed by chain at about 3.7 minutes (both timed with `signoff sim` at tt). The trim bench takes about 2.5 minutes a run, and its 30 mismatch samples are the largest share of the CPU time.
 
 ## Tools and set-up
 
