@@ -113,8 +113,9 @@ that will bring it where that part is not built yet.
      - serious
      - ready trips between the lowest vcc at which trimming holds and
        2.375 V, with hysteresis. The first cut trips at 1.89 V at tt and
-       2.01 V at ss_cold, but at ss_cold its falling trip lies above the
-       rising one, and the lowest vcc at which the trim holds is not
+       2.01 V at ss_cold (schematic, slow vcc sweeps of the bias block
+       that are not committed), but at ss_cold its falling trip lies above
+       the rising one, and the lowest vcc at which the trim holds is not
        measured yet.
      - a trim run that holds vcc just above the trip until done, not built
        yet (pending as slow_ramp_trim)
