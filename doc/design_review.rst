@@ -133,6 +133,7 @@ that will bring it where that part is not built yet.
        source hides.
      - serious
      - The beta helper's emitter sits about 0.2 V below the master base, so
-       the pin is at 1.69 V at tt and 1.83 V at ss_cold. The fixture feeds
+       the pin is at 1.69 V at tt and 1.83 V at ss_cold (schematic, trim
+       bench at tt and bias operating point at ss_cold). The fixture feeds
        iref from a kit PMOS mirror on vcc.
      - trim bench, row iref_headroom, at every corner
