@@ -1,10 +1,7 @@
 drift: tail current error after a trim at one end of the temperature range, with the code held at the other
 .include benches/fixture.sp
 
-vsupply_source vsupply 0 {vdd}
-vvddl_source vddl_supply 0 {vddl}
-rlo_p lop_board 0 50
-rlo_n lon_board 0 50
+.include benches/steady.sp
 rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 

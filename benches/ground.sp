@@ -2,10 +2,7 @@ ground: LNA differential gain at 61 GHz with the 250 pH ground bond and with it 
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
-vsupply_source vsupply 0 {vdd}
-vvddl_source vddl_supply 0 {vddl}
-rlo_p lop_board 0 50
-rlo_n lon_board 0 50
+.include benches/steady.sp
 
 * DIFFERENTIAL SOURCE
 vsource_p source_p 0 dc 0 ac 0.5

@@ -2,10 +2,7 @@ match: differential input reflection of the receiver through its pads and bumps
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
-vsupply_source vsupply 0 {vdd}
-vvddl_source vddl_supply 0 {vddl}
-rlo_p lop_board 0 50
-rlo_n lon_board 0 50
+.include benches/steady.sp
 vport1 rfp_board 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfn_board 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -2,10 +2,7 @@ noise: LNA noise figure at 61 GHz with its pads, bumps and input network
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
-vsupply_source vsupply 0 {vdd}
-vvddl_source vddl_supply 0 {vddl}
-rlo_p lop_board 0 50
-rlo_n lon_board 0 50
+.include benches/steady.sp
 
 * SOURCE AT 290 K
 vsource source_p source_n dc 0 ac 1

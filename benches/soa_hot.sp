@@ -2,10 +2,7 @@ soa_hot: every bipolar device's VBE, VBC and VCE against the model's limits at 8
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
-vsupply_source vsupply 0 {vdd}
-vvddl_source vddl_supply 0 {vddl}
-rlo_p lop_board 0 50
-rlo_n lon_board 0 50
+.include benches/steady.sp
 rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 

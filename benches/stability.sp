@@ -2,10 +2,7 @@ stability: mixed-mode K and delta of the LNA from 1 to 110 GHz with both 250 pH 
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
-vsupply_source vsupply 0 {vdd}
-vvddl_source vddl_supply 0 {vddl}
-rlo_p lop_board 0 50
-rlo_n lon_board 0 50
+.include benches/steady.sp
 
 * PORTS
 * Ports 3 and 4 sit on the LNA output, ahead of the line into the mixer, through

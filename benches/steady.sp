@@ -1,0 +1,6 @@
+* DC supplies and terminated LO inputs, shared by the benches that run no search
+
+vsupply_source vsupply 0 {vdd}
+vvddl_source vddl_supply 0 {vddl}
+rlo_p lop_board 0 50
+rlo_n lon_board 0 50

@@ -50,12 +50,12 @@ The project's own rows:
 | kick_decay: response after 2 ns over the first ns | at most 0.3 | 0.237 | worst 0.403 at ss_cold | pending (ss_cold) |
 | kick_idle: movement before the first kick | at most 1 mV | 0.0002 mV | worst 0.0003 mV | met |
 | device_limits: HBTs beyond vbe_max, vbc_max, vce_max | 0 | 0 (largest VCE 1.33 V) | 0 (largest VCE 1.47 V at ff_cold) | met |
-| device_limits_hot: the same at each corner's process and supply and 85 C | 0 | 0 (largest VCE 1.29 V) | ff_cold no value | pending |
+| device_limits_hot: the same at each corner's process and supply and 85 C | 0 | 0 (largest VCE 1.29 V) | 0 / 0 / no value | pending |
 | iref_headroom: vcc less the iref pin voltage | at least 0.4 V | 0.81 V | ss_hot 0.83 V, ss_cold and ff_cold no value (0.83 V in the ff_cold run with late_vcc 1) | pending |
 | tail_current_cold_trim: trim at -20 C, run at 85 C | at most 5% | no value | ss_hot and ss_cold 2.36%, ff_cold no value | pending |
-| tail_current_hot_trim: trim at 85 C, run at -20 C | at most 5% | no value | ss_hot and ss_cold 3.49%, ff_cold no value | pending |
+| tail_current_hot_trim: trim at 85 C, run at -20 C | at most 5% | no value | ss_hot and ss_cold 3.49%, ff_cold no value (its void run printed 13.1%) | pending |
 
-The drift rows came from `signoff sim signoff/cloak.toml drift --corner C` runs, which force both ends of the temperature range at each corner's process and supply. The kick, soa and ground rows ran at every corner in the full run. The soa_hot figures came from `signoff sim` runs at tt and ff_cold. Halving the chain bench's time step (`--at tstep=0.25p`) moved the conversion gain at tt from 35.0666 dB to 35.0667 dB.
+The drift rows came from `signoff sim signoff/cloak.toml drift --corner C` runs, which force both ends of the temperature range at each corner's process and supply. The kick, soa and ground rows ran at every corner in the full run. The soa_hot and drift rows also ran at every corner in the CI run. Halving the chain bench's time step (`--at tstep=0.25p`) moved the conversion gain at tt from 35.0666 dB to 35.0667 dB.
 
 Planted faults: the exchanged base and degeneration coils (tests/faults/coils_exchanged.patch) fail input_match as they must. The crossed comparator inputs (tests/faults/comparator_crossed.patch) cannot be judged while tail_current still fails without the fault, so that fault stands in the pending list.
 
