@@ -1,5 +1,3 @@
-* Trim code for small-signal benches, found by the search over operating points
-
 .param code3=1 code2=0 code1=0 code0=0
 vtrim3 trim3_in chipgnd {code3*vddl}
 vtrim2 trim2_in chipgnd {code2*vddl}

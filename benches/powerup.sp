@@ -1,5 +1,3 @@
-* Supplies, clock, reset and the trim search, shared by the transient benches
-
 .include benches/search.sp
 
 * late_vcc = 0: vcc is up before reset ends. late_vcc = 1: the logic leaves reset

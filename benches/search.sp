@@ -1,5 +1,5 @@
-* Trim search logic, run by Icarus through d_cosim. signoff replaces $ROOT with the
-* project root, where make rtl leaves the compiled logic.
+* signoff replaces $ROOT with the project root, where make rtl leaves the logic
+* compiled for Icarus.
 
 .model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 .model search_adc adc_bridge in_low={vddl/2} in_high={vddl/2}

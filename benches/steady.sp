@@ -1,5 +1,3 @@
-* DC supplies and terminated LO inputs, shared by the benches that run no search
-
 vsupply_source vsupply 0 {vdd}
 vvddl_source vddl_supply 0 {vddl}
 rlo_p lop_board 0 50
