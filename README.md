@@ -61,7 +61,7 @@ Planted faults: the exchanged base and degeneration coils (tests/faults/coils_ex
 
 ## Run time
 
-The whole of CI (`.ci/run` in a fresh clone with an empty HOME) took 21 minutes 23 seconds on 8 cores, 131 CPU-minutes, of which the sign-off's spec check took 17 minutes and its faults 4. The longest single bench is ripple at about 8 minutes at tt, followed by chain at about 3.7 minutes (both timed with `signoff sim` at tt). The trim bench takes about 2.5 minutes a run, and its 30 mismatch samples are the largest share of the CPU time.
+The whole of CI (`.ci/run` in a fresh clone with an empty HOME) took 22 minutes 0 seconds on 8 cores, of which the sign-off's spec check took 17 minutes and its faults 5. The longest single bench is ripple at about 8 minutes at tt, followed by chain at about 3.7 minutes (both timed with `signoff sim` at tt). The trim bench takes about 2.5 minutes a run, and its 30 mismatch samples are the largest share of the CPU time.
 
 ## Tools and set-up
 
