@@ -1,8 +1,10 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl tables test sar check clean
+.PHONY: all rtl tables layout plots test sar check clean
 
 # whole receiver at one corner, with the trim search in the loop
 all: rtl
@@ -13,6 +15,14 @@ rtl: build/rtl/trim_sar.vvp
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the script draws the kit's PCells once each into build/layout/cells and reuses them
+layout:
+	$(PYTHON) layout/lna_core.py
+
+plots: layout
+	$(KLAYOUT) -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core.png \
+		-rd width=900 -rd height=1000 -r layout/plot.py
 
 tables:
 	$(PYTHON) tools/device_tables.py --out doc/devices
@@ -27,7 +37,7 @@ build/rtl/tb_trim_sar.vvp: rtl/trim_sar.sv tests/sar/tb_trim_sar.sv
 test: sar
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
+check: rtl layout test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
