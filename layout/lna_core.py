@@ -2,7 +2,6 @@ import json
 import math
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -43,7 +42,7 @@ KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.t
 # LAYERS
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
-PIN, TEXT = 2, 25
+PIN = 2
 ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
 # via layer, size, space, enclosure by the metal below, by the metal above
 VIA = {
@@ -145,7 +144,6 @@ def generate(device, params):
 
 class Kit:
     def __init__(self, library):
-        self.library = library
         self.cells = {}
         self.pins = {}
         for key, (device, params) in DEVICES.items():
