@@ -41,8 +41,8 @@ cpad_lon lon chipgnd {cpad}
 
 * REFERENCE CURRENT
 ireference iref_gate chipgnd {iref_dc}
-xiref_ref iref_gate iref_gate vcc vcc sg13_hv_pmos w=20u l=2u ng=4
-xiref_out iref_drain iref_gate vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+xiref_ref iref_gate iref_gate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 as=4.8e-12 ad=4.8e-12 ps=28u pd=28u
+xiref_out iref_drain iref_gate vcc vcc sg13_hv_pmos w=20u l=2u ng=4 as=4.8e-12 ad=4.8e-12 ps=28u pd=28u
 viref iref_drain iref 0
 rleak_iref iref vcc 100meg
 cleak_iref iref vcc 0.5p
@@ -63,6 +63,13 @@ xbuf_cmp cmp_out cmp vddl chipgnd sg13g2_buf_1
 .nodeset v(xcomparator.hs)=1.19 v(xcomparator.pb)=1.107 v(xcomparator.cs2)=0.927
 .nodeset v(xcomparator.g1)=0.394 v(xcomparator.o1)=0.713 v(xcomparator.o2)=0.045
 .nodeset v(xcomparator.a)=1.2 v(xcomparator.cmpo)=0 v(xcomparator.cmpb)=1.2
+
+* At some trim codes gmin and source stepping fail and the default transient fallback
+* stops on a time step too small. A 5 us supply ramp there starts the circuit as
+* power-up does and settles.
+.control
+optran 1 1 1 10n 10u 5u
+.endc
 
 .include benches/opsearch.sp
 .include benches/steady.sp
