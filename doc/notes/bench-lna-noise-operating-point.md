@@ -1,10 +1,10 @@
 # Operating points of the LNA noise bench
 
-The noise bench of the drawn core (benches/lna_noise.sp) holds the LNA with its coils, the line, shunts and mixer as load, and the receiver's own bias block and comparator, which set the trim code by the same search over operating points as the receiver's small-signal benches. Once the reference mirror's PMOS devices were given junction areas, the operating point at code 1001 failed at tt: dynamic and true gmin stepping and source stepping all failed, and the default transient fallback (100 ns steps to 10 us) stopped with "timestep too small". The search then read a stale comparator output and the noise analysis had no operating point (`signoff sim signoff/lna_core.toml noise --corner tt`, extracted core).
+The noise bench of the drawn core (benches/lna_noise.sp) holds the LNA with its coils, the line, shunts and mixer as load, and the receiver's own bias block and comparator, which set the trim code by the same search over operating points as the receiver's small-signal benches. Once the reference mirror's PMOS devices were given junction areas, the operating point at code 1001 failed at tt: dynamic and true gmin stepping and source stepping all failed, and the default transient fallback (100 ns steps to 10 us) stopped with "timestep too small". The search still printed a decision for that bit, and the noise analysis that followed had no operating point (`signoff sim signoff/lna_core.toml noise --corner tt`, extracted core).
 
 ## Cause
 
-The comparator has two stable states inside its hysteresis band, and near the trip point of one code Newton's method from the hints of the fixture does not settle. Small changes elsewhere in the circuit move which code is affected, which is why the same deck converged before the junction areas were added.
+The failing point is the last decision of the search, where the comparator sits near its trip point and has two stable states inside its hysteresis band. Which code fails moves with small changes elsewhere: the same deck converged at every code before the junction areas were added.
 
 ## Fix
 
