@@ -130,19 +130,4 @@ xcoutn d2n outn cap_cmim w=14.1u l=14.1u
 xcvcc vcc vdamp cap_cmim w=36.5u l=36.5u
 xrvcc vdamp gnd gnd rsil w=10u l=3u
 
-* WIRE ESTIMATES
-cwb1p b1p gnd 3f
-cwb1n b1n gnd 3f
-cwc1p c1p gnd 2f
-cwc1n c1n gnd 2f
-cwd1p d1p gnd 5f
-cwd1n d1n gnd 5f
-cwb2p b2p gnd 3f
-cwb2n b2n gnd 3f
-cwc2p c2p gnd 2f
-cwc2n c2n gnd 2f
-cwd2p d2p gnd 5f
-cwd2n d2n gnd 5f
-cwoutp outp gnd 3f
-cwoutn outn gnd 3f
 .ends lna_core
