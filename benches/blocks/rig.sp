@@ -1,0 +1,50 @@
+.include circuits/coil.sp
+.include circuits/lna.sp
+
+.param lgnd=250p lsupply=250p lbump=60p cpad=40f iref_dc=100u
+
+* SUPPLIES AND BONDS
+vsupply_source vsupply 0 {vdd}
+lsupply vsupply vcc {lsupply}
+lgnd chipgnd 0 {lgnd}
+vvddl_source vddl 0 {vddl}
+
+* DECOUPLING OF THE IP
+xdecouple vcc chipgnd cap_cmim w=30u l=30u m=24
+xdamped vcc damp cap_cmim w=30u l=30u m=24
+xdamp damp chipgnd chipgnd rppd w=20u l=0.5u
+
+* BIAS
+* code is the trim code as a number, 8 (1000) at the centre of the DAC
+.param code=8
+ireference vcc iref {iref_dc}
+vtrim3 trim3 chipgnd {floor(code/8)*vddl}
+vtrim2 trim2 chipgnd {(floor(code/4)-2*floor(code/8))*vddl}
+vtrim1 trim1 chipgnd {(floor(code/2)-2*floor(code/4))*vddl}
+vtrim0 trim0 chipgnd {(code-2*floor(code/2))*vddl}
+xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vcc vddl chipgnd bias
+
+* OPERATING-POINT HINTS
+* Without them each operating point needs gmin stepping, which at some sizes
+* ends in a state from which the transient stops on its first steps.
+.nodeset v(xbias.vm)=1.14 v(iref)=1.69 v(rep)=0.35 v(xbias.top)=1.93 v(xbias.hlp)=0.92
+.nodeset v(lnab)=1.195 v(vbm)=1.13 v(vbb)=1.13
+
+* QUIET LNA
+* The bias block's master leg runs through the replica resistor inside the LNA
+* core, so the LNA is biased here with its input terminated and its output open.
+xlna rfp rfn lna_outp lna_outn lnab rep tail1 vcc chipgnd lna
+xbump_rfp rfp_board rfp coil l={lbump}
+xbump_rfn rfn_board rfn coil l={lbump}
+cpad_rfp rfp chipgnd {cpad}
+cpad_rfn rfn chipgnd {cpad}
+rrf_p rfp_board 0 50
+rrf_n rfn_board 0 50
+
+* IF PADS, BUMPS AND LOADS
+xbump_ifp ifp ifp_load coil l={lbump}
+xbump_ifn ifn ifn_load coil l={lbump}
+cpad_ifp ifp chipgnd {cpad}
+cpad_ifn ifn chipgnd {cpad}
+rload_ifp ifp_load 0 50
+rload_ifn ifn_load 0 50
