@@ -30,7 +30,7 @@ rlo_n lo_source_n lon_board 50
 .csparam step_value={tstep} settle_value={settle} window_value={window}
 .csparam rf_value={frf} if_value={frf-flo}
 
-.save v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
+.save v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
 
 .control
 * LEVELS
@@ -38,6 +38,7 @@ rlo_n lo_source_n lon_board 50
 * small-signal reference.
 compose levels values (-50) (-40) (-37) (-34) (-31) (-28) (-25) (-22) (-19) (-16)
 let count = length(levels)
+let stage1 = vector(count)
 let lna = vector(count)
 let mixer = vector(count)
 let ifbuf = vector(count)
@@ -53,11 +54,14 @@ while index lt count
   alterparam pin_dbm = $&level
   reset
   tran $&step_value $&stop_value $&settle_value $&step_value
-  linearize v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
+  linearize v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
   let last = length(time) - 2
   let t = time[0,last]
   let rf_phase = 2*pi*const.rf_value*t
   let if_phase = 2*pi*const.if_value*t
+  let wave = v(xdut.xlna.d1p)[0,last] - v(xdut.xlna.d1n)[0,last]
+  let amplitude = 2*sqrt(mean(wave*cos(rf_phase))^2 + mean(wave*sin(rf_phase))^2)
+  let at_stage1 = 10*log10(amplitude^2/0.2)
   let wave = v(xdut.mixrfp)[0,last] - v(xdut.mixrfn)[0,last]
   let amplitude = 2*sqrt(mean(wave*cos(rf_phase))^2 + mean(wave*sin(rf_phase))^2)
   let at_mixer = 10*log10(amplitude^2/0.2)
@@ -67,6 +71,7 @@ while index lt count
   let wave = v(ifp_load)[0,last] - v(ifn_load)[0,last]
   let amplitude = 2*sqrt(mean(wave*cos(if_phase))^2 + mean(wave*sin(if_phase))^2)
   let at_load = 10*log10(amplitude^2/0.2)
+  let const.stage1[const.index] = at_stage1 - level
   let const.lna[const.index] = at_mixer - level
   let const.mixer[const.index] = at_ifbuf - at_mixer
   let const.ifbuf[const.index] = at_load - at_ifbuf
@@ -77,24 +82,27 @@ while index lt count
 end
 
 * TABLE
-echo "levels (dBm) and gains (dB): input, lna, mixer, ifbuf, chain"
+echo "levels (dBm) and gains (dB): input, lna, mixer, ifbuf, chain, lna stage 1"
 let index = 0
 while index lt count
-  let row = vector(5)
+  let row = vector(6)
   let row[0] = levels[index]
   let row[1] = lna[index]
   let row[2] = mixer[index]
   let row[3] = ifbuf[index]
   let row[4] = chain[index]
+  let row[5] = stage1[index]
   echo "level: $&row"
   let index = index + 1
 end
 
 * SMALL-SIGNAL GAINS
+let stage1_gain_db = stage1[0]
 let lna_gain_db = lna[0]
 let mixer_gain_db = mixer[0]
 let ifbuf_gain_db = ifbuf[0]
 let chain_gain_db = chain[0]
+echo "stage1_gain_db = $&stage1_gain_db"
 echo "lna_gain_db = $&lna_gain_db"
 echo "mixer_gain_db = $&mixer_gain_db"
 echo "ifbuf_gain_db = $&ifbuf_gain_db"
