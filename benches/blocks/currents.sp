@@ -1,0 +1,39 @@
+currents: supply current of the LNA, mixer and IF buffer, and the mixer's DC headroom
+.include benches/blocks/rig.sp
+
+* MIXER AND BUFFER, AS IN THE IP
+rstand_in_p lnap 0 50
+rstand_in_n lnan 0 50
+xlinep lnap mixrfp chipgnd line l=30p c=12f
+xlinen lnan mixrfn chipgnd line l=30p c=12f
+xshuntp mixrfp chipgnd chipgnd rppd w=4u l=7.45u
+xshuntn mixrfn chipgnd chipgnd rppd w=4u l=7.45u
+vmeter_mixer vcc vcc_mixer 0
+xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc_mixer chipgnd mixer
+vmeter_ifbuf vcc vcc_ifbuf 0
+xifbuf mixifp mixifn ifp ifn vbb vcc_ifbuf chipgnd ifbuf
+
+* LO PORTS, TERMINATED
+xbump_lop lop_board lop coil l={lbump}
+xbump_lon lon_board lon coil l={lbump}
+cpad_lop lop chipgnd {cpad}
+cpad_lon lon chipgnd {cpad}
+rlo_p lop_board 0 50
+rlo_n lon_board 0 50
+
+.control
+op
+let lna_ma = 1000*i(vmeter_lna)
+let mixer_ma = 1000*i(vmeter_mixer)
+let ifbuf_ma = 1000*i(vmeter_ifbuf)
+let total_ma = -1000*i(vsupply_source)
+let mixer_drop_v = v(vcc) - v(mixifp)
+let quad_vbc_v = v(xmixer.blop) - v(mixifp)
+echo "lna_ma = $&lna_ma"
+echo "mixer_ma = $&mixer_ma"
+echo "ifbuf_ma = $&ifbuf_ma"
+echo "total_ma = $&total_ma"
+echo "mixer_drop_v = $&mixer_drop_v"
+echo "quad_vbc_v = $&quad_vbc_v"
+.endc
+.end
