@@ -7,11 +7,13 @@ xlb1p rfp in1p coil l=165p
 xlb1n rfn in1n coil l=165p
 
 * DEGENERATION
-* Stage 2 keeps only 8 pH because its input real part loads the stage-1 tank
+* 50 pH in stage 2 takes about 10 dB out of the LNA, keeps stage 2 linear and narrows
+* the gain spread over the corners. Its base then loads the stage-1 tank, which
+* runs at a low Q anyway.
 xle1p e1p tail1 coil l=37p
 xle1n e1n tail1 coil l=37p
-xle2p e2p tail2 coil l=8p
-xle2n e2n tail2 coil l=8p
+xle2p e2p tail2 coil l=50p
+xle2n e2n tail2 coil l=50p
 
 * LOADS
 xld1p d1p vcc coil l=87p

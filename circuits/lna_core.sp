@@ -112,11 +112,12 @@ xccas1 cas1 gnd cap_cmim w=25.8u l=25.8u
 xccas2 cas2 gnd cap_cmim w=25.8u l=25.8u
 
 * LOAD SHUNTS
-* 500 and 320 ohm across the load coils set the loaded Q of the two tanks
-xrp1p d1p vcc gnd rppd w=4u l=7.45u
-xrp1n d1n vcc gnd rppd w=4u l=7.45u
-xrp2p d2p vcc gnd rppd w=4u l=4.67u
-xrp2n d2n vcc gnd rppd w=4u l=4.67u
+* 250 and 160 ohm across the load coils hold both tanks at a loaded Q near 2. The LNA
+* gives up gain that the mixer could not handle, and the band is flatter.
+xrp1p d1p vcc gnd rppd w=8u l=7.45u
+xrp1n d1n vcc gnd rppd w=8u l=7.45u
+xrp2p d2p vcc gnd rppd w=8u l=4.67u
+xrp2n d2n vcc gnd rppd w=8u l=4.67u
 
 * INTERSTAGE AND OUTPUT COUPLING
 xcis1p d1p b2p cap_cmim w=16.3u l=16.3u

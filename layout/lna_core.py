@@ -21,8 +21,8 @@ DEVICES = {
     "cvcc": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "rbase": ("rppd", {"w": "2u", "l": "2.31u"}),  # base, divider and cascode-base unit
     "rtail": ("rppd", {"w": "4u", "l": "5.13u"}),  # tail and replica unit
-    "rp1": ("rppd", {"w": "4u", "l": "7.45u"}),
-    "rp2": ("rppd", {"w": "4u", "l": "4.67u"}),
+    "rp1": ("rppd", {"w": "8u", "l": "7.45u"}),
+    "rp2": ("rppd", {"w": "8u", "l": "4.67u"}),
     "rvcc": ("rsil", {"w": "10u", "l": "3u"}),
 }
 UNITS = {
