@@ -1,10 +1,13 @@
 .subckt mixer rfp rfn lop lon ifp ifn vbm vcc gnd
 
 * RF INPUT COUPLING AND BIAS
+* The RF pair's bases settle through these resistors after a kick on the IF
+* nodes. At 3.6 um the settling still showed 2 to 3 ns later, so they are kept
+* short (about 0.6 kohm).
 xcrfp rfp brfp cap_cmim w=10u l=10u
 xcrfn rfn brfn cap_cmim w=10u l=10u
-xrbp vbm brfp gnd rppd w=0.5u l=3.6u
-xrbn vbm brfn gnd rppd w=0.5u l=3.6u
+xrbp vbm brfp gnd rppd w=0.5u l=1.2u
+xrbn vbm brfn gnd rppd w=0.5u l=1.2u
 cwrfp brfp gnd 3f
 cwrfn brfn gnd 3f
 
@@ -15,7 +18,7 @@ xq1 cmp brfp ep gnd npn13G2 Nx=2
 xq2 cmn brfn en gnd npn13G2 Nx=2
 xrep ep tail gnd rppd w=10u l=0.52u
 xren en tail gnd rppd w=10u l=0.52u
-xrtail tail gnd gnd rppd w=8u l=1.63u
+xrtail tail gnd gnd rppd w=12u l=1.63u     ; 5.2 mA at tt for the output swing
 cwcmp cmp gnd 3f
 cwcmn cmn gnd 3f
 
@@ -43,7 +46,10 @@ cwlop blop gnd 4f
 cwlon blon gnd 4f
 
 * LO BIAS DIVIDER
-xrdtop vcc lobias gnd rppd w=0.5u l=3.05u
-xrdbot lobias gnd gnd rppd w=0.5u l=12.0u
+* The quad bases sit at 0.70 of vcc, low enough that the quad's base-collector
+* junction stays reverse at ss_cold under the 5.2 mA load drop. The RF pair
+* keeps the rest of the headroom.
+xrdtop vcc lobias gnd rppd w=0.5u l=3.37u
+xrdbot lobias gnd gnd rppd w=0.5u l=8.02u
 xcdec lobias gnd cap_cmim w=20u l=20u
 .ends mixer
