@@ -11,18 +11,31 @@ xrsn inn bfn gnd rppd w=1u l=0.71u
 * FOLLOWERS
 * Nx=10 because the model's emitter resistance (7.1 ohm times 4/Nx) adds to
 * 1/gm in the output resistance that drives 50 ohm.
-xqfp vcc bfp efp gnd npn13G2 Nx=10
-xqfn vcc bfn efn gnd npn13G2 Nx=10
+xqfp cf bfp efp gnd npn13G2 Nx=10
+xqfn cf bfn efn gnd npn13G2 Nx=10
+
+* COLLECTOR DROP
+* The follower's base sits on the mixer load, so its VCE is the load drop plus a
+* VBE plus the output swing, above vce_max at the 1 dB point. 23 ohm shared by both
+* collectors drops 0.3 V, and the MIM holds the node at IF. Both followers
+* share it because their signal currents cancel there.
+xrcfa vcc cf gnd rppd w=20u l=4.35u
+xrcfb vcc cf gnd rppd w=20u l=4.35u
+xccfa cf gnd cap_cmim w=58u l=58u
+xccfb cf gnd cap_cmim w=58u l=58u
 cwefp efp gnd 3f
 cwefn efn gnd 3f
 
 * CURRENT SINKS
-xqsp efp bsp esp gnd npn13G2 Nx=4
-xqsn efn bsn esn gnd npn13G2 Nx=4
+* 6.6 mA a side at tt for 2.3 dB more output swing into 50 ohm. Nx=3 rather
+* than more keeps the sink's VBE up, so its VCE gains a little at ss_cold, and
+* puts less collector capacitance on the output.
+xqsp efp bsp esp gnd npn13G2 Nx=3
+xqsn efn bsn esn gnd npn13G2 Nx=3
 xrbsp vbb bsp gnd rppd w=0.5u l=1.8u
 xrbsn vbb bsn gnd rppd w=0.5u l=1.8u
-xresp esp gnd gnd rppd w=10u l=1.8u
-xresn esn gnd gnd rppd w=10u l=1.8u
+xresp esp gnd gnd rppd w=15u l=1.4u
+xresn esn gnd gnd rppd w=15u l=1.4u
 
 * OUTPUT COUPLING
 * 10 pF a side, split in two because one cmim cell stops at 8 pF. Less
