@@ -29,11 +29,21 @@ let ifbuf_ma = 1000*i(vmeter_ifbuf)
 let total_ma = -1000*i(vsupply_source)
 let mixer_drop_v = v(vcc) - v(mixifp)
 let quad_vbc_v = v(xmixer.blop) - v(mixifp)
+let quad_vce_v = v(mixifp) - v(xmixer.cmp)
+let rfpair_vce_v = v(xmixer.cmp) - v(xmixer.ep)
+let follower_vce_v = v(xifbuf.cf) - v(xifbuf.efp)
+let sink_vce_v = v(xifbuf.efp) - v(xifbuf.esp)
+let sink_vbc_v = v(xifbuf.bsp) - v(xifbuf.efp)
 echo "lna_ma = $&lna_ma"
 echo "mixer_ma = $&mixer_ma"
 echo "ifbuf_ma = $&ifbuf_ma"
 echo "total_ma = $&total_ma"
 echo "mixer_drop_v = $&mixer_drop_v"
 echo "quad_vbc_v = $&quad_vbc_v"
+echo "quad_vce_v = $&quad_vce_v"
+echo "rfpair_vce_v = $&rfpair_vce_v"
+echo "follower_vce_v = $&follower_vce_v"
+echo "sink_vce_v = $&sink_vce_v"
+echo "sink_vbc_v = $&sink_vbc_v"
 .endc
 .end

@@ -4,8 +4,8 @@ ifbuf_levels: IF buffer gain and 1 dB compression at 5 GHz, driven through the m
 * STAND-IN FOR THE SWITCHING QUAD
 * The quad is a current source into the mixer's load resistors, so each side
 * here is the same rppd load from vcc and a sink that carries the quad's DC
-* current (1.9 mA at tt) and the IF tone.
-.param drive_db=-30 iquad=1.9m fif=5e9
+* current (2.4 mA at tt) and the IF tone.
+.param drive_db=-30 iquad=2.4m fif=5e9
 .param idrive={1m*pow(10,drive_db/20)}
 xloadp vcc mixifp chipgnd rppd w=4u l=3.63u
 xloadn vcc mixifn chipgnd rppd w=4u l=3.63u
@@ -26,7 +26,7 @@ xifbuf mixifp mixifn ifp ifn vbb vcc chipgnd ifbuf
 * LEVELS
 * Differential drive current in dB relative to 1 mA peak. The top level swings
 * each sink from zero to twice its DC current, as far as a quad can.
-compose levels values (-30) (-8) (-2) (2) (5) (7) (9) (10) (11) (11.5)
+compose levels values (-30) (-8) (-2) (2) (5) (7) (9) (11) (12.5) (13.5)
 let count = length(levels)
 let at_input = vector(count)
 let ifbuf = vector(count)

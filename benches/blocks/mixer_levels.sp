@@ -34,6 +34,7 @@ cpad_lon lon chipgnd {cpad}
 .csparam rf_value={frf} if_value={frf-flo}
 
 .save v(mixrfp) v(mixrfn) v(mixifp) v(mixifn) v(ifp_load) v(ifn_load)
+.save v(xmixer.cmp) v(xmixer.cmn) v(xmixer.ep) v(xmixer.en)
 
 .control
 * LEVELS
@@ -42,6 +43,8 @@ let count = length(levels)
 let at_input = vector(count)
 let mixer = vector(count)
 let ifbuf = vector(count)
+let quad_vce = vector(count)
+let rfpair_vce = vector(count)
 let stop_value = settle_value + window_value
 
 * SWEEP
@@ -52,7 +55,7 @@ while index lt count
   alterparam pin_dbm = $&level
   reset
   tran $&step_value $&stop_value $&settle_value $&step_value
-  linearize v(mixrfp) v(mixrfn) v(mixifp) v(mixifn) v(ifp_load) v(ifn_load)
+  linearize v(mixrfp) v(mixrfn) v(mixifp) v(mixifn) v(ifp_load) v(ifn_load) v(xmixer.cmp) v(xmixer.cmn) v(xmixer.ep) v(xmixer.en)
   let last = length(time) - 2
   let t = time[0,last]
   let rf_phase = 2*pi*const.rf_value*t
@@ -69,20 +72,37 @@ while index lt count
   let const.at_input[const.index] = at_mixer
   let const.mixer[const.index] = at_ifbuf - at_mixer
   let const.ifbuf[const.index] = at_load - at_ifbuf
+
+  * HEADROOM
+  * Smallest VCE over the window of any quad and RF pair device
+  let vce = v(mixifp) - v(xmixer.cmp)
+  let lowest = vecmin(vce)
+  let vce = v(mixifn) - v(xmixer.cmp)
+  let lowest = min(lowest, vecmin(vce))
+  let vce = v(mixifp) - v(xmixer.cmn)
+  let lowest = min(lowest, vecmin(vce))
+  let vce = v(mixifn) - v(xmixer.cmn)
+  let const.quad_vce[const.index] = min(lowest, vecmin(vce))
+  let vce = v(xmixer.cmp) - v(xmixer.ep)
+  let lowest = vecmin(vce)
+  let vce = v(xmixer.cmn) - v(xmixer.en)
+  let const.rfpair_vce[const.index] = min(lowest, vecmin(vce))
   destroy all
   setplot const
   let index = index + 1
 end
 
 * TABLE
-echo "levels (dBm) and gains (dB): stand-in, mixer input, mixer, ifbuf"
+echo "levels (dBm), gains (dB) and VCE (V): stand-in, mixer input, mixer, ifbuf, quad min, rf pair min"
 let index = 0
 while index lt count
-  let row = vector(4)
+  let row = vector(6)
   let row[0] = levels[index]
   let row[1] = at_input[index]
   let row[2] = mixer[index]
   let row[3] = ifbuf[index]
+  let row[4] = quad_vce[index]
+  let row[5] = rfpair_vce[index]
   echo "level: $&row"
   let index = index + 1
 end

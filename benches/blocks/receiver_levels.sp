@@ -31,6 +31,8 @@ rlo_n lo_source_n lon_board 50
 .csparam rf_value={frf} if_value={frf-flo}
 
 .save v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
+.save v(xdut.xmixer.cmp) v(xdut.xmixer.cmn) v(xdut.xmixer.ep) v(xdut.xmixer.en)
+.save v(xdut.xifbuf.cf) v(xdut.xifbuf.efp) v(xdut.xifbuf.efn) v(xdut.xifbuf.esp) v(xdut.xifbuf.esn)
 
 .control
 * LEVELS
@@ -43,6 +45,10 @@ let lna = vector(count)
 let mixer = vector(count)
 let ifbuf = vector(count)
 let chain = vector(count)
+let quad_vce = vector(count)
+let rfpair_vce = vector(count)
+let follower_vce = vector(count)
+let sink_vce = vector(count)
 let stop_value = settle_value + window_value
 
 * SWEEP
@@ -54,7 +60,7 @@ while index lt count
   alterparam pin_dbm = $&level
   reset
   tran $&step_value $&stop_value $&settle_value $&step_value
-  linearize v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
+  linearize v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load) v(xdut.xmixer.cmp) v(xdut.xmixer.cmn) v(xdut.xmixer.ep) v(xdut.xmixer.en) v(xdut.xifbuf.cf) v(xdut.xifbuf.efp) v(xdut.xifbuf.efn) v(xdut.xifbuf.esp) v(xdut.xifbuf.esn)
   let last = length(time) - 2
   let t = time[0,last]
   let rf_phase = 2*pi*const.rf_value*t
@@ -76,22 +82,50 @@ while index lt count
   let const.mixer[const.index] = at_ifbuf - at_mixer
   let const.ifbuf[const.index] = at_load - at_ifbuf
   let const.chain[const.index] = at_load - level
+
+  * HEADROOM
+  * Smallest VCE over the window of any quad, RF pair and sink device, and the
+  * largest VCE of either follower.
+  let vce = v(xdut.mixifp) - v(xdut.xmixer.cmp)
+  let lowest = vecmin(vce)
+  let vce = v(xdut.mixifn) - v(xdut.xmixer.cmp)
+  let lowest = min(lowest, vecmin(vce))
+  let vce = v(xdut.mixifp) - v(xdut.xmixer.cmn)
+  let lowest = min(lowest, vecmin(vce))
+  let vce = v(xdut.mixifn) - v(xdut.xmixer.cmn)
+  let const.quad_vce[const.index] = min(lowest, vecmin(vce))
+  let vce = v(xdut.xmixer.cmp) - v(xdut.xmixer.ep)
+  let lowest = vecmin(vce)
+  let vce = v(xdut.xmixer.cmn) - v(xdut.xmixer.en)
+  let const.rfpair_vce[const.index] = min(lowest, vecmin(vce))
+  let vce = v(xdut.xifbuf.efp) - v(xdut.xifbuf.esp)
+  let lowest = vecmin(vce)
+  let vce = v(xdut.xifbuf.efn) - v(xdut.xifbuf.esn)
+  let const.sink_vce[const.index] = min(lowest, vecmin(vce))
+  let vce = v(xdut.xifbuf.cf) - v(xdut.xifbuf.efp)
+  let highest = vecmax(vce)
+  let vce = v(xdut.xifbuf.cf) - v(xdut.xifbuf.efn)
+  let const.follower_vce[const.index] = max(highest, vecmax(vce))
   destroy all
   setplot const
   let index = index + 1
 end
 
 * TABLE
-echo "levels (dBm) and gains (dB): input, lna, mixer, ifbuf, chain, lna stage 1"
+echo "levels (dBm), gains (dB) and VCE (V): input, lna, mixer, ifbuf, chain, lna stage 1, quad min, rf pair min, sink min, follower max"
 let index = 0
 while index lt count
-  let row = vector(6)
+  let row = vector(10)
   let row[0] = levels[index]
   let row[1] = lna[index]
   let row[2] = mixer[index]
   let row[3] = ifbuf[index]
   let row[4] = chain[index]
   let row[5] = stage1[index]
+  let row[6] = quad_vce[index]
+  let row[7] = rfpair_vce[index]
+  let row[8] = sink_vce[index]
+  let row[9] = follower_vce[index]
   echo "level: $&row"
   let index = index + 1
 end
