@@ -11,6 +11,8 @@ rrf_n rfn_board 0 50
 * pulses leave one side and enter the other.
 .param slot=3n first=3n width=20p
 .param supply_current=10m signal_current=1m
+.param tstep=4p
+.csparam step_value={tstep}
 iground 0 chipgnd pulse(0 {supply_current} {first} 10p 10p {width*5} 1)
 ivcc chipgnd vcc pulse(0 {supply_current} {first+slot} 10p 10p {width*5} 1)
 ilna1_dp chipgnd xdut.xlna.d1p pulse(0 {signal_current} {first+2*slot} 5p 5p {width} 1)
@@ -41,7 +43,7 @@ echo "setup: quiet 1e-9"
 echo "setup: threshold 5e-4"
 echo "setup: pulses 3e-9 6e-9 9e-9 12e-9 15e-9 18e-9 21e-9 24e-9 27e-9 30e-9 33e-9 36e-9 39e-9 42e-9"
 echo "setup: probes supply ground lna1_dm lna1_cm lna_dm lna_cm if_dm if_cm out_dm out_cm lnab"
-tran 1p 45n 0 1p
+tran $&step_value 45n 0 $&step_value
 let supply = v(vcc) - v(chipgnd)
 let ground = v(chipgnd)
 let lna1_dm = v(xdut.xlna.d1p) - v(xdut.xlna.d1n)
