@@ -1,6 +1,6 @@
 # IF buffer gain
 
-The first buffer used Nx=2 followers and Nx=2 sinks. Its gain from the mixer load to the 50 ohm loads was -3.9 dB at 5 GHz and tt (deck `buf_ac.sp`, an uncommitted block testbench), against about -1.5 dB planned.
+The first buffer used Nx=2 followers and Nx=2 sinks. Its gain from the mixer load to the 50 ohm loads was -3.9 dB at 5 GHz and tt (deck `buf_ac.sp`, an uncommitted block testbench of the first cut, whose figures no committed deck makes again), against about -1.5 dB planned.
 
 ## Cause
 
@@ -14,4 +14,6 @@ The first buffer used Nx=2 followers and Nx=2 sinks. Its gain from the mixer loa
 - Sinks at Nx=4 with 53 ohm emitter resistors, 5.0 mA at tt and 4.7 to 5.2 mA over the corners.
 - The benches now copy the master's base to vbb and vbm through an ideal unity buffer, because the bias block drives both lines from low impedance.
 
-The gain is now -1.96 dB at tt, of which 0.27 dB is the bump's series loss. The rest is mostly 1/gm at 5 mA, so -1.5 dB would need more follower current.
+The first cut's gain was -1.96 dB at tt in `buf_ac.sp`, of which 0.27 dB was the bump's series loss. The rest was mostly 1/gm at 5 mA, so -1.5 dB needed more follower current.
+
+The gain plan has since raised the sinks to 6.6 mA a side (Nx=3, 15 um by 1.4 um emitter resistors), and the buffer's gain in place now comes from the block testbench receiver_levels, as listed in the gain plan.

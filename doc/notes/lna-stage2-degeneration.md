@@ -1,6 +1,6 @@
 # LNA stage-2 degeneration
 
-The first cut gave stage 2 the same kind of degeneration as stage 1 (40 pH) and tuned both loads by hand near 56 and 63 GHz. The differential power gain into the mixer input was only 8.0 dB at 61 GHz and peaked at 53 GHz (gain_tt.sp, an uncommitted block testbench, tt, with the estimated mixer load).
+The first cut gave stage 2 the same kind of degeneration as stage 1 (40 pH) and tuned both loads by hand near 56 and 63 GHz. The differential power gain into the mixer input was only 8.0 dB at 61 GHz and peaked at 53 GHz (gain_tt.sp, an uncommitted block testbench of the first cut, tt, with the estimated mixer load).
 
 ## Cause
 
@@ -18,3 +18,9 @@ The first cut gave stage 2 the same kind of degeneration as stage 1 (40 pH) and 
 | Power gain at 61 GHz, real mixer input | | 18.6 dB |
 | S11 maximum, 58 to 64 GHz | -5.8 dB | -11.2 dB |
 | Noise figure at 61 GHz | 4.5 dB | 4.2 dB |
+
+These figures come from the first cut's uncommitted decks and no committed deck makes them again.
+
+## Later change
+
+The gain plan later raised the stage-2 coils to 50 pH and halved the load shunts, trading about 10 dB of LNA gain for linearity and a smaller spread over the corners. The stage-2 base then loads the stage-1 tank again, which is acceptable at the lower loaded Q. With the extracted core the noise figure is 4.41 dB at tt and 6.05 dB at ss_hot, and S11 stays below -9.9 dB from 58 to 64 GHz at every corner (`signoff sim signoff/cloak.toml match noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`).
