@@ -2,7 +2,7 @@
 
 The first cut spends its gain where the receiver needs linearity. At tt it gives 35.7 dB of conversion gain and compresses by 1 dB at -38.1 dBm input, 8 dB short of the stretch row. The mixer's RF pair runs out of current first, at every corner, so each dB of gain ahead of the mixer costs a dB of input compression. The gain also moves by 11 dB between ss_hot and ff_cold, and the corner with the most gain is the one that compresses first.
 
-We therefore take about 10 dB out of the LNA, mostly by degenerating its second stage, which also reduces its spread over the corners, and we give the mixer and the IF buffer more current so that the receiver's output can swing further. In a trial of these changes on an uncommitted copy of the circuits, the receiver gives 21.4 to 29.4 dB of conversion gain and compresses at -22.9 to -27.8 dBm input over the four corners. Both stretch rows then hold at every corner, with 1.4 dB of margin on gain (ss_hot) and 2.2 dB on compression (ff_cold).
+We therefore take about 10 dB out of the LNA, mostly by degenerating its second stage, which also reduces its spread over the corners, and we give the mixer and the IF buffer more current so that the receiver's output can swing further. The larger currents take headroom from the IF followers, the switching quad and the buffer's sinks, so the build adds a collector drop to the followers and moves the quad's LO bias. As built, with the extracted LNA core, the receiver gives 21.1 to 29.6 dB of conversion gain and compresses at -27.8 to -22.3 dBm input over the four corners. Both stretch rows hold at every corner, with 1.1 dB of margin on gain (ss_hot) and 2.2 dB on compression (ff_cold). The compression margin we carry is 0.9 dB, the figure that the cascade of the blocks' own compression points gives at ff_cold.
 
 ## Counting levels
 
@@ -16,13 +16,15 @@ The block testbenches are in benches/blocks and are listed in blocks.toml. Each 
 
 | Testbench | Drive and load | Gives |
 |---|---|---|
-| receiver_levels | the whole IP in the fixture, RF from the 100 ohm source at -50 to -16 dBm, LO at 0 dBm | the LNA's own gain and 1 dB point, each block's gain in place, the receiver's 1 dB point |
+| receiver_levels | the whole IP in the fixture, RF from the 100 ohm source at -50 to -16 dBm, LO at 0 dBm | the LNA's own gain and 1 dB point, each block's gain in place, the receiver's 1 dB point, the smallest VCE of the quad, RF pair and sinks and the largest VCE of the followers over each level's window |
 | mixer_levels | a 100 ohm stand-in for the LNA into the line and the mixer, LO at 0 dBm, into the IF buffer, pads, bumps and loads | the mixer's gain and 1 dB points |
-| ifbuf_levels | the mixer's own rppd loads with a stand-in for the switching quad (a sink per side carrying the quad's 1.9 mA and the IF tone), into the pads, bumps and loads | the IF buffer's gain and 1 dB points |
+| ifbuf_levels | the mixer's own rppd loads with a stand-in for the switching quad (a sink per side carrying the quad's 2.4 mA and the IF tone), into the pads, bumps and loads | the IF buffer's gain and 1 dB points |
 | lna_band | the whole IP, small signal | the LNA's gain into the mixer input at 57, 59, 61, 63 and 66 GHz, and its first stage at 61 GHz |
-| currents | operating point | each block's supply current and the mixer's DC headroom |
+| currents | operating point | each block's supply current and the DC VCE of the quad, RF pair, followers and sinks |
+| kick_tail | the kick bench's last three kicks in the whole IP | the kick decay ratio of the mixer's IF nodes alone |
+| ifbuf_input | the mixer sets the buffer's DC level through 1 mH, small signal | the buffer's input resistance per side, both modes |
 
-The mixer and buffer testbenches take their bias lines and replica from the bias block and the LNA core in place, with the reference current from a bench-only 100 uA source into the pin. Tones sit on a 1 GHz grid and the window is 1 ns after 2 ns of settling. Halving the time step to 1 ps (5 ps in ifbuf_levels) moved no gain or compression point by more than 0.08 dB at tt.
+Since the LNA core is drawn, every block testbench simulates its extracted netlist. The mixer and buffer testbenches take their bias lines and replica from the bias block and the LNA core in place, with the reference current from a bench-only 100 uA source into the pin. Tones sit on a 1 GHz grid and the window is 1 ns after 2 ns of settling. Halving the time step to 1 ps (5 ps in ifbuf_levels) moved no gain or compression point by more than 0.08 dB at tt.
 
 ## First cut
 
@@ -63,85 +65,114 @@ The mixer and buffer gains in this table are taken in place. Referred to the rec
 
 The mixer limits at every corner and the buffer sits 2.7 to 3.6 dB above it, so the corners do not change which block limits. They set the plan all the same. The receiver must keep 20 dB at ss_hot, where its gain is lowest, and compress above -30 dBm at ff_cold, where its gain is highest. The input 1 dB point is the output point less the gain plus 1 dB, and the first cut's output compresses at -3.7 dBm at ff_cold, so there the gain may not exceed 27.3 dB. With 20 dB at ss_hot that leaves 7.3 dB of spread, less both margins, against the first cut's 10.9 dB. The LNA accounts for 7.6 dB of the spread, and its first stage alone for 4.2 dB. The mixer adds 2.3 dB and the buffer 1.0 dB. The plan therefore both narrows the spread and raises the output's 1 dB point.
 
-## Changes
+## Changes as built
 
-| # | Change | Cell | Inside lna_core | Reason |
-|---|---|---|---|---|
-| 1 | Stage-2 degeneration coils (xle2p, xle2n) from 8 to 50 pH | lna.sp | no, coils | less gain in both LNA stages, a linear stage 2, less spread over the corners |
-| 2 | Load shunts of stage 1 (xrp1p, xrp1n) from 500 to 250 ohm and of stage 2 (xrp2p, xrp2n) from 320 to 160 ohm, rppd w from 4 to 8 um at the same length | lna_core | yes, rppd | less gain, lower loaded Q, a flatter band |
-| 3 | Mixer tail resistor (xrtail) w from 8 to 12 um, mixer supply current from 4.0 to 5.2 mA at tt | mixer | no | more output swing from the same loads |
-| 4 | IF buffer sinks (xqsp, xqsn) from Nx=4 to Nx=6 and their emitter resistors from 10 to 15 um wide (53 to 35 ohm), sink current from 4.6 to 6.8 mA a side at tt | ifbuf | no | 2.3 dB more output swing, less loss into 50 ohm |
-
-Only the four load shunts change inside the LNA core. Its transistors, tail resistors, replica, base and cascode bias and coupling MIMs stay as in the first cut, and so do the stage-1 input network and the line with its shunts. The trial kept the tanks' coils and MIMs, and the band stays flat without retuning.
-
-Change 3 raises the DC drop on the mixer loads from 0.47 to 0.61 V at tt. At ss_cold the quad's base-collector junction then sits 0.16 V forward before any LO or IF swing, where the first cut has 0.01 V. The trial's receiver still compresses later at ss_cold than at tt, so the quad keeps switching there.
-
-The degeneration coil is the fine adjustment of the budget, since it lies outside the core. Between trials at 30 and 50 pH the LNA's gain fell by about 0.12 dB per pH at tt (estimate).
-
-## Budget after the changes
-
-These figures come from the committed testbenches run on a copy of the circuits with changes 1 to 4, which is not committed. They are estimates until the changes land.
-
-| Gain at 61 GHz (dB) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| LNA, source to mixer input | 20.1 | 17.2 | 20.2 | 21.8 |
-| of which stage 1 | 9.7 | 7.7 | 9.5 | 11.1 |
-| mixer | 8.1 | 6.7 | 7.9 | 9.1 |
-| IF buffer | -1.9 | -2.5 | -2.0 | -1.5 |
-| conversion gain (stretch 20, limit 15) | 26.3 | 21.4 | 26.1 | 29.4 |
-| input 1 dB point (stretch -30 dBm) | -25.9 | -22.9 | -25.5 | -27.8 |
-| output 1 dB point | -0.6 | -2.5 | -0.4 | 0.6 |
-
-| Block's own input 1 dB point referred to the receiver input (dBm) | tt | ss_hot | ff_cold |
+| # | Change | Cell | Reason |
 |---|---|---|---|
-| LNA | above -18 | above -18 | -19.5 |
-| mixer | -24.2 | -21.2 | -26.6 |
-| IF buffer | -21.7 | -18.0 | -23.9 |
+| 1 | Stage-2 degeneration coils (xle2p, xle2n) from 8 to 50 pH | lna.sp | less gain in both LNA stages, a linear stage 2, less spread over the corners |
+| 2 | Load shunts (xrp1p, xrp1n, xrp2p, xrp2n) from 500 to 250 ohm and from 320 to 160 ohm, rppd w from 4 to 8 um | lna_core | less gain, lower loaded Q, a flatter band, common-mode K above 1 at ff_cold |
+| 3 | Mixer tail resistor (xrtail) w from 8 to 12 um, mixer supply current 4.0 to 5.3 mA at tt | mixer | more output swing from the same loads |
+| 4 | IF buffer sinks (xqsp, xqsn) from Nx=4 to Nx=3, emitter resistors 15 um by 1.4 um, 4.6 to 6.6 mA a side at tt | ifbuf | 2.3 dB more output swing, less loss into 50 ohm |
+| 5 | Follower collectors on a shared 23 ohm rppd to vcc (xrcfa, xrcfb), bypassed by 2 x 58 um MIM | ifbuf | 0.3 V less VCE on the followers |
+| 6 | LO bias divider (xrdtop, xrdbot) from 0.80 to 0.70 of vcc | mixer | the quad's base-collector junction reverse at ss_cold under the larger load drop |
+| 7 | RF pair bias resistors (xrbp, xrbn) from 3.6 to 1.2 um long | mixer | removes the kick tail 2 to 3 ns after a kick on the IF nodes |
 
-Change 3 raises the mixer's own output 1 dB point from 0.3 to 3.0 dBm at tt, and change 4 the buffer's from 1.3 to 3.6 dBm. In the trial the buffer's stand-in for the quad carries the mixer's new 2.4 mA a side.
+Only the four load shunts change inside the LNA core, and the layout script's size table follows them. DRC and LVS of the core pass with the new sizes. The sink count came out lower than the six first planned, because a larger sink lowers its own VCE at ss_cold for no gain in swing. Changes 5 to 7 are described in the design notes on the follower VCE, the mixer LO level and the kick tail.
 
-The spread of the conversion gain falls from 10.9 to 8.0 dB. The mixer is still the first block to compress. Where the receiver is 1 dB down, the mixer accounts for about 0.7 dB of it and the buffer and the LNA for under 0.2 dB each.
+## Budget as built
 
-| Supply current at tt (mA) | First cut | Plan |
+Figures at 61 GHz, -40 dBm, from receiver_levels with the extracted LNA core:
+
+| Gain (dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| LNA, source to mixer input | 20.0 | 16.7 | 20.0 | 22.0 |
+| of which stage 1 | 10.3 | 8.1 | 10.0 | 11.9 |
+| mixer | 8.1 | 6.8 | 7.9 | 9.0 |
+| IF buffer | -1.8 | -2.3 | -1.9 | -1.4 |
+| conversion gain (stretch 20, limit 15) | 26.3 | 21.1 | 25.9 | 29.6 |
+| input 1 dB point, dBm (stretch -30) | -25.4 | -22.3 | -24.9 | -27.8 |
+| output 1 dB point, dBm | -0.1 | -2.2 | 0.0 | 0.9 |
+
+The spread of the conversion gain is 8.5 dB, against 10.9 dB in the first cut. The mixer is still the first block to compress.
+
+| Supply current at tt (mA) | First cut | As built |
 |---|---|---|
 | LNA | 11.4 | 11.4 |
-| mixer | 4.0 | 5.2 |
-| IF buffer | 9.3 | 13.6 |
-| whole IP | 25.5 | 30.9 |
-| supply power, chain bench | 63.5 mW | 76.8 mW |
+| mixer | 4.0 | 5.3 |
+| IF buffer | 9.3 | 13.2 |
+| whole IP | 25.5 | 30.6 |
 
-## Binding rows
+The whole IP draws 30.6 mA at tt in the currents testbench, which is 76.6 mW from 2.5 V against the 100 mW limit.
 
-| Row | Limit | First cut, worst corner | Plan, worst corner |
-|---|---|---|---|
-| conversion gain, -40 dBm | at least 15 dB | 29.1 dB (ss_hot) | 21.4 dB (ss_hot) |
-| gain ripple, 57 to 66 GHz | at most 3 dB | 1.14 dB at tt, LNA alone 2.9 dB (ff_cold) | 0.44 dB at tt, LNA alone 1.1 dB (ss_hot) |
-| input match, 58 to 64 GHz | at most -7 dB | -9.4 dB (ff_cold) | -9.5 dB (ff_cold) |
-| noise figure at 61 GHz | at most 8 dB | 5.67 dB (ss_hot) | 6.0 dB (ss_hot) |
-| K and delta, differential | above 1, below 1 | K 948, delta 0.788 | K 2349, delta 0.787 |
-| K and delta, common mode | above 1, below 1 | K 0.956 (ff_cold), delta 0.769 | K 1.57 (ff_cold), delta 0.762 |
-| supply power at tt | at most 100 mW | 63.5 mW | 76.8 mW |
+## Headroom
 
-The plan's column comes from the trial. The ripple bench gives no value yet at the other corners, because its search ends too late. The LNA's own spread over the five frequencies is at most 1.1 dB at every corner in the trial, and the mixer and LO add under 0.5 dB by the architecture's budget, so we expect the receiver's ripple to stay under 1.6 dB at every corner (estimate). Lowering the loaded Q also lifts the common-mode K at ff_cold above 1 in the trial, which would close that pending row.
+The smallest VCE of any quad, RF pair or sink device and the largest VCE of either follower, over the window of each level in receiver_levels. The first line of each pair is at -50 dBm (LO swing only), the second at the receiver's 1 dB point. The model is valid from about 0.4 V of VCE upward and allows at most 1.6 V.
+
+| VCE (V) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| quad, smallest, -50 dBm | 0.81 | 0.74 | 0.76 | 0.90 |
+| quad, smallest, 1 dB point | 0.43 | 0.43 | 0.38 | 0.50 |
+| RF pair, smallest, -50 dBm | 0.62 | 0.56 | 0.46 | 0.69 |
+| RF pair, smallest, 1 dB point | 0.54 | 0.48 | 0.39 | 0.61 |
+| sink, smallest, -50 dBm | 0.82 | 0.72 | 0.58 | 0.94 |
+| sink, smallest, 1 dB point | 0.61 | 0.56 | 0.38 | 0.70 |
+| follower, largest, -50 dBm | 1.10 | 1.10 | 1.18 | 1.10 |
+| follower, largest, 1 dB point | 1.32 | 1.27 | 1.39 | 1.34 |
+
+The follower's base sits on the mixer load, so without change 5 its VCE at DC alone is 1.47 V at tt and 1.59 V at ss_cold (currents testbench, collectors on vcc). With the drop the largest value at the 1 dB point is 1.39 V. The soa bench finds no device beyond vbe_max, vbc_max or vce_max at any corner.
+
+Changes 3 and 6 share out one fixed headroom between the quad and the RF pair. The divider is set so that at ss_cold, at the receiver's 1 dB point, the quad and the pair keep about the same smallest VCE (0.38 and 0.39 V), at the lower edge of the model's valid range. At the other corners both stay at 0.43 V or more. At DC the RF pair then has 0.46 V at ss_cold, less than the 0.6 V we would like, and the quad 0.95 V with its base-collector junction 0.05 V reverse. More for both would need less mixer current, which the gain margin at ss_hot cannot spare, or a lower vbm.
+
+The sink's collector-base voltage is set by vbb against the follower's emitter, and its emitter resistor does not enter. At ss_cold its base-collector junction is 0.42 V forward at DC and its VCE 0.57 V, falling to 0.38 V at the 1 dB point. Its size therefore cannot buy that headroom back, and the gain plan carries it as measured, since receiver_levels simulates the sink as it is and ss_cold still compresses 5.1 dB above the stretch row. A lower vbb from the bias block would raise the sink's headroom at every corner.
+
+## Compression margin
+
+The stretch row on compression is judged on the Python model, which cascades each block's own compression point, not on the simulated receiver. At ff_cold, the corner with the least margin, the blocks' own input points referred to the receiver input are:
+
+| Block | Own input 1 dB point referred to the receiver input (dBm) |
+|---|---|
+| LNA | -19.6 |
+| mixer | -26.8 |
+| IF buffer | above -23.7 (not compressed by 1 dB at the largest swing a quad can give) |
+
+Adding these as powers, with the buffer at its bound, gives -29.1 dBm against -27.8 dBm from the receiver in place, so we carry 0.9 dB of margin on the stretch row at ff_cold and not the larger figure.
+
+## Rows at the four corners
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| conversion gain, -40 dBm (receiver_levels) | at least 15 dB | 26.3 | 21.1 | 25.9 | 29.6 |
+| input match, 58 to 64 GHz | at most -7 dB | -11.1 | -12.3 | -11.7 | -9.9 |
+| noise figure at 61 GHz | at most 8 dB | 4.41 | 6.05 | 4.39 | 3.26 |
+| K, differential | above 1 | 2491 | 2440 | 1907 | 2962 |
+| delta, differential | below 1 | 0.757 | 0.765 | 0.767 | 0.745 |
+| K, common mode | above 1 | 1.71 | 1.68 | 1.69 | 1.75 |
+| delta, common mode | below 1 | 0.761 | 0.783 | 0.780 | 0.738 |
+| kick_decay | at most 0.3 | 0.122 | 0.135 | 0.171 | 0.161 |
+| kick_idle, mV | at most 1 mV | 0.00009 | 0.00015 | 0.00003 | 0.00006 |
+| device_limits | 0 | 0 | 0 | 0 | 0 |
+| ground_bond_insensitive | at most 0.5 dB | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
+
+The chain and ripple benches give no value away from tt until their trim search ends in time, so the conversion gain row is taken from receiver_levels at the benches' trim codes. The LNA's own gain varies by at most 1.8 dB over 57, 59, 61, 63 and 66 GHz at any corner (1.81 dB at ss_hot, 0.69 dB at tt, lna_band), and the mixer and LO add under 0.5 dB by the architecture's budget, so we expect the receiver's ripple to stay under 2.3 dB at every corner (estimate). At tt the ripple bench gives its own figure.
 
 ## Open points
 
-- The stretch margins are 1.4 dB on gain and 2.2 dB on compression. A further dB of either needs less spread, and most of what remains is in the first stage, whose gain the matched input ties to fT.
-- The trial used the first cut's trim codes. The replica, tails and DAC are unchanged, so the codes should hold, and the chain and ripple benches will confirm it once their search ends in time at every corner.
-- The kick bench's worst case, already pending at ss_cold in the first cut (0.40 against 0.3), is a differential kick on the mixer's IF nodes seen in their common mode. Its tail 2 to 3 ns after the kick is 0.60 mV in the first cut and in every trial, while the first ns falls from 1.50 to 0.98 mV once the buffer carries more current (change 4 alone). The ratio therefore rises to 0.61 at ss_cold, and to 0.45 at tt and 0.69 at ss_cold with all four changes. The tail's source must be found and removed with that pending row, and the buffer's input resistance at ff_cold checked again after change 4.
-- Change 3 brings the quad nearer saturation at ss_cold than the mixer's LO-level note allows. The soa bench and a transient check of the quad's base-collector voltage at ss_cold must confirm it, or part of the increase goes to smaller loads.
+- The gain margin at ss_hot is 1.1 dB. A further dB needs less spread, and most of what remains is in the first stage, whose gain the matched input ties to fT.
+- The RF pair's DC VCE at ss_cold is 0.46 V and the sink's 0.57 V. Both blocks still work there (the receiver compresses at -24.9 dBm at ss_cold), but neither has room for more mixer current.
+- The codes come from the benches' operating-point search of the first cut. The chain and ripple benches will confirm them once their search ends in time at every corner.
 
 ## Runs
 
-All figures are from the schematic (no block is drawn yet).
+Every figure above comes from the extracted LNA core with the mixer, buffer and bias block as schematics.
 
 | Figures | Command |
 |---|---|
-| first cut, receiver in place | `signoff sim benches/blocks/blocks.toml receiver_levels --corner C -j 1 --at code=K`, with C and K as tt 9, ss_hot 12, ss_cold 10, ff_cold 7 |
-| first cut, mixer alone, buffer alone, currents | the same with mixer_levels, ifbuf_levels and currents |
-| first cut, LNA over the band | `signoff sim benches/blocks/blocks.toml lna_band --corner tt,ss_hot,ss_cold,ff_cold -j 1` |
-| time-step check | the tt runs above with `--at tstep=1p` (`--at tstep=5p` for ifbuf_levels) |
-| chain with its search, 35.07 dB at -40 dBm and 63.5 mW | `signoff sim signoff/cloak.toml chain --corner tt --samples 0 -j 2` |
-| first cut, binding rows | the README's results of the first cut |
-| first cut, kick at ss_cold, worst pulse and probe read from the run's kick.dat | `signoff sim signoff/cloak.toml kick --corner ss_cold --samples 0 -j 1` |
-| trials | the commands above, and chain and ripple at tt and match, noise, stability and kick at every corner from signoff/cloak.toml, on uncommitted copies of the circuits with changes 1 to 4, with changes 1, 2 and 4, and with change 4 alone |
+| first cut, receiver in place | `signoff sim benches/blocks/blocks.toml receiver_levels --corner C -j 1 --at code=K` on the first cut, with C and K as tt 9, ss_hot 12, ss_cold 10, ff_cold 7 |
+| as built, gains, compression and headroom | `signoff sim benches/blocks/blocks.toml receiver_levels --corner C -j 1 --samples 0 --at code=K`, the same codes |
+| blocks' own points at ff_cold | the same with mixer_levels and ifbuf_levels at ff_cold, code 7 |
+| supply currents and DC headroom | the same with currents |
+| LNA over the band | `signoff sim benches/blocks/blocks.toml lna_band --corner tt,ss_hot,ss_cold,ff_cold -j 2 --samples 0` |
+| match, noise, stability, ground and soa | `signoff sim signoff/cloak.toml match noise stability ground soa --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` |
+| kick | `signoff sim signoff/cloak.toml kick --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` |
+| DRC, LVS and noise figure of the drawn core | `signoff run signoff/lna_core.toml -j 2` (pass, noise figure 3.26 to 6.05 dB) |
+| first cut, kick at ss_cold | `signoff sim signoff/cloak.toml kick --corner ss_cold --samples 0 -j 1` on the first cut |
