@@ -102,7 +102,7 @@ The spread of the conversion gain is 8.5 dB, against 10.9 dB in the first cut. T
 | IF buffer | 9.3 | 13.2 |
 | whole IP | 25.5 | 30.6 |
 
-The whole IP draws 30.6 mA at tt in the currents testbench, which is 76.6 mW from 2.5 V against the 100 mW limit.
+The whole IP draws 30.6 mA at tt in the currents testbench. The chain bench gives 76.2 mW of supply power against the 100 mW limit.
 
 ## Headroom
 
@@ -142,6 +142,9 @@ Adding these as powers, with the buffer at its bound, gives -29.1 dBm against -2
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | conversion gain, -40 dBm (receiver_levels) | at least 15 dB | 26.3 | 21.1 | 25.9 | 29.6 |
+| conversion gain, chain bench with its search | at least 15 dB | 26.3 | | | |
+| gain ripple, 57 to 66 GHz | at most 3 dB | 0.83 | | | |
+| supply power | at most 100 mW | 76.2 | | | |
 | input match, 58 to 64 GHz | at most -7 dB | -11.1 | -12.3 | -11.7 | -9.9 |
 | noise figure at 61 GHz | at most 8 dB | 4.41 | 6.05 | 4.39 | 3.26 |
 | K, differential | above 1 | 2491 | 2440 | 1907 | 2962 |
@@ -153,7 +156,7 @@ Adding these as powers, with the buffer at its bound, gives -29.1 dBm against -2
 | device_limits | 0 | 0 | 0 | 0 | 0 |
 | ground_bond_insensitive | at most 0.5 dB | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
 
-The chain and ripple benches give no value away from tt until their trim search ends in time, so the conversion gain row is taken from receiver_levels at the benches' trim codes. The LNA's own gain varies by at most 1.8 dB over 57, 59, 61, 63 and 66 GHz at any corner (1.81 dB at ss_hot, 0.69 dB at tt, lna_band), and the mixer and LO add under 0.5 dB by the architecture's budget, so we expect the receiver's ripple to stay under 2.3 dB at every corner (estimate). At tt the ripple bench gives its own figure.
+The chain and ripple benches give no value away from tt until their trim search ends in time, so the conversion gain row is taken from receiver_levels at the benches' trim codes. The LNA's own gain varies by at most 1.8 dB over 57, 59, 61, 63 and 66 GHz at any corner (1.81 dB at ss_hot, 0.69 dB at tt, lna_band), and the mixer and LO add under 0.5 dB by the architecture's budget, so we expect the receiver's ripple to stay under 2.3 dB at every corner (estimate). At tt the chain bench agrees with receiver_levels within 0.01 dB.
 
 ## Open points
 
@@ -174,5 +177,6 @@ Every figure above comes from the extracted LNA core with the mixer, buffer and 
 | LNA over the band | `signoff sim benches/blocks/blocks.toml lna_band --corner tt,ss_hot,ss_cold,ff_cold -j 2 --samples 0` |
 | match, noise, stability, ground and soa | `signoff sim signoff/cloak.toml match noise stability ground soa --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` |
 | kick | `signoff sim signoff/cloak.toml kick --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` |
+| chain and ripple at tt | `signoff sim signoff/cloak.toml chain ripple --corner tt --samples 0 -j 2` |
 | DRC, LVS and noise figure of the drawn core | `signoff run signoff/lna_core.toml -j 2` (pass, noise figure 3.26 to 6.05 dB) |
 | first cut, kick at ss_cold | `signoff sim signoff/cloak.toml kick --corner ss_cold --samples 0 -j 1` on the first cut |
