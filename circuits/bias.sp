@@ -1,30 +1,28 @@
 .subckt bias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vcc vddl gnd
 
 * MASTER LEG
-* The helper's emitter sits about 0.2 V below the master base, across xrdrop, to keep
-* the pin low enough for a PMOS source at 2.375 V. Its collector hangs on vcch.
-* xcdrop is 2.4 pF because the line current that crosses xrdrop follows vm and so
-* closes a positive loop. Below 2.4 pF the master loop rings for tens of ns.
-xqm iref vm rep gnd npn13G2 Nx=1
-xqhelp vcch iref hlp gnd npn13G2 Nx=1
-xrdrop vm hlp gnd rppd w=1u l=19u
-xcdrop vm hlp cap_cmim w=40u l=40u
-xrsink vm gnd gnd rppd w=1u l=84u
-xrsink2 hlp gnd gnd rppd w=2u l=54u
-xcpin iref gnd cap_cmim w=14u l=14u
+* Diode-connected, so the whole pin current crosses the replica. The slave's base
+* current, about 0.03% of iref, is the only other load on the pin.
+xqm iref iref rep gnd npn13G2 Nx=1
 
-* REFERENCE FROM A SLAVE LEG
-xqs vp vm es gnd npn13G2 Nx=1
-xrs es gnd gnd rppd w=1u l=53.6u
-xmp0 vp vp vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
-xmpn vn vp vcc vcc sg13_hv_pmos w=10u l=1u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
+* SLAVE LEG
+* xqc shares the slave's emitter at the slave's current density, so vmc copies the
+* master base without loading it. An error in the mirror ratio moves vmc only by
+* VT times its logarithm.
+xqs vp iref es gnd npn13G2 Nx=1
+xqc vmc vmc es gnd npn13G2 Nx=4
+xrs es gnd gnd rppd w=2u l=22.3u
+* PMOS at L=0.5u keep the gate load on vp small, so the mirrors start within the ramp
+xmp0 vp vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpn vn vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmnd vn vn gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 
 * LINE
 * Qa runs at about six times the current density of Qb, so the line sits a PTAT step
-* above the master base, close to the VBE step between the LNA pair and the master.
-xmpt top vp vcc vcc sg13_hv_pmos w=50u l=1u ng=10 as=12e-12 ad=12e-12 ps=60u pd=60u
-xqa top top vm gnd npn13G2 Nx=1
+* above vmc, close to the VBE step between the LNA pair and the master.
+* xmpt is wide so that it stays saturated with 0.25 V across it at ss_cold.
+xmpt top vp vcc vcc sg13_hv_pmos w=112u l=0.5u ng=16 as=27e-12 ad=27e-12 ps=150u pd=150u
+xqa top top vmc gnd npn13G2 Nx=1
 xrline top tb gnd rppd w=2u l=8.6u
 xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
@@ -40,7 +38,7 @@ xmsv vbb vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd
 * Each bit steers its sink between the line resistor's far end (bit low) and the top
 * of Qa (bit high), so Qa keeps a constant current. xmpush feeds seven LSBs into tb,
 * which centres the line on code 1000.
-xmpush tb vp vcc vcc sg13_hv_pmos w=14u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=18u pd=18u
+xmpush tb vp vcc vcc sg13_hv_pmos w=28u l=0.5u ng=4 as=6.7e-12 ad=6.7e-12 ps=40u pd=40u
 xmcasu top lnab nup gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
 xmcasd tb lnab ndn gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
 
@@ -69,24 +67,34 @@ xip3 trimb3 trim3 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps
 xin3 trimb3 trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
 
 * READY DETECTOR
-* The stack current (vcc - 2 VBE) / R is compared with a copy of iref, so the trip
-* follows the 2 VBE headroom of the line and ready stays low without iref.
-xrhys vcc nh gnd rppd w=1u l=38.3u
-xrsense nh nx gnd rppd w=0.5u l=49.6u b=4
+* The stack current (vcc - 2 VBE) / R is compared with a copy of the slave current.
+* The trip follows the headroom of the line and the LNA stack, between about 2.1 V
+* hot and 2.3 V at ss_cold, and ready stays low without iref.
+xrsense vcc nx gnd rppd w=1u l=42.5u b=1
 xqd1 nx nx ny gnd npn13G2 Nx=1
 xqd2 ny ny gnd gnd npn13G2 Nx=1
-xqr nr ny gnd gnd npn13G2 Nx=1
-xmpr1 nr vp vcc vcc sg13_hv_pmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-xmhys nh nr vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmpr1 nr vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+
+* stack current to nr
+* xqr works into a PMOS diode and the current reaches nr through MOS mirrors, so
+* no HBT saturates when nr is pulled low.
+xqr nq ny gnd gnd npn13G2 Nx=1
+xmq0 nq nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmq1 nd nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmd nd nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
+xmr nr nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
+
+* hysteresis
+* Once tripped, xmhw adds an eighth of the copy to the sink on nr, so the falling
+* trip lies about 40 mV below the rising one.
+xmhs hsn vn gnd gnd sg13_hv_nmos w=1u l=1.6u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmhw nr n2 hsn gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * level shift to vddl
-xmpr2 n2 vp vcc vcc sg13_hv_pmos w=2u l=1u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-xmn2 n2 nr gnd gnd sg13_hv_nmos w=1u l=1u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmpr2 n2 vp vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=15u pd=15u
+xmlv n2 nr gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 xrpd n2 gnd gnd rppd w=0.5u l=58u b=9
-* Slow rise, fast fall. xcdly holds ready low for about 25 ns after the detector
-* trips, until the master loop has settled from the pin overshoot of the vcc ramp.
-xcdly n2 gnd cap_cmim w=10u l=10u
-xmn3 n3 n2 gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmlo n3 n2 gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmpu n3 gnd vddl vddl sg13_lv_pmos w=0.3u l=2u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
 xipr ready n3 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xinr ready n3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
