@@ -9,12 +9,14 @@ xrfr rep repf gnd rppd w=1u l=3.8u
 xcfr repf gnd cap_cmim w=7u l=7u
 
 * BIAS
-xmref pb pb vcc vcc sg13_hv_pmos w=2u l=2u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-xrref pb gnd gnd rppd w=0.5u l=54u b=4
+* About 40 uA in the reference and L=1u mirrors, so that the tails are up within a
+* few ns of the supply. A slow tail drags rep through the pair's gates while it moves.
+xmref pb pb vcc vcc sg13_hv_pmos w=4u l=1u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
+xrref pb gnd gnd rppd w=0.5u l=13.5u b=4
 
 * PREAMP
 * Thin-oxide pair, 40 um2 each, whose gates never see more than the 0.4 V tail drop.
-xmt1 cs1 pb vcc vcc sg13_hv_pmos w=24u l=2u ng=12 as=5.8e-12 ad=5.8e-12 ps=32u pd=32u
+xmt1 cs1 pb vcc vcc sg13_hv_pmos w=9.6u l=1u ng=4 as=2.3e-12 ad=2.3e-12 ps=14u pd=14u
 xm1 d1 tailf cs1 cs1 sg13_lv_pmos w=40u l=1u ng=8 as=9.6e-12 ad=9.6e-12 ps=50u pd=50u
 xm2 d2 repf cs1 cs1 sg13_lv_pmos w=40u l=1u ng=8 as=9.6e-12 ad=9.6e-12 ps=50u pd=50u
 xr1 d1 gnd gnd rppd w=2u l=60u
@@ -29,11 +31,13 @@ xsh1 d2 cmpb hs vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=
 xsh2 d1 cmpo hs vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * SECOND STAGE
-xmt2 cs2 pb vcc vcc sg13_hv_pmos w=12u l=2u ng=6 as=2.9e-12 ad=2.9e-12 ps=16u pd=16u
+* 96 uA into a wide mirror, for a decision within the seven clocks that the search
+* leaves after a code change (benches/blocks/cmp_trips.sp)
+xmt2 cs2 pb vcc vcc sg13_hv_pmos w=9.6u l=1u ng=4 as=2.3e-12 ad=2.3e-12 ps=14u pd=14u
 xm5 g1 d1 cs2 cs2 sg13_lv_pmos w=8u l=0.5u ng=2 as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
 xm6 o1 d2 cs2 cs2 sg13_lv_pmos w=8u l=0.5u ng=2 as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
-xm7 g1 g1 gnd gnd sg13_lv_nmos w=4u l=0.5u as=0.7e-12 ad=0.7e-12 ps=4u pd=4u
-xm8 o1 g1 gnd gnd sg13_lv_nmos w=4u l=0.5u as=0.7e-12 ad=0.7e-12 ps=4u pd=4u
+xm7 g1 g1 gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2 as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xm8 o1 g1 gnd gnd sg13_lv_nmos w=8u l=0.5u ng=2 as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
 
 * GAIN STAGE ON VDDL
 xm9 o2 o1 gnd gnd sg13_lv_nmos w=4u l=0.5u as=0.7e-12 ad=0.7e-12 ps=4u pd=4u
