@@ -46,14 +46,3 @@ xbuf_trim0 trim0 trim0_in vddl chipgnd sg13g2_buf_1
 xbuf_cmp cmp_out cmp vddl chipgnd sg13g2_buf_1
 xbuf_ready ready_out ready vddl chipgnd sg13g2_buf_1
 
-
-* OPERATING-POINT HINTS
-* Inside its hysteresis band the comparator has two stable operating points and
-* Newton from a cold start wanders into the HBT self-heating model's NaN. These
-* hints start it near the tt solution with cmp low.
-.nodeset v(xdut.xbias.vm)=1.14 v(iref)=1.69 v(xdut.rep)=0.35 v(xdut.xbias.top)=1.93
-.nodeset v(xdut.lnab)=1.195 v(xdut.vbm)=1.13 v(xdut.vbb)=1.13 v(xdut.xbias.hlp)=0.92
-.nodeset v(xdut.xcomparator.d1)=0.388 v(xdut.xcomparator.d2)=0.362 v(xdut.xcomparator.cs1)=0.86
-.nodeset v(xdut.xcomparator.hs)=1.19 v(xdut.xcomparator.pb)=1.107 v(xdut.xcomparator.cs2)=0.927
-.nodeset v(xdut.xcomparator.g1)=0.394 v(xdut.xcomparator.o1)=0.713 v(xdut.xcomparator.o2)=0.045
-.nodeset v(xdut.xcomparator.a)=1.2 v(xdut.xcomparator.cmpo)=0 v(xdut.xcomparator.cmpb)=1.2

@@ -2,10 +2,16 @@
 
 * late_vcc = 0: vcc is up before reset ends. late_vcc = 1: the logic leaves reset
 * first and vcc ramps from 0 V after it.
-.param late_vcc=0
-vsupply_source vsupply 0 pwl(0 0 {0.5n+1.5n*late_vcc} 0 {2.5n+4.5n*late_vcc} {vdd})
+* vcc rises in 10 ns. A 2 ns ramp couples about 0.5 mA through the interstage
+* capacitors into the stage-2 bases before the cascode bias is up, saturates that
+* pair, and stops ngspice in the HBT self-heating model at -20 C.
+* The benches start their transients with uic, from every node at 0 V, because
+* the operating point at vcc = 0 V leaves every HBT at zero current and does not
+* converge at -20 C.
+.param late_vcc=0 ramp=10n
+vsupply_source vsupply 0 pwl(0 0 {0.5n+1.5n*late_vcc} 0 {0.5n+1.5n*late_vcc+ramp} {vdd})
 vvddl_source vddl_supply 0 {vddl}
 
 vclock clock chipgnd pulse(0 {vddl} 0.5n 100p 100p 400p 1n)
-vreset reset_n chipgnd pwl(0 0 {4n-3n*late_vcc} 0 {4.1n-3n*late_vcc} {vddl})
+vreset reset_n chipgnd pwl(0 0 {(1.5n+ramp)*(1-late_vcc)+1n*late_vcc} 0 {(1.6n+ramp)*(1-late_vcc)+1.1n*late_vcc} {vddl})
 xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done vddl chipgnd search
