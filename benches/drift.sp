@@ -10,8 +10,9 @@ vtrim3 trim3_in chipgnd {code3*vddl}
 vtrim2 trim2_in chipgnd {code2*vddl}
 vtrim1 trim1_in chipgnd {code1*vddl}
 vtrim0 trim0_in chipgnd {code0*vddl}
+iforce 0 xdut.xcomparator.d2 dc 0
 
-* The search over operating points runs at the trim temperature and the held code
+* The search of benches/opsearch.sp runs at the trim temperature, and the held code
 * is then measured at the other end. A reset restores the corner's .temp, so the
 * temperature is set again after every reset.
 .control
@@ -27,13 +28,23 @@ foreach phase 1 2
   alterparam code2 = 0
   alterparam code1 = 0
   alterparam code0 = 0
+  set hold = -50u
+  set release = 5u
   foreach bit 3 2 1 0
     alterparam code$bit = 1
     reset
     option temp = $trim_temp
-    op
-    if v(cmp_out) > v(vddl) / 2
+    dc iforce $hold 0 $release
+    let decision = v(cmp_out)[length(v(cmp_out)) - 1]
+    if decision > v(vddl)[0] / 2
       alterparam code$bit = 0
+      set hold = 50u
+      set release = -5u
+      echo "setup: phase $phase trim$bit 0"
+    else
+      set hold = -50u
+      set release = 5u
+      echo "setup: phase $phase trim$bit 1"
     end
   end
   reset

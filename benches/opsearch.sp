@@ -1,18 +1,33 @@
+* TRIM CODE
+* The search of trim_sar.sv, run over operating points. Inside the comparator's
+* hysteresis band both of its states are stable, and a cold operating point picks
+* either one. Each trial therefore starts from the state that the previous decision
+* left, as the transient search does: iforce holds the preamp in that state and a
+* DC sweep releases it to zero. The first trial starts from cmp low, because at
+* power-up the stage-1 tail comes up after the replica.
 .param code3=1 code2=0 code1=0 code0=0
 vtrim3 trim3_in chipgnd {code3*vddl}
 vtrim2 trim2_in chipgnd {code2*vddl}
 vtrim1 trim1_in chipgnd {code1*vddl}
 vtrim0 trim0_in chipgnd {code0*vddl}
+iforce 0 xdut.xcomparator.d2 dc 0
 
 .control
+set hold = -50u
+set release = 5u
 foreach bit 3 2 1 0
   alterparam code$bit = 1
   reset
-  op
-  if v(cmp_out) > v(vddl) / 2
+  dc iforce $hold 0 $release
+  let decision = v(cmp_out)[length(v(cmp_out)) - 1]
+  if decision > v(vddl)[0] / 2
     alterparam code$bit = 0
+    set hold = 50u
+    set release = -5u
     echo "setup: trim$bit 0"
   else
+    set hold = -50u
+    set release = 5u
     echo "setup: trim$bit 1"
   end
 end
