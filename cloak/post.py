@@ -44,22 +44,31 @@ def setup_number(setup, key):
 
 # TRANSIENT BENCHES
 
-def search_done_before(time, done, vddl, moment):
-    """True when done is high from some time up to moment and stays so."""
+def done_rise_time(time, done, vddl):
+    """Time at which done rose for the last time, or None when it is low at the end."""
     high = done > vddl / 2
+    if high.all():
+        raise MeasureError("done is never low, so the search was never reset")
     if not high[-1]:
-        return False
-    falls = np.nonzero(~high)[0]
-    rise_time = time[falls[-1] + 1] if falls.size else time[0]
-    return rise_time <= moment
+        return None
+    return time[np.nonzero(~high)[0][-1] + 1]
+
+
+def search_timing(time, done, vddl, moment):
+    """done_ns and the margin from done to moment, the start of what needs a finished search."""
+    rise = done_rise_time(time, done, vddl)
+    if rise is None:
+        raise MeasureError("the trim search never finished")
+    return {"done_ns": 1e9 * rise, "done_margin_ns": 1e9 * (moment - rise)}
 
 
 def chain_figures(folder, setup):
     time, data = measure.read_columns(folder / "chain.dat", ["ifp", "ifn", "psupply", "done", "vddl"])
     start, stop = setup_number(setup, "window_start"), setup_number(setup, "window_stop")
-    if not search_done_before(time, data["done"], data["vddl"][-1], start - setup_number(setup, "settle")):
-        raise MeasureError("the trim search had not finished before the settling time")
-    figures = {}
+    figures = search_timing(time, data["done"], data["vddl"][-1], start - setup_number(setup, "settle"))
+    if figures["done_margin_ns"] < 0:
+        print("the trim search finished after the tones started, so no gain is taken", file=sys.stderr)
+        return figures
     tones = setup.get("tone", [])
     if not tones:
         raise MeasureError("the deck gave no tone")
@@ -75,21 +84,27 @@ def chain_figures(folder, setup):
     return figures
 
 
+def gains_of(figures):
+    return [value for name, value in figures.items() if name.startswith("gain_")]
+
+
 def bench_chain(folder):
     setup = read_setup(folder / "run.log")
     figures = chain_figures(folder, setup)
-    gains = [value for name, value in figures.items() if name.startswith("gain_")]
-    figures["gain_db"] = gains[0]
+    gains = gains_of(figures)
+    if gains:
+        figures["gain_db"] = gains[0]
     return figures
 
 
 def bench_ripple(folder):
     setup = read_setup(folder / "run.log")
     figures = chain_figures(folder, setup)
-    gains = [value for name, value in figures.items() if name.startswith("gain_")]
-    figures["ripple_db"] = max(gains) - min(gains)
-    figures["gain_min_db"] = min(gains)
-    del figures["power_mw"]
+    gains = gains_of(figures)
+    if gains:
+        figures["ripple_db"] = max(gains) - min(gains)
+        figures["gain_min_db"] = min(gains)
+        del figures["power_mw"]
     return figures
 
 
@@ -104,8 +119,10 @@ def bench_trim(folder):
     vddl = data["vddl"][-1]
     ratios = setup_number(setup, "ratio1"), setup_number(setup, "ratio2")
     start, stop = setup_number(setup, "window_start"), setup_number(setup, "window_stop")
-    if not search_done_before(time, data["done"], vddl, start):
-        raise MeasureError("the trim search had not finished before the window")
+    figures = search_timing(time, data["done"], vddl, start)
+    if figures["done_margin_ns"] < 0:
+        print("the trim search finished inside the window, so no error is taken", file=sys.stderr)
+        return figures
 
     bits = [data[f"trim{k}"] > vddl / 2 for k in (3, 2, 1, 0)]
     code = sum(bit.astype(int) << (3 - k) for k, bit in enumerate(bits))
@@ -122,7 +139,7 @@ def bench_trim(folder):
     if code[np.searchsorted(time, before[0])] != 8:
         raise MeasureError("code 1000 did not hold long enough before the search")
 
-    figures = {"code": float(final[0])}
+    figures["code"] = float(final[0])
     for label, (start_time, stop_time) in (("untrimmed", before), ("trimmed", (start, stop))):
         pin = measure.window_mean(time, data["pin"], start_time, stop_time)
         errors = [tail_error_pct(measure.window_mean(time, data[tail], start_time, stop_time), pin, ratio)
@@ -134,6 +151,44 @@ def bench_trim(folder):
             figures["iref_ua"] = 1e6 * pin
             figures["iref_headroom_v"] = measure.window_mean(time, data["headroom"], start_time, stop_time)
     figures["tail_error_pct"] = figures.pop("trimmed_error_pct")
+    return figures
+
+
+def first_rise(time, value, level):
+    high = value > level
+    rises = np.nonzero(high[1:] & ~high[:-1])[0]
+    return time[rises[0] + 1] if rises.size else None
+
+
+def bench_slowramp(folder):
+    setup = read_setup(folder / "run.log")
+    names = ["tail1", "tail2", "pin", "vcc", "ready", "done", "vddl", "trim3", "trim2", "trim1", "trim0"]
+    time, data = measure.read_columns(folder / "slowramp.dat", names)
+    vddl = data["vddl"][-1]
+    ready_at = first_rise(time, data["ready"], vddl / 2)
+    if ready_at is None:
+        raise MeasureError("ready never rose")
+    done_at = done_rise_time(time, data["done"], vddl)
+    if done_at is None:
+        raise MeasureError("the trim search never finished")
+    start = done_at + setup_number(setup, "raise") + setup_number(setup, "settle")
+    stop = start + setup_number(setup, "window")
+
+    searching = (time >= ready_at) & (time <= done_at)
+    figures = {"trip_v": float(np.interp(ready_at, time, data["vcc"])),
+               "search_vcc_max_v": float(data["vcc"][searching].max()),
+               "done_ns": 1e9 * done_at}
+    bits = [data[f"trim{k}"] > vddl / 2 for k in (3, 2, 1, 0)]
+    code = sum(bit.astype(int) << (3 - k) for k, bit in enumerate(bits))
+    final = code[time >= done_at + 1e-9]
+    if final.size == 0 or np.any(final != final[0]):
+        raise MeasureError("the code moved after done")
+    figures["code"] = float(final[0])
+    pin = measure.window_mean(time, data["pin"], start, stop)
+    figures["vcc_v"] = measure.window_mean(time, data["vcc"], start, stop)
+    errors = [tail_error_pct(measure.window_mean(time, data[tail], start, stop), pin, setup_number(setup, ratio))
+              for tail, ratio in (("tail1", "ratio1"), ("tail2", "ratio2"))]
+    figures["tail_error_pct"] = max(errors)
     return figures
 
 
@@ -218,7 +273,8 @@ def bench_soa(folder):
     return {"over_count": float(len(over_all)), "vce_max_v": largest}
 
 
-BENCHES = {"chain": bench_chain, "ripple": bench_ripple, "trim": bench_trim, "kick": bench_kick,
+BENCHES = {"chain": bench_chain, "ripple": bench_ripple, "trim": bench_trim, "slowramp": bench_slowramp,
+           "kick": bench_kick,
            "match": bench_match, "stability": bench_stability, "noise": bench_noise, "soa": bench_soa}
 
 

@@ -202,13 +202,13 @@ def test_setup_lines(tmp_path):
         post.setup_number(post.read_setup(log), "frequency")
 
 
-def write_trim(folder, tail_scale_untrimmed, tail_scale_trimmed, done_at=30e-9):
+def write_trim(folder, tail_scale_untrimmed, tail_scale_trimmed, done_at=30e-9, stage2_extra=0.0):
     time = np.arange(0, 40e-9, 0.1e-9)
     pin = np.full_like(time, 100e-6)
     code = np.where(time < 10e-9, 8, np.where(time < 12e-9, 12, 9))
     scale = np.where(time < 10.25e-9, tail_scale_untrimmed, tail_scale_trimmed)  # the tail lags the code
     tail1 = 50 * pin * scale
-    tail2 = 60 * pin * scale
+    tail2 = 60 * pin * (scale + stage2_extra)
     bits = [((code >> bit) & 1) * 1.2 for bit in (3, 2, 1, 0)]
     done = np.where(time >= done_at, 1.2, 0.0)
     columns = [tail1, tail2, pin, *bits, done, np.full_like(time, 1.2), np.full_like(time, 0.6)]
@@ -225,9 +225,97 @@ def test_trim_errors_and_code(tmp_path):
     assert figures["code"] == 9
     assert abs(figures["untrimmed_error_pct"] - 6) < 1e-6
     assert abs(figures["tail_error_pct"] - 1) < 1e-6
+    assert abs(figures["done_ns"] - 30) < 1e-6
+    assert abs(figures["done_margin_ns"] - 5) < 1e-6
+
+
+@pytest.mark.parametrize("stage2_extra, worst", [(0.02, 1.0), (-0.02, 3.0)])
+def test_trim_takes_the_worse_stage_in_either_order(tmp_path, stage2_extra, worst):
+    # stage 2 at 1.01 against stage 1 at 0.99, then stage 2 at 0.97
+    write_trim(tmp_path, 1.06, 0.99, stage2_extra=stage2_extra)
+    assert abs(post.bench_trim(tmp_path)["tail_error_pct"] - worst) < 1e-6
+
+
+def test_trim_with_late_done_gives_only_the_timing(tmp_path, capsys):
+    write_trim(tmp_path, 1.06, 0.99, done_at=36.5e-9)
+    figures = post.bench_trim(tmp_path)
+    assert abs(figures["done_margin_ns"] + 1.5) < 1e-6
+    assert "tail_error_pct" not in figures
+    assert "window" in capsys.readouterr().err
 
 
 def test_trim_without_done_gives_no_figure(tmp_path):
-    write_trim(tmp_path, 1.06, 0.99, done_at=39.5e-9)
+    write_trim(tmp_path, 1.06, 0.99, done_at=45e-9)
     with pytest.raises(MeasureError):
         post.bench_trim(tmp_path)
+
+
+def test_done_rise_time():
+    time = np.linspace(0, 10e-9, 101)
+    done = np.where((time >= 2e-9) & (time < 3e-9) | (time >= 6e-9), 1.2, 0.0)
+    # the last rise counts, a short pulse before it does not
+    assert abs(post.done_rise_time(time, done, 1.2) - 6e-9) < 1e-15
+    assert post.done_rise_time(time, np.where(time < 6e-9, 1.2, 0.0), 1.2) is None
+    with pytest.raises(MeasureError):
+        post.done_rise_time(time, np.full_like(time, 1.2), 1.2)
+
+
+def write_chain(folder, done_at, amplitude=0.1, tone_start=20e-9):
+    time = np.concatenate([np.arange(0, tone_start, 0.1e-9), uneven_time(tone_start, 23e-9, 6000)[1:]])
+    signal = np.where(time >= tone_start, amplitude * np.sin(2 * np.pi * 5e9 * time), 0.0)
+    done = np.where(time >= done_at, 1.2, 0.0)
+    power = np.full_like(time, 0.06)
+    columns = [signal / 2, -signal / 2, power, done, np.full_like(time, 1.2)]
+    lines = [" ".join(f"{t:.9e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+    (folder / "chain.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(
+        "setup: tone 61e9\nsetup: if_hz 5e9\nsetup: pin_dbm -40\nsetup: window_start 22e-9\n"
+        "setup: window_stop 23e-9\nsetup: settle 2e-9\nsetup: segment 0\n")
+
+
+def test_chain_gain_and_search_margin(tmp_path):
+    write_chain(tmp_path, done_at=15e-9)
+    figures = post.bench_chain(tmp_path)
+    # 0.1 V peak across 100 ohm is 50 uW, 27 dB over -40 dBm
+    assert abs(figures["gain_db"] - 10 * math.log10(50e-6 / 1e-7)) < 0.01
+    assert abs(figures["done_margin_ns"] - 5) < 1e-6
+    assert abs(figures["power_mw"] - 60) < 1e-6
+
+
+def test_chain_with_late_done_gives_no_gain(tmp_path):
+    write_chain(tmp_path, done_at=21e-9)
+    figures = post.bench_chain(tmp_path)
+    assert abs(figures["done_margin_ns"] + 1) < 0.01
+    assert "gain_db" not in figures
+
+
+def write_slowramp(folder, done_at=60e-9, code_after=9, trimmed_scale=1.02):
+    time = np.arange(0, 100e-9, 0.1e-9)
+    pin = np.full_like(time, 100e-6)
+    vcc = np.where(time < 70e-9, np.minimum(2.0 + 3e6 * np.maximum(time - 8e-9, 0), 2.2), 2.5)
+    ready = np.where(time >= 20e-9, 1.2, 0.0)
+    done = np.where(time >= done_at, 1.2, 0.0)
+    code = np.where(time < done_at, 8, code_after)
+    # stage 1 reads high once vcc is raised, stage 2 sits at the target
+    scale1 = np.where(time < 70e-9, 1.0, trimmed_scale)
+    bits = [((code >> bit) & 1) * 1.2 for bit in (3, 2, 1, 0)]
+    columns = [50 * pin * scale1, 60 * pin, pin, vcc, ready, done, np.full_like(time, 1.2), *bits]
+    lines = [" ".join(f"{t:.6e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+    (folder / "slowramp.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("setup: ratio1 50\nsetup: ratio2 60\nsetup: raise 10e-9\n"
+                                    "setup: settle 10e-9\nsetup: window 4e-9\n")
+
+
+def test_slowramp_error_after_the_raise(tmp_path):
+    write_slowramp(tmp_path)
+    figures = post.bench_slowramp(tmp_path)
+    assert abs(figures["tail_error_pct"] - 2) < 1e-6
+    assert abs(figures["trip_v"] - 2.036) < 1e-3
+    assert figures["code"] == 9
+    assert abs(figures["vcc_v"] - 2.5) < 1e-9
+
+
+def test_slowramp_without_ready_or_done_fails(tmp_path):
+    write_slowramp(tmp_path, done_at=120e-9)
+    with pytest.raises(MeasureError):
+        post.bench_slowramp(tmp_path)
