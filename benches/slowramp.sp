@@ -18,7 +18,7 @@ bclimb climb 0 v = time < 8n ? 2.0*time/8n : 2.0 + {climb_rate}*(time - 8n)
 bhold 0 hold i = v(ready_out) < {vddl/2} ? 1e-3*(v(climb) - v(hold)) : 0
 chold hold 0 1p
 bup 0 up i = v(done) > {vddl/2} ? 1e-4 : 0
-cup up 0 1n
+cup up 0 1p
 bsupply vsupply 0 v = v(hold) + ({vdd} - v(hold))*min(max(v(up), 0), 1)
 vvddl_source vddl_supply 0 {vddl}
 

@@ -154,10 +154,12 @@ def bench_trim(folder):
     return figures
 
 
-def first_rise(time, value, level):
+def last_rise_before(time, value, level, moment):
+    """Time of the last rise of value through level before moment, or None."""
     high = value > level
-    rises = np.nonzero(high[1:] & ~high[:-1])[0]
-    return time[rises[0] + 1] if rises.size else None
+    rises = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    rises = rises[time[rises] < moment]
+    return time[rises[-1]] if rises.size else None
 
 
 def bench_slowramp(folder):
@@ -165,12 +167,12 @@ def bench_slowramp(folder):
     names = ["tail1", "tail2", "pin", "vcc", "ready", "done", "vddl", "trim3", "trim2", "trim1", "trim0"]
     time, data = measure.read_columns(folder / "slowramp.dat", names)
     vddl = data["vddl"][-1]
-    ready_at = first_rise(time, data["ready"], vddl / 2)
-    if ready_at is None:
-        raise MeasureError("ready never rose")
     done_at = done_rise_time(time, data["done"], vddl)
     if done_at is None:
         raise MeasureError("the trim search never finished")
+    ready_at = last_rise_before(time, data["ready"], vddl / 2, done_at)
+    if ready_at is None:
+        raise MeasureError("ready never rose before done")
     start = done_at + setup_number(setup, "raise") + setup_number(setup, "settle")
     stop = start + setup_number(setup, "window")
 

@@ -293,7 +293,8 @@ def write_slowramp(folder, done_at=60e-9, code_after=9, trimmed_scale=1.02):
     time = np.arange(0, 100e-9, 0.1e-9)
     pin = np.full_like(time, 100e-6)
     vcc = np.where(time < 70e-9, np.minimum(2.0 + 3e6 * np.maximum(time - 8e-9, 0), 2.2), 2.5)
-    ready = np.where(time >= 20e-9, 1.2, 0.0)
+    # a glitch at the start, as a run from uic gives, then the real rise
+    ready = np.where((time >= 20e-9) | ((time > 0.4e-9) & (time < 0.8e-9)), 1.2, 0.0)
     done = np.where(time >= done_at, 1.2, 0.0)
     code = np.where(time < done_at, 8, code_after)
     # stage 1 reads high once vcc is raised, stage 2 sits at the target
