@@ -26,12 +26,18 @@ xqa top top vmc gnd npn13G2 Nx=1
 xrline top tb gnd rppd w=2u l=8.6u
 xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
-xrcol vcc vcch gnd rppd w=4u l=15u
+* about 0.13 V below vcc, which keeps every follower under vce_max at ff and 85 C
+xrcol vcc vcch gnd rppd w=8u l=15u
 
 * MIXER AND BUFFER LINES
-xqm2 vcch top vbm gnd npn13G2 Nx=1
+xqm2 vcch top vbmf gnd npn13G2 Nx=1
 xqm3 vcch top vbb gnd npn13G2 Nx=1
-xmsm vbm vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
+xmsm vbmf vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
+* The mixer line rises 2 ns behind the follower. During the supply ramp the mixer's LO
+* bias lags vcc, and a mixer line that is already up drives the RF pair into deep
+* saturation. The mixer's base current drops about 5 mV across xrmix.
+xrmix vbmf vbm gnd rppd w=2u l=7.8u
+xcmix vbm gnd cap_cmim w=36u l=36u
 xmsv vbb vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
 
 * TRIM DAC
@@ -86,7 +92,7 @@ xmr nr nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16
 
 * hysteresis
 * Once tripped, xmhw adds an eighth of the copy to the sink on nr, so the falling
-* trip lies about 40 mV below the rising one.
+* trip lies 60 to 85 mV below the rising one.
 xmhs hsn vn gnd gnd sg13_hv_nmos w=1u l=1.6u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmhw nr n2 hsn gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
