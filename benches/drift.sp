@@ -5,12 +5,12 @@ drift: tail current error after a trim at one end of the temperature range, with
 rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 
-.param code3=1 code2=0 code1=0 code0=0
+.param code3=1 code2=0 code1=0 code0=0 hold=-50u
 vtrim3 trim3_in chipgnd {code3*vddl}
 vtrim2 trim2_in chipgnd {code2*vddl}
 vtrim1 trim1_in chipgnd {code1*vddl}
 vtrim0 trim0_in chipgnd {code0*vddl}
-iforce 0 xdut.xcomparator.d2 dc 0
+iforce 0 xdut.xcomparator.d2 pwl(0 {hold} 1n {hold} 3n 0)
 
 * The search of benches/opsearch.sp runs at the trim temperature, and the held code
 * is then measured at the other end. A reset restores the corner's .temp, so the
@@ -28,25 +28,23 @@ foreach phase 1 2
   alterparam code2 = 0
   alterparam code1 = 0
   alterparam code0 = 0
-  set hold = -50u
-  set release = 5u
+  alterparam hold = -50u
   foreach bit 3 2 1 0
     alterparam code$bit = 1
     reset
     option temp = $trim_temp
-    dc iforce $hold 0 $release
+    tran 20p 10n
     let decision = v(cmp_out)[length(v(cmp_out)) - 1]
     if decision > v(vddl)[0] / 2
       alterparam code$bit = 0
-      set hold = 50u
-      set release = -5u
+      alterparam hold = 50u
       echo "setup: phase $phase trim$bit 0"
     else
-      set hold = -50u
-      set release = 5u
+      alterparam hold = -50u
       echo "setup: phase $phase trim$bit 1"
     end
   end
+  alterparam hold = 0
   reset
   option temp = $run_temp
   op

@@ -2,35 +2,34 @@
 * The search of trim_sar.sv, run over operating points. Inside the comparator's
 * hysteresis band both of its states are stable, and a cold operating point picks
 * either one. Each trial therefore starts from the state that the previous decision
-* left, as the transient search does: iforce holds the preamp in that state and a
-* DC sweep releases it to zero. The first trial starts from cmp low, because at
-* power-up the stage-1 tail comes up after the replica.
-.param code3=1 code2=0 code1=0 code0=0
+* left, as the transient search does: iforce holds the preamp in that state at the
+* operating point, and a short transient releases it to zero and lets the comparator
+* decide. A DC sweep cannot release it, because it stops where the comparator jumps.
+* The first trial starts from cmp low, because at power-up the stage-1 tail comes up
+* after the replica.
+.param code3=1 code2=0 code1=0 code0=0 hold=-50u
 vtrim3 trim3_in chipgnd {code3*vddl}
 vtrim2 trim2_in chipgnd {code2*vddl}
 vtrim1 trim1_in chipgnd {code1*vddl}
 vtrim0 trim0_in chipgnd {code0*vddl}
-iforce 0 xdut.xcomparator.d2 dc 0
+iforce 0 xdut.xcomparator.d2 pwl(0 {hold} 1n {hold} 3n 0)
 
 .control
-set hold = -50u
-set release = 5u
 foreach bit 3 2 1 0
   alterparam code$bit = 1
   reset
-  dc iforce $hold 0 $release
+  tran 20p 10n
   let decision = v(cmp_out)[length(v(cmp_out)) - 1]
   if decision > v(vddl)[0] / 2
     alterparam code$bit = 0
-    set hold = 50u
-    set release = -5u
+    alterparam hold = 50u
     echo "setup: trim$bit 0"
   else
-    set hold = -50u
-    set release = 5u
+    alterparam hold = -50u
     echo "setup: trim$bit 1"
   end
 end
+alterparam hold = 0
 reset
 destroy all
 .endc

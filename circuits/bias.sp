@@ -30,14 +30,9 @@ xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u p
 xrcol vcc vcch gnd rppd w=8u l=15u
 
 * MIXER AND BUFFER LINES
-xqm2 vcch top vbmf gnd npn13G2 Nx=1
+xqm2 vcch top vbm gnd npn13G2 Nx=1
 xqm3 vcch top vbb gnd npn13G2 Nx=1
-xmsm vbmf vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
-* The mixer line rises 2 ns behind the follower. During the supply ramp the mixer's LO
-* bias lags vcc, and a mixer line that is already up drives the RF pair into deep
-* saturation. The mixer's base current drops about 5 mV across xrmix.
-xrmix vbmf vbm gnd rppd w=2u l=7.8u
-xcmix vbm gnd cap_cmim w=36u l=36u
+xmsm vbm vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
 xmsv vbb vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
 
 * TRIM DAC
@@ -83,8 +78,10 @@ xmpr1 nr vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u 
 
 * stack current to nr
 * xqr works into a PMOS diode and the current reaches nr through MOS mirrors, so
-* no HBT saturates when nr is pulled low.
-xqr nq ny gnd gnd npn13G2 Nx=1
+* no HBT saturates when nr is pulled low. The cascode holds the collector of xqr
+* near nx less a VGS, under vce_max at the fast corner.
+xqr qrc ny gnd gnd npn13G2 Nx=1
+xmcq nq nx qrc gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
 xmq0 nq nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmq1 nd nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmd nd nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u

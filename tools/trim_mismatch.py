@@ -22,26 +22,24 @@ FIGURES = ["code", "untrimmed", "stage1", "stage2", "stage2_vs_1", "offset", "re
 
 # CONTROL
 # The search of benches/opsearch.sp, then the comparator's trips at the final code
-# from a sweep of ishift, a bench source into the replica node, which moves rep by
-# 3.5 mV per uA. Every figure is in percent of its target.
+# from a sweep of ishift, a bench source into the replica node. The master diode
+# takes most of it, so rep moves only about 0.5 mV per uA. Every figure is in percent
+# of its target.
 CONTROL = """
 .control
-set hold = -50u
-set release = 5u
 foreach bit 3 2 1 0
   alterparam code$bit = 1
   reset
-  dc iforce $hold 0 $release
+  tran 20p 10n
   let decision = v(cmp_out)[length(v(cmp_out)) - 1]
   if decision > v(vddl)[0] / 2
     alterparam code$bit = 0
-    set hold = 50u
-    set release = -5u
+    alterparam hold = 50u
   else
-    set hold = -50u
-    set release = 5u
+    alterparam hold = -50u
   end
 end
+alterparam hold = 0
 reset
 op
 let tail1 = i(l.xdut.xlna.xle1p.l1) + i(l.xdut.xlna.xle1n.l1)
@@ -59,11 +57,11 @@ echo "FIGURE replica $&replica"
 echo "FIGURE pin_to_master $&pin_to_master"
 let rep = v(xdut.rep)
 set rep = "$&rep"
-dc ishift -6u 6u 20n
+dc ishift -60u 60u 0.2u
 let input = v(xdut.xcomparator.tailf) - v(xdut.xcomparator.repf)
 meas dc falling find input when v(cmp_out)=0.6 fall=1
 set falling = "$&falling"
-dc ishift 6u -6u -20n
+dc ishift 60u -60u -0.2u
 let input = v(xdut.xcomparator.tailf) - v(xdut.xcomparator.repf)
 meas dc rising find input when v(cmp_out)=0.6 rise=1
 let offset = 100 * (rising + $falling) / 2 / $rep
@@ -103,9 +101,9 @@ def deck(family, seed):
     body += [f".include {path}" for path in cells]
     body += [f".include {ROOT / 'benches/fixture.sp'}", f".include {ROOT / 'benches/steady.sp'}",
              "rrf_p rfp_board 0 50", "rrf_n rfn_board 0 50",
-             ".param code3=1 code2=0 code1=0 code0=0"]
+             ".param code3=1 code2=0 code1=0 code0=0 hold=-50u"]
     body += [f"vtrim{bit} trim{bit}_in chipgnd {{code{bit}*vddl}}" for bit in (3, 2, 1, 0)]
-    body += ["iforce 0 xdut.xcomparator.d2 dc 0", "ishift 0 xdut.rep dc 0", CONTROL, ".end"]
+    body += ["iforce 0 xdut.xcomparator.d2 pwl(0 {hold} 1n {hold} 3n 0)", "ishift 0 xdut.rep dc 0", CONTROL, ".end"]
     return "\n".join(body) + "\n"
 
 
@@ -116,22 +114,36 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def figures_of(log):
+    if re.search(r"simulation\(s\) aborted|Timestep too small|^Error", log, re.M):
+        return None
+    found = {name: float(value) for name, value in re.findall(r"^FIGURE (\w+) (\S+)$", log, re.M)}
+    if not {"code", "stage1", "stage2", "untrimmed1", "untrimmed2"} <= set(found):
+        return None
+    found["untrimmed"] = max(abs(found.pop("untrimmed1")), abs(found.pop("untrimmed2")))
+    found["stage2_vs_1"] = 100 * ((1 + found["stage2"] / 100) / (1 + found["stage1"] / 100) - 1)
+    return found
+
+
 def run_one(job):
-    family, seed, folder = job
+    family, seed, folder, simulate = job
     work = folder / f"{family}_{seed}"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck(family, seed))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=1800)
-    (work / "run.log").write_text(done.stdout + done.stderr)
-    found = dict(re.findall(r"^FIGURE (\w+) (\S+)", done.stdout, re.M))
-    try:
-        figures = {name: float(value) for name, value in found.items()}
-        figures["untrimmed"] = max(abs(figures.pop("untrimmed1")), abs(figures.pop("untrimmed2")))
-        figures["stage2_vs_1"] = 100 * ((1 + figures["stage2"] / 100) / (1 + figures["stage1"] / 100) - 1)
-    except (KeyError, ValueError):
-        return family, seed, None
-    return family, seed, figures
+    if simulate:
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "run.sp").write_text(deck(family, seed))
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
+                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder)}, timeout=1800)
+        (work / "run.log").write_text(done.stdout + done.stderr)
+    log = work / "run.log"
+    return family, seed, figures_of(log.read_text()) if log.is_file() else None
+
+
+def mean_sigma(values):
+    if not values:
+        return "no value"
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
+    return f"{mean:+.2f} / {sigma:.2f}"
 
 
 def summary(rows):
@@ -143,12 +155,9 @@ def summary(rows):
             continue
         line = {"family": family, "runs": f"{len(good)}/{len(runs)}"}
         for name in ("untrimmed", "offset", "replica", "pin_to_master", "stage2_vs_1"):
-            values = [figures[name] for figures in good]
-            mean = sum(values) / len(values)
-            sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
-            line[name] = f"{mean:+.2f} / {sigma:.2f}"
+            line[name] = mean_sigma([figures[name] for figures in good if name in figures])
         worst = [max(abs(figures["stage1"]), abs(figures["stage2"])) for figures in good]
-        line["trimmed_worst"] = f"{max(worst):.2f}"
+        line["trimmed_worst"] = f"{max(worst):.2f}" if worst else "no value"
         table.append(line)
     return table
 
@@ -159,15 +168,17 @@ def main(argv=None):
     parser.add_argument("--families", default="all,hbt,res,mos,cap")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--parse", action="store_true", help="read the logs of an earlier run in --out")
     args = parser.parse_args(argv)
     folder = Path(args.out or tempfile.mkdtemp(prefix="trim_mismatch_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    jobs = [(family, seed, folder) for family in args.families.split(",") for seed in range(1, args.samples + 1)]
+    jobs = [(family, seed, folder, not args.parse)
+            for family in args.families.split(",") for seed in range(1, args.samples + 1)]
     with ThreadPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(run_one, jobs))
     for family, seed, figures in rows:
-        shown = " ".join(f"{name}={figures[name]:+.3f}" for name in FIGURES) if figures else "no value"
+        shown = " ".join(f"{name}={figures[name]:+.3f}" for name in FIGURES if name in figures) if figures else "no value"
         print(f"{family} sample {seed}: {shown}")
     print("family | runs | untrimmed | offset | replica | pin_to_master | stage2_vs_1 | trimmed_worst")
     for line in summary(rows):
