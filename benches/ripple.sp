@@ -6,7 +6,7 @@ ripple: conversion gain at 57, 59, 61, 63 and 66 GHz RF after one trim search, 5
 * One search, then five 3 ns segments: 2 ns to settle and a 1 ns window each.
 * The LO follows the RF 5 GHz below it, so the IF stays at 5 GHz. As in the
 * chain bench, the tones start after the search and vpace holds the steps.
-.param prf_dbm=-40 plo_dbm=0 tstep=0.5p first=84n segment=3n
+.param prf_dbm=-40 plo_dbm=0 tstep=0.5p first=92n segment=3n
 .param emf_rf={sqrt(800m*pow(10, prf_dbm/10))} emf_lo={sqrt(800m*pow(10, plo_dbm/10))}
 .func rf_hz(t) {t < first+segment ? 57e9 : t < first+2*segment ? 59e9 : t < first+3*segment ? 61e9 : t < first+4*segment ? 63e9 : 66e9}
 .func on(t) {t >= first ? 1 : 0}
@@ -22,14 +22,14 @@ vpace pace 0 pulse(0 1 {first} {tstep} {tstep} 0 {2*tstep})
 rpace pace 0 1k
 
 .save v(ifp_load) v(ifn_load) v(vsupply) i(vsupply_source) v(done) v(vddl)
-.tran 10p 99n 0 10p uic
+.tran 10p 107n 0 10p uic
 
 .control
 echo "setup: tone 57e9 59e9 61e9 63e9 66e9"
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm -40"
-echo "setup: window_start 86e-9"
-echo "setup: window_stop 87e-9"
+echo "setup: window_start 94e-9"
+echo "setup: window_stop 95e-9"
 echo "setup: settle 2e-9"
 echo "setup: segment 3e-9"
 run

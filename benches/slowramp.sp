@@ -8,13 +8,15 @@ rlo_p lop_board 0 50
 rlo_n lon_board 0 50
 
 * SUPPLY
-* vcc rises to 2.0 V in 8 ns, below every corner's trip, and then climbs at 3 mV/ns.
+* vcc rises to 2.05 V in 20 ns, below every corner's trip, and then climbs at 3 mV/ns.
+* Below about 2.15 V the slave sits near saturation at ss_cold, and the pin overshoot of
+* a faster first rise pushes it in far enough to stop ngspice.
 * hold follows the climb until ready rises and keeps that level, so the search runs
 * a few mV above the rising trip. Once done is high, up rises at 0.1 V/ns and takes
 * vcc to the corner's supply in 10 ns. These are bench sources, outside the IP.
 * The transient starts with uic from 0 V, as in benches/powerup.sp.
 .param climb_rate=3e6
-bclimb climb 0 v = time < 8n ? 2.0*time/8n : 2.0 + {climb_rate}*(time - 8n)
+bclimb climb 0 v = time < 20n ? 2.05*time/20n : 2.05 + {climb_rate}*(time - 20n)
 bhold 0 hold i = v(ready_out) < {vddl/2} ? 1e-3*(v(climb) - v(hold)) : 0
 chold hold 0 1p
 bup 0 up i = v(done) > {vddl/2} ? 1e-4 : 0
@@ -28,7 +30,7 @@ xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done
 
 .save v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vddl) v(vcc) v(ready_out) i(viref)
 + i(l.xdut.xlna.xle1p.l1) i(l.xdut.xlna.xle1n.l1) i(l.xdut.xlna.xle2p.l1) i(l.xdut.xlna.xle2n.l1)
-.tran 10p 190n 0 10p uic
+.tran 10p 195n 0 10p uic
 
 .control
 echo "setup: ratio1 50"

@@ -68,13 +68,17 @@ xip3 trimb3 trim3 vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps
 xin3 trimb3 trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
 
 * READY DETECTOR
-* The stack current (vcc - 2 VBE) / R is compared with a copy of the slave current.
-* The trip follows the headroom of the line and the LNA stack, between about 2.1 V
-* hot and 2.3 V at ss_cold, and ready stays low without iref.
-xrsense vcc nx gnd rppd w=1u l=42.5u b=1
+* A copy of the slave current crosses xrsense from vcc, and whatever the stack of two
+* diodes takes beyond it is compared with an eighth of that copy. The detector trips
+* once vcc exceeds 2 VBE plus the copy times R, which follows the headroom of the line
+* and the LNA stack. The stack current at the trip is small against the copy, so the
+* 10% area draw of each npn13G2 moves the trip far less than when the whole stack
+* current was mirrored and compared. Without iref, ready stays low.
+xrsense vcc nx gnd rppd w=1u l=41u b=1
+xmcs nx vn gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 xqd1 nx nx ny gnd npn13G2 Nx=1
 xqd2 ny ny gnd gnd npn13G2 Nx=1
-xmpr1 nr vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpr1 nr vp vcc vcc sg13_hv_pmos w=2.5u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * stack current to nr
 * xqr works into a PMOS diode and the current reaches nr through MOS mirrors, so
@@ -88,9 +92,9 @@ xmd nd nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16
 xmr nr nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 
 * hysteresis
-* Once tripped, xmhw adds an eighth of the copy to the sink on nr, so the falling
-* trip lies 60 to 85 mV below the rising one.
-xmhs hsn vn gnd gnd sg13_hv_nmos w=1u l=1.6u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+* Once tripped, xmhw adds half of the reference on nr to its sink, so the falling
+* trip lies about 80 mV below the rising one.
+xmhs hsn vn gnd gnd sg13_hv_nmos w=1u l=3.2u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmhw nr n2 hsn gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * level shift to vddl
