@@ -2,18 +2,19 @@
 
 * late_vcc = 0: vcc is up before reset ends. late_vcc = 1: the logic leaves reset
 * first and vcc ramps from 0 V after it.
-* vcc rises in 20 ns. A 2 ns ramp couples about 0.5 mA through the interstage
+* vcc rises in 10 ns. A 2 ns ramp couples about 0.5 mA through the interstage
 * capacitors into the stage-2 bases before the cascode bias is up, saturates that
-* pair, and stops ngspice in the HBT self-heating model at -20 C. At 10 ns some
-* mismatch samples still stopped late in the ramp, where the pin overshoot drives
-* the lines up while the mixer's LO bias lags vcc.
+* pair, and stops ngspice in the HBT self-heating model at -20 C.
 * The benches start their transients with uic, from every node at 0 V, because
 * the operating point at vcc = 0 V leaves every HBT at zero current and does not
 * converge at -20 C.
-.param late_vcc=0 ramp=20n
+.param late_vcc=0 ramp=10n
 vsupply_source vsupply 0 pwl(0 0 {0.5n+1.5n*late_vcc} 0 {0.5n+1.5n*late_vcc+ramp} {vdd})
 vvddl_source vddl_supply 0 {vddl}
 
-vclock clock chipgnd pulse(0 {vddl} 0.5n 100p 100p 400p 1n)
+* The clock is a 1 GHz sine that the kit buffer in the search squares up. A pulse
+* source puts a breakpoint on every edge, and at -20 C ngspice stops at such
+* breakpoints during the supply ramp while HBTs are saturated.
+vclock clock chipgnd sin({vddl/2} {vddl/2} 1G 0 0 -90)
 vreset reset_n chipgnd pwl(0 0 {(1.5n+ramp)*(1-late_vcc)+1n*late_vcc} 0 {(1.6n+ramp)*(1-late_vcc)+1.1n*late_vcc} {vddl})
 xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done vddl chipgnd search

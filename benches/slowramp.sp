@@ -24,7 +24,10 @@ cup up 0 1p
 bsupply vsupply 0 v = v(hold) + ({vdd} - v(hold))*min(max(v(up), 0), 1)
 vvddl_source vddl_supply 0 {vddl}
 
-vclock clock chipgnd pulse(0 {vddl} 0.5n 100p 100p 400p 1n)
+* The clock is a 1 GHz sine that the kit buffer in the search squares up. A pulse
+* source puts a breakpoint on every edge, and at -20 C ngspice stops at such
+* breakpoints during the supply ramp while HBTs are saturated.
+vclock clock chipgnd sin({vddl/2} {vddl/2} 1G 0 0 -90)
 vreset reset_n chipgnd pwl(0 0 1n 0 1.1n {vddl})
 xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done vddl chipgnd search
 
