@@ -1,21 +1,34 @@
 # Operating point of the whole IP
 
-The small-signal benches (match, noise, stability, ground, soa, kick) find the trim code by a search over operating points and then need one more operating point at that code. With the first-cut comparator in place, the operating point of the whole IP failed at tt in noise, stability and ground (`signoff sim signoff/cloak.toml noise --corner tt`). Dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the log showed "The temperature limiting function received NaN" from the HBT self-heating model.
+The small-signal benches (match, noise, stability, ground, soa, soa_hot, kick) and the drift bench find the trim code by the search of the logic, run over operating points, before their own analysis. The operating point itself now takes no hints: the benches carry no `.nodeset` for the bias or the comparator, and ngspice's default sequence (direct Newton, then dynamic gmin stepping) converges at every corner and at -20 C and 85 C with the tt, ss and ff models.
 
-## Cause
+## What failed in the first cut
 
-- At code 1001 the stage-1 tail sits about 0.85 mV below the replica, inside the comparator's 2.1 mV hysteresis band. The comparator then has two stable operating points and one unstable one, and Newton from a cold start does not settle on either.
-- gmin stepping then drives some HBTs through large junction voltages, the self-heating node reads a NaN, and every later operating point starts from NaN values.
-- Reusing the last solution (alter without reset) spread the NaN from one failed code to the next.
+- The fixture carried `.nodeset` values from the tt solution for the bias loop and the comparator, and `rshunt=1e12` covered a NaN from the HBT self-heating model during gmin stepping.
+- At 85 C with the tt and ff models the operating point did not converge at some codes, so the drift bench gave no value at tt and ff_cold and soa_hot gave none at ff_cold.
+- The cause was the first-cut bias: the beta-helper loop with its drop resistor had a second, positive loop through the slave and the line transistor, and from a cold start Newton wandered between its states. The hints were tt values and pointed away from the solution elsewhere.
 
-## Fix
+## The bias now
 
-- `rshunt=1e12` in the sign-off options, 1 Tohm from every node to ground, which keeps gmin stepping finite.
-- `.nodeset` hints in the fixture for the bias loop and the comparator, near the tt solution with cmp low. Inside the hysteresis band the hint picks the cmp-low state, as a comparator coming from a lower code would hold it.
-- The search over operating points reloads the circuit for each code (alterparam and reset).
+The master is diode-connected and the drop resistor is gone (see the note "Bias: master leg and start-up time"), so the bias block has one solution for each code. `signoff sim signoff/cloak.toml soa --corner C` and the drift bench at all four corners converge without hints (schematic). The first Newton iteration from a cold start still prints "The temperature limiting function received NaN" once, and dynamic gmin stepping then completes. The message does not void a run.
 
-After the fix every small-signal bench runs at tt with no gmin stepping at all.
+## The comparator state
 
-## Still open
+The comparator has hysteresis, so inside its band both output states are stable, and a cold operating point lands in either one. The transient search does not: each decision starts from the state that the previous decision left. The search over operating points now follows that history.
 
-Operating points at 85 C with the tt and ff models still fail at some codes: the drift bench at tt and ff_cold, and the soa_hot bench at ff_cold (`signoff sim signoff/cloak.toml soa_hot --corner ff_cold`). The same benches converge with the ss models at 85 C. Stepping the temperature up from a converged point in 20 C steps failed at 60 C at tt.
+- A bench current source (`iforce`) on the preamp output d2 holds the comparator in the previous decision's state at the operating point: +50 uA for cmp high, -50 uA for cmp low.
+- A 10 ns transient releases it to zero between 1 and 3 ns and lets the comparator decide, and the search reads cmp at the end.
+- The first trial starts from cmp low, because at power-up the stage-1 tail comes up after the replica.
+
+A DC sweep of iforce down to zero did the same in most cases, but where the comparator has to flip the sweep has no solution to step to. In one mismatch sample of tools/trim_mismatch.py the sweep stopped there with "Timestep too small", and the search read the last point, still under the holding current, and kept a bit that it should have cleared.
+
+At tt the last trial (code 1001) lies within a fraction of a millivolt of the trip, where the previous decision's state decides it. Released from cmp high, which the trial of 1010 left, the search ends on 1000, as the transient search does.
+
+| Corner | Code from the transient search (trim bench) | Code from the search over operating points (soa bench) |
+|---|---|---|
+| tt | 1000 | 1000 |
+| ss_hot | 1100 | 1100 |
+| ss_cold | 1001 | 1001 |
+| ff_cold | 0111 | 0111 |
+
+The drift bench runs the same search at -20 C and at 85 C and holds the code found at one end while it measures the other.

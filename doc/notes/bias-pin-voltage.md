@@ -1,19 +1,18 @@
-# Bias: iref pin voltage and the beta helper
+# Bias: iref pin voltage
 
-The master npn13G2 (Nx=1) carries iref with its emitter on the replica resistor, so its base sits at about 1.14 V at tt and 1.20 V at ss_cold. The helper that drives this base sets the pin voltage, and the pin must stay at or below about 1.95 V at ss_cold to leave 0.4 V for a PMOS source on vcc.
+The pin is the base and collector of the diode-connected master, so it sits one VBE above the replica drop: about 1.14 V at tt and 1.23 V at ss_cold. A PMOS source on vcc then has more than 1.1 V of headroom at every corner, against the 0.4 V that the row iref_headroom asks for.
 
-## First sizing
+## First cut
 
-We first used a thick-oxide NMOS follower (sg13_hv_nmos, W=40u, L=1u) as the helper, expecting one VGS of about 0.7 V. Its body sits on gnd while its source is at the master base, and the body effect raised VGS to 0.98 V. The pin reached 2.08 V at tt (bias_op.sp, an uncommitted block testbench), and the bench's hv PMOS mirror delivered only 90 uA.
+The first-cut master was driven by a beta helper on the pin. A thick-oxide NMOS follower as the helper put the pin at 2.08 V at tt, because of its body effect, and an npn13G2 helper with its emitter 0.22 V below the master base across a drop resistor brought it to 1.69 V at tt and 1.84 V at ss_cold. Those figures come from block decks of the first cut that were never committed, and no committed deck can make them again. The drop resistor made the master loop slow (see "Bias: master leg and start-up time"), and the helper is gone.
 
-## Fix
+## Now
 
-The helper is now an npn13G2 whose emitter sits about 0.22 V below the master base, across a 5 kohm rppd (xrdrop) that carries the difference between the line current and the master-base sink. A 216 fF cmim across the resistor keeps the loop's second pole high. The helper collector hangs on vcch (1 kohm below vcc), which keeps its VCE under 1.6 V at 2.625 V.
-
-| Corner | Pin voltage | Pin current from the hv PMOS mirror |
+| Corner | vcc less the pin voltage (iref_headroom) | Pin current |
 |---|---|---|
-| tt | 1.69 V | 99.7 uA |
-| ss_cold | 1.84 V | 99.2 uA |
-| ff_cold | 1.80 V | 99.8 uA |
+| tt | 1.358 V | 99.93 uA |
+| ss_hot | 1.245 V | 99.80 uA |
+| ss_cold | 1.149 V | 99.79 uA |
+| ff_cold | 1.478 V | 100.03 uA |
 
-Figures are from bias_op.sp, bias_op_ss_cold.sp and bias_op_ff_cold.sp (operating point, code 1000).
+From `signoff sim signoff/cloak.toml trim --corner C --samples 0` (schematic), averaged over the trim window.

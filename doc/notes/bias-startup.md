@@ -1,14 +1,32 @@
-# Bias: start-up overshoot of the master loop
+# Bias: power-up in ngspice
 
-The line transistor Qa (xqa) is fed from a PMOS mirror and returns its current into the master base node vm. In steady state the sinks on vm and on the helper emitter take that current away, and the helper sources the rest.
+Every transient bench with the search (trim, chain, ripple, slowramp) starts with `uic` from every node at 0 V, ramps vcc to the corner's supply in 10 ns (slowramp climbs slowly instead), clocks the search with a 1 GHz sine through the kit buffer, and runs at reltol 5e-4. Each of these mends one way in which the power-up stopped in ngspice with "Timestep too small".
 
-## First sizing
+## Stage-2 pair in a 2 ns ramp
 
-With NMOS sinks from the common gate line vn, a vcc ramp of 5 ns (search_tt.sp and dbg.sp, an uncommitted block testbench, tt) drove vm to 1.8 V and the replica node to 0.97 V about 20 ns into the run. The master saturated, the pin fell to 0.8 V, and ngspice stopped with "timestep too small" in xqm. The vn line has about 1 pF of gate and charges from 27 uA, so the sinks lagged the PMOS sources by tens of ns, and during that time Qa pushed its whole current into vm.
+In the first cut vcc rose in 2 ns. `signoff sim signoff/cloak.toml trim --corner tt --samples 30` left 10 of 30 samples without a value, and every ff_cold run with vcc ramping before reset stopped between 1.6 and 2.0 ns in xq2p. In sample 2 at tt (first-cut schematic) the stage-1 collectors follow vcc through their load coils, the 0.4 pF interstage capacitors drive about 0.5 mA into the 1.67 kohm stage-2 base strings, and the stage-2 bases reach 0.92 V while the line is at 0.66 V and the cascode base is still at 0.54 V. xq2p is then forward biased at both junctions and its self-heating model stalls.
 
-## Fix
+The supply now ramps in 10 ns (parameter `ramp` in benches/powerup.sp), which cuts that current five times. A regulator on the board ramps in microseconds, so 10 ns is still the harder case, and it keeps the chain bench short.
 
-- The vm and helper-emitter sinks are now rppd resistors (xrsink, xrsink2), which conduct as soon as the nodes rise.
-- Every sink on vn now uses L=1u at half the width, which cuts the gate load on vn by four.
+## Operating point at vcc = 0 V
 
-The search deck now runs to the end, but the master loop still settles slowly. ready rises at 30.7 ns, when the line is not yet at its final value, and the first decisions are taken on a moving bias. This is still open (see the bias and comparator report).
+The operating point at the start of the transient, with vcc at 0 V and every HBT at zero current, did not converge at ss_cold and ff_cold: dynamic and true gmin stepping, source stepping and the transient operating point all failed. The first cut passed there only because its fixture carried `.nodeset` hints. The benches now start from `uic`, which is the state of an unpowered chip. Logic levels inside the IP start at 0 V too, so ready is high for the first 2 ns or so until the weak pull-up on n3 has charged it. With late_vcc 1 the logic is already out of reset then, and it returns to reset when ready falls, as it must.
+
+## Clock edges during the ramp
+
+A pulse source puts an ngspice breakpoint on each clock edge. At those breakpoints, during the ramp and mostly at -20 C, runs stopped on HBTs that the ramp drives into saturation: the mixer's RF pair (its LO bias lags vcc through its decoupling while the mixer line is already up), the line follower Qb, and the slave. The same runs pass with the kit's self-heating switched off, which the benches do not do. In the 30-sample run at tt on the pulse clock, samples 1, 10, 14 and 18 stopped between 9.1 and 12.6 ns (`signoff sim signoff/cloak.toml trim --corner tt --samples 30` at the commit before the sine clock). The clock is now a sine into the kit buffer in the search, which squares it up without breakpoints, and those four samples then run to the end.
+
+Two other changes were tried and left out. A 1 kohm and 1.9 pF filter on the mixer line kept the RF pair out of saturation, but it slowed the line's recovery after a kick (kick_decay 1.11 at tt). A 20 ns ramp avoided the stops as well, but it delayed done by about 8 ns.
+
+The runs with the search use reltol 5e-4 (benches/search.sp). With the pulse clock, reltol 1e-4 stopped at the clock edges described above, and at 1e-3 one run at ss_cold stopped on a DAC step in mid-search instead.
+
+## Results
+
+| Corner | done, late_vcc 0 / 1 | Code | Error after trim, late_vcc 0 / 1 | CPU time of one trim run |
+|---|---|---|---|---|
+| tt | 73.6 / 75.6 ns | 1000 | 0.50 / 0.50% | 75 s |
+| ss_hot | 75.6 / 77.6 ns | 1100 | 0.81 / 0.81% | 55 s |
+| ss_cold | 84.6 / 86.6 ns | 1001 | 0.90 / 0.90% | 51 s |
+| ff_cold | 71.5 / 73.5 ns | 0111 | 1.14 / 1.14% | 67 s |
+
+From `signoff sim signoff/cloak.toml trim --corner C --samples 0` (schematic). The CPU time is ngspice's total analysis time of the run with late_vcc 0. In the first cut done rose at 95.7 ns at tt, and a trim run took about 2.5 minutes.

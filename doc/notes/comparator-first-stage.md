@@ -18,4 +18,4 @@ The mirror is now W=40u, L=2u, and the second stage is W=20u, L=2u, so the mirro
 
 The remaining offset of +1.5 mV (0.43 % of 0.35 V) is systematic. It comes from the load and current ratio of the second stage and takes up half of the 0.8 % offset budget, so it should be removed before the mismatch run.
 
-The mirror-loaded first stage described here was later replaced by a low-gain preamp with resistive loads (see the note "Comparator: hysteresis and decision time").
+The mirror-loaded first stage described here was later replaced by a low-gain preamp with resistive loads (see the note "Comparator: hysteresis and decision time"). The figures in this note come from block decks of the first sizing that were never committed, and no committed deck can make them again.
