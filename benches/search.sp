@@ -1,12 +1,6 @@
 * signoff replaces $ROOT with the project root, where make rtl leaves the logic
 * compiled for Icarus.
 
-* Newton tolerance of the runs with the search. At reltol 1e-4 the power-up stops
-* with 'timestep too small' at clock edges at -20 C, while HBTs are saturated on
-* the way up and their self-heating is on. At 1e-3 a run at ss_cold stopped on a
-* DAC step instead. 5e-4 runs at every corner.
-.option reltol=5e-4
-
 .model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 .model search_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 .model search_dac dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
