@@ -9,13 +9,14 @@ rlo_n lon_board 0 50
 
 .save v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vddl) v(vcc) v(iref) i(viref)
 + i(l.xdut.xlna.xle1p.l1) i(l.xdut.xlna.xle1n.l1) i(l.xdut.xlna.xle2p.l1) i(l.xdut.xlna.xle2n.l1)
-.tran 10p 96n 0 10p uic
+.param tmax=100p
+.tran 10p 93n 0 {tmax} uic
 
 .control
 echo "setup: ratio1 50"
 echo "setup: ratio2 60"
-echo "setup: window_start 92e-9"
-echo "setup: window_stop 96e-9"
+echo "setup: window_start 90e-9"
+echo "setup: window_stop 93e-9"
 echo "setup: search_after 4e-9"
 echo "setup: untrimmed_span 2e-9"
 run

@@ -89,7 +89,7 @@ def header(family, seed):
         suffix = "_mismatch" if name in FAMILIES[family] else ""
         lines.append(f".lib {models}/corner{name}.lib {section}{suffix}")
     lines += [f".lib {models}/cornerDIO.lib dio_tt", f".include {models}/sg13g2_bondpad.lib",
-              f".option seed={seed} reltol=1e-4 method=gear rshunt=1e12", ".temp 27",
+              f".option seed={seed} reltol=5e-4 method=gear rshunt=1e12", ".temp 27",
               ".param vdd=2.5", ".param vddl=1.2"]
     return lines
 

@@ -32,3 +32,9 @@ At tt the last trial (code 1001) lies within a fraction of a millivolt of the tr
 | ff_cold | 0111 | 0111 |
 
 The drift bench runs the same search at -20 C and at 85 C and holds the code found at one end while it measures the other.
+
+## Checks
+
+Every small-signal bench and the drift and soa_hot benches ran at the four corners without a failed operating point (`signoff sim signoff/cloak.toml match noise stability ground soa soa_hot drift --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, schematic). Their searches end on the codes of the table above. The drift bench ends on 1001 at -20 C and 1100 at 85 C with the ss models, which are the codes of ss_cold and ss_hot.
+
+With 30 mismatch samples the ground bench gives a value in every sample, and the largest gain shift is 0.022 dB, in sample 20 (`signoff sim signoff/cloak.toml ground --corner tt --samples 30`, schematic).

@@ -18,15 +18,15 @@ A pulse source puts an ngspice breakpoint on each clock edge. At those breakpoin
 
 Two other changes were tried and left out. A 1 kohm and 1.9 pF filter on the mixer line kept the RF pair out of saturation, but it slowed the line's recovery after a kick (kick_decay 1.11 at tt). A 20 ns ramp avoided the stops as well, but it delayed done by about 8 ns.
 
-The runs with the search use reltol 5e-4 (benches/search.sp). With the pulse clock, reltol 1e-4 stopped at the clock edges described above, and at 1e-3 one run at ss_cold stopped on a DAC step in mid-search instead.
+Every bench runs at reltol 5e-4 (the [spice] options of signoff/cloak.toml). With the pulse clock, reltol 1e-4 stopped at the clock edges described above, and at 1e-3 one run at ss_cold stopped on a DAC step in mid-search instead. At 1e-4 the kick bench at ss_cold also stopped on its first step after the operating point (`signoff sim signoff/cloak.toml kick --corner ss_cold`, schematic), and at 5e-4 it runs.
 
 ## Results
 
 | Corner | done, late_vcc 0 / 1 | Code | Error after trim, late_vcc 0 / 1 | CPU time of one trim run |
 |---|---|---|---|---|
-| tt | 73.6 / 75.6 ns | 1000 | 0.50 / 0.50% | 75 s |
-| ss_hot | 75.6 / 77.6 ns | 1100 | 0.81 / 0.81% | 55 s |
-| ss_cold | 84.6 / 86.6 ns | 1001 | 0.90 / 0.90% | 51 s |
-| ff_cold | 71.5 / 73.5 ns | 0111 | 1.14 / 1.14% | 67 s |
+| tt | 73.6 / 75.6 ns | 1000 | 0.50 / 0.50% | 24 s |
+| ss_hot | 75.7 / 77.6 ns | 1100 | 0.81 / 0.81% | 22 s |
+| ss_cold | 84.7 / 86.6 ns | 1001 | 0.90 / 0.90% | 22 s |
+| ff_cold | 71.6 / 73.5 ns | 0111 | 1.14 / 1.14% | 38 s |
 
-From `signoff sim signoff/cloak.toml trim --corner C --samples 0` (schematic). The CPU time is ngspice's total analysis time of the run with late_vcc 0. In the first cut done rose at 95.7 ns at tt, and a trim run took about 2.5 minutes.
+From `signoff sim signoff/cloak.toml trim --corner C --samples 0` (schematic), with the 100 ps maximum step and trtol 7 of "Run time of the transient benches". The CPU time is ngspice's total analysis time of the run with late_vcc 0. In the first cut done rose at 95.7 ns at tt, and a trim run took about 2.5 minutes.
