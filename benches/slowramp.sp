@@ -33,7 +33,8 @@ xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done
 
 .save v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vddl) v(vcc) v(ready_out) i(viref)
 + i(l.xdut.xlna.xle1p.l1) i(l.xdut.xlna.xle1n.l1) i(l.xdut.xlna.xle2p.l1) i(l.xdut.xlna.xle2n.l1)
-.tran 10p 200n 0 10p uic
+.param tmax=100p
+.tran 10p 200n 0 {tmax} uic
 
 .control
 echo "setup: ratio1 50"
