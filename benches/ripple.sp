@@ -3,10 +3,10 @@ ripple: conversion gain at 57, 59, 61, 63 and 66 GHz RF after one trim search, 5
 .include benches/powerup.sp
 
 * TONES
-* One search, then five 3 ns segments: 2 ns to settle and a 1 ns window each.
+* One search, then five 1.5 ns segments: 0.5 ns to settle and a 1 ns window each.
 * The LO follows the RF 5 GHz below it, so the IF stays at 5 GHz. As in the
 * chain bench, the tones start after the search and vpace holds the steps.
-.param prf_dbm=-40 plo_dbm=0 tstep=0.5p first=92n segment=3n
+.param prf_dbm=-40 plo_dbm=0 first=89n segment=1.5n pace_hz=280G
 .param emf_rf={sqrt(800m*pow(10, prf_dbm/10))} emf_lo={sqrt(800m*pow(10, plo_dbm/10))}
 .func rf_hz(t) {t < first+segment ? 57e9 : t < first+2*segment ? 59e9 : t < first+3*segment ? 61e9 : t < first+4*segment ? 63e9 : 66e9}
 .func on(t) {t >= first ? 1 : 0}
@@ -18,20 +18,21 @@ blo_p lo_source_p 0 v = {emf_lo/2} * on(time) * sin(2*pi*(rf_hz(time)-5e9)*time)
 blo_n lo_source_n 0 v = {-emf_lo/2} * on(time) * sin(2*pi*(rf_hz(time)-5e9)*time)
 rlo_p lo_source_p lop_board 50
 rlo_n lo_source_n lon_board 50
-vpace pace 0 pulse(0 1 {first} {tstep} {tstep} 0 {2*tstep})
-rpace pace 0 1k
+vpace pace 0 sin(0 1 {pace_hz} {first})
+cpace pace 0 1p
 
 .save v(ifp_load) v(ifn_load) v(vsupply) i(vsupply_source) v(done) v(vddl)
-.tran 10p 107n 0 10p uic
+.param tmax=100p
+.tran 10p 96.5n 0 {tmax} uic
 
 .control
 echo "setup: tone 57e9 59e9 61e9 63e9 66e9"
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm -40"
-echo "setup: window_start 94e-9"
-echo "setup: window_stop 95e-9"
-echo "setup: settle 2e-9"
-echo "setup: segment 3e-9"
+echo "setup: window_start 89.5e-9"
+echo "setup: window_stop 90.5e-9"
+echo "setup: settle 0.5e-9"
+echo "setup: segment 1.5e-9"
 run
 let psupply = -v(vsupply) * i(vsupply_source)
 wrdata chain.dat v(ifp_load) v(ifn_load) psupply v(done) v(vddl)
