@@ -63,5 +63,6 @@ foreach phase 1 2
     echo "hot_trim_cold_pct = $&worst"
   end
 end
+rusage totalcputime
 .endc
 .end
