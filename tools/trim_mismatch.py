@@ -115,9 +115,15 @@ def spiceinit(folder):
 
 
 def figures_of(log):
-    if re.search(r"simulation\(s\) aborted|Timestep too small|^Error", log, re.M):
+    # A sweep of ishift can stop where the comparator jumps. That voids the offset
+    # of the sample, not its search or its operating points.
+    sweeps_failed = len(re.findall(r"dc simulation\(s\) aborted", log))
+    points_failed = len(re.findall(r"operating point could not be simulated", log))
+    if re.search(r"tran simulation\(s\) aborted|TRAN:  Timestep too small", log) or points_failed > sweeps_failed:
         return None
     found = {name: float(value) for name, value in re.findall(r"^FIGURE (\w+) (\S+)$", log, re.M)}
+    if sweeps_failed:
+        found.pop("offset", None)
     if not {"code", "stage1", "stage2", "untrimmed1", "untrimmed2"} <= set(found):
         return None
     found["untrimmed"] = max(abs(found.pop("untrimmed1")), abs(found.pop("untrimmed2")))

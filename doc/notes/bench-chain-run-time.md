@@ -1,16 +1,54 @@
-# Run time of the chain and ripple benches
+# Run time of the transient benches
 
-A time point of the whole IP costs about 7 ms in ngspice at tt: about 1.9 ms for the RF chain, 1.9 ms for the MOS devices of the bias and the comparator, and about 3 ms for the Icarus co-simulation of the search, which is called at every step. These were measured on 30 ns runs of the trim deck with the parts removed one at a time.
+A time point of the whole IP costs about 7 ms in ngspice at tt: about 1.9 ms for the RF chain, 1.9 ms for the MOS devices of the bias and the comparator, and about 3 ms for the Icarus co-simulation of the search, which is called at every step. These were measured on 30 ns runs of the trim deck with the parts removed one at a time, in the first cut.
+
+Every transient bench with the search (trim, chain, ripple, slowramp) now runs the search with a 100 ps maximum step at trtol 7, and the chain and ripple benches hold the step near 0.25 ps under their tones with vpace. The tones start at 89 ns.
 
 ## First cut
 
-The first chain bench ran both tones from time zero with a 0.5 ps maximum step, because ngspice holds one maximum step over a whole transient. The search ends near 96 ns at tt, so the run needed about 204,000 points, or about 24 minutes. It was stopped after 17 minutes.
+The first chain bench ran both tones from time zero with a 0.5 ps maximum step, because ngspice holds one maximum step over a whole transient. The search ended near 96 ns at tt, so the run needed about 204,000 points, or about 24 minutes. It was stopped after 17 minutes. The tones were then moved to 99 ns, with a pulse source (vpace) meant to hold the step under them, and the chain ran in 3 minutes 41 seconds at tt and the ripple bench in 8 minutes 6 seconds.
 
-## Fix
+## Step during the search
 
-- The tones start at 99 ns, after the search is done, so the search takes the coarse steps of the trim bench.
-- A bench-only pulse source (vpace, into 1 kohm) starts with the tones and has an edge every tstep, so its breakpoints hold every step in the tone segments to 0.5 ps or less.
-- The chain now runs in 3 minutes 41 seconds at tt (39,136 points) and the ripple bench, with five segments, in 8 minutes 6 seconds.
-- Halving tstep to 0.25 ps moved the conversion gain from 35.0666 dB to 35.0667 dB at tt (`signoff sim signoff/cloak.toml chain --corner tt --at tstep=0.25p`).
+ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, and the 10 ps maximum step of the first benches then set nearly every step of the search. A trim run at tt took 10,044 points and 34,689 Newton iterations. With `set xtrtol=7` (in the [spice] init of signoff/cloak.toml) and a 100 ps maximum step it takes 1,405 points and 8,476 iterations, with the same code and done time.
 
-The search still takes 96 ns because ready rises only about 45 ns after vcc, while the master loop settles. A faster master loop would shorten every transient bench.
+| Maximum step, trtol | Error after trim at tt, late_vcc 0 | done |
+|---|---|---|
+| 10 ps, 1 | 0.5004% | 73.56 ns |
+| 50 ps, 7 | 0.5007% | 73.60 ns |
+| 100 ps, 7 | 0.5011% | 73.61 ns |
+
+From `signoff sim signoff/cloak.toml trim --corner tt --samples 0 --at tmax=50p` and the same run at the default, and for the first line the same deck at the commit before the change (schematic). The codes, done times and errors at the other three corners moved by less than 0.01% (see "Bias: power-up in ngspice").
+
+## Step under the tones
+
+The first cut's vpace was a pulse with zero width, and ngspice 45 sets no breakpoints for it, so it never held the step. Under the tones the step was set by truncation error alone: about 0.33 ps at trtol 1 and 0.75 ps at trtol 7. At 0.75 ps gear integration loses 0.7 dB of conversion gain (34.53 dB against 35.20 dB at trtol 1, tt).
+
+vpace is now a sine across a 1 pF bench capacitor, with its own node, from the start of the tones. Its truncation error holds the step to about 0.07/pace_hz.
+
+| pace_hz | Points per run | Conversion gain at tt |
+|---|---|---|
+| 140 GHz | 4,355 | 35.077 dB |
+| 200 GHz | 5,531 | 35.185 dB |
+| 280 GHz | 7,196 | 35.219 dB |
+| 560 GHz | 13,070 | 35.231 dB |
+
+From `signoff sim signoff/cloak.toml chain --corner tt --samples 0 --at pace_hz=140G,200G,280G,560G` (schematic). The benches use 280 GHz, where halving the step moves the gain by 0.012 dB.
+
+## Tone timing
+
+- The IF settles within 0.5 ns of the start of the tones and of each frequency step: the gain taken from 0.5 ns and from 1 ns after the start differs by less than 0.02 dB at every tone at tt. Each tone now has 0.5 ns to settle and a 1 ns window.
+- The tones start at 89 ns. done rises at 84.7 ns at ss_cold, the latest corner, which leaves 4.3 ns against the 2 ns of the rows search_margin and search_margin_ripple.
+- The trim window runs from 90 to 93 ns, 3.4 ns after done at ss_cold with late_vcc 1.
+
+## CPU time at tt
+
+| Bench | Before | Now |
+|---|---|---|
+| trim | 63 s | 25 s |
+| chain | about 120 s | 77 s |
+| ripple | | |
+| slowramp | 112 s | 39 s |
+| drift | | |
+
+ngspice's total analysis time of one run at tt, from the runs above and from `signoff sim signoff/cloak.toml chain ripple slowramp drift --corner tt --samples 0` (schematic). The trim bench runs three times at each corner and 30 times in the mismatch run.

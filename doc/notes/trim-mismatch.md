@@ -15,20 +15,30 @@ tools/trim_mismatch.py runs the search over operating points of benches/opsearch
 
 | Mismatch in | Runs | Untrimmed error | Comparator offset | Replica ratio | Pin to master | Stage 2 against 1 | Worst error after trim |
 |---|---|---|---|---|---|---|---|
-| every family | | | | | | | |
-| HBT | | | | | | | |
-| resistors | | | | | | | |
-| MOS | | | | | | | |
-| capacitors | | | | | | | |
+| every family | 30 | 2.04 / 1.44 | -0.22 / 0.45 | 0.02 / 0.22 | -0.02 / 0.00 | 0.86 / 0.98 | 3.73 |
+| HBT | 30 | 2.10 / 1.35 | -0.15 / 0.00 | 0.00 / 0.00 | -0.02 / 0.00 | 0.82 / 1.01 | 2.97 |
+| resistors | 30 | 0.52 / 0.16 | -0.12 / 0.04 | 0.00 / 0.19 | -0.02 / 0.00 | 0.49 / 0.22 | 0.86 |
+| MOS | 30 | 0.78 / 0.42 | -0.20 / 0.44 | 0.00 / 0.00 | -0.02 / 0.00 | 0.47 / 0.00 | 1.63 |
+| capacitors | 30 | 0.50 / 0.00 | -0.15 / 0.00 | 0.00 / 0.00 | -0.02 / 0.00 | 0.47 / 0.00 | 0.50 |
 
-`python3 tools/trim_mismatch.py --samples 30 --jobs 2`
+From `python3 tools/trim_mismatch.py --samples 30 --jobs 2` (schematic). The untrimmed error is the larger of the two stages' errors at code 1000. In 4 of the 150 runs the sweep of the comparator's trips stopped where the comparator jumps, so the offset column leaves those samples out.
+
+- The HBTs carry most of the error. Each npn13G2 instance draws its own area, and stage 2 against stage 1 spreads by 1.0% at one sigma, which the search cannot see because it senses stage 1 only.
+- The sense chain adds little: 0.45% at one sigma from the comparator's MOS pair and 0.22% from the replica resistors. The pin current reaches the master to within 0.02%.
+- The worst of the 30 samples has 1.27% of margin against 5%, so the design is left as it is. Lowering the spread of stage 2 against stage 1 would need larger or more finely matched devices in the LNA core.
+
+The search over operating points ends on the same code as the transient search in 24 of the 30 samples, and one LSB higher in the other 6 (samples 2, 5, 8, 20, 24 and 27). These six have not been traced yet. The transient search's comparator also sees the tail move during each code step, which the search over operating points leaves out. The small-signal benches in a mismatch run can therefore sit one LSB (1.5%) away from the transient search's code in some samples.
 
 ## Transient mismatch run
 
 | Figure | Value |
 |---|---|
-| samples that gave a value | |
-| worst error after trim | |
-| untrimmed error, mean and 3 sigma | |
+| samples that gave a value | 30 of 30 |
+| worst error after trim | 3.73% (sample 28, code 1100) |
+| error after trim, mean and sigma | 1.33%, 0.88% |
+| untrimmed error, mean and sigma | 2.04%, 1.44% |
+| final codes | 0110 once, 0111 six times, 1000 twelve times, 1001 eight times, 1100 three times |
 
-From `signoff sim signoff/cloak.toml trim --corner tt --samples 30` (schematic).
+From `signoff sim signoff/cloak.toml trim --corner tt --samples 30` (schematic). The same run with the 10 ps step of the earlier benches gave the same worst sample and figure.
+
+The worst samples are set by stage 2. In sample 28 stage 1 ends 0.87% high and stage 2 3.73% high. Sample 25 ends on code 1000, with stage 1 1.31% low and stage 2 3.10% low. No sample ends worse than before trim by more than 0.01%, and those that come close end on code 1000, where the trim leaves the tails as they were.
