@@ -22,15 +22,15 @@ cpace pace 0 1p
 
 .save v(ifp_load) v(ifn_load) v(vsupply) i(vsupply_source) v(done) v(vddl)
 .param tmax=100p
-.tran 10p 90.5n 0 {tmax} uic
+.tran 10p 89.9n 0 {tmax} uic
 
 .control
 echo "setup: tone 61e9"
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm -40"
-echo "setup: window_start 89.5e-9"
-echo "setup: window_stop 90.5e-9"
-echo "setup: settle 0.5e-9"
+echo "setup: window_start 89.3e-9"
+echo "setup: window_stop 89.9e-9"
+echo "setup: settle 0.3e-9"
 echo "setup: segment 0"
 run
 let psupply = -v(vsupply) * i(vsupply_source)

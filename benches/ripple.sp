@@ -3,10 +3,11 @@ ripple: conversion gain at 57, 59, 61, 63 and 66 GHz RF after one trim search, 5
 .include benches/powerup.sp
 
 * TONES
-* One search, then five 1.5 ns segments: 0.5 ns to settle and a 1 ns window each.
+* One search, then five 0.9 ns segments: 0.3 ns to settle and a window of three
+* IF periods each.
 * The LO follows the RF 5 GHz below it, so the IF stays at 5 GHz. As in the
 * chain bench, the tones start after the search and vpace holds the steps.
-.param prf_dbm=-40 plo_dbm=0 first=89n segment=1.5n pace_hz=280G
+.param prf_dbm=-40 plo_dbm=0 first=89n segment=0.9n pace_hz=280G
 .param emf_rf={sqrt(800m*pow(10, prf_dbm/10))} emf_lo={sqrt(800m*pow(10, plo_dbm/10))}
 .func rf_hz(t) {t < first+segment ? 57e9 : t < first+2*segment ? 59e9 : t < first+3*segment ? 61e9 : t < first+4*segment ? 63e9 : 66e9}
 .func on(t) {t >= first ? 1 : 0}
@@ -23,16 +24,16 @@ cpace pace 0 1p
 
 .save v(ifp_load) v(ifn_load) v(vsupply) i(vsupply_source) v(done) v(vddl)
 .param tmax=100p
-.tran 10p 96.5n 0 {tmax} uic
+.tran 10p 93.5n 0 {tmax} uic
 
 .control
 echo "setup: tone 57e9 59e9 61e9 63e9 66e9"
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm -40"
-echo "setup: window_start 89.5e-9"
-echo "setup: window_stop 90.5e-9"
-echo "setup: settle 0.5e-9"
-echo "setup: segment 1.5e-9"
+echo "setup: window_start 89.3e-9"
+echo "setup: window_stop 89.9e-9"
+echo "setup: settle 0.3e-9"
+echo "setup: segment 0.9e-9"
 run
 let psupply = -v(vsupply) * i(vsupply_source)
 wrdata chain.dat v(ifp_load) v(ifn_load) psupply v(done) v(vddl)

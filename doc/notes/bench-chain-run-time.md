@@ -22,7 +22,7 @@ From `signoff sim signoff/cloak.toml trim --corner tt --samples 0 --at tmax=50p`
 
 ## Step under the tones
 
-The first cut's vpace was a pulse with zero width, and ngspice 45 sets no breakpoints for it, so it never held the step. Under the tones the step was set by truncation error alone: about 0.33 ps at trtol 1 and 0.75 ps at trtol 7. At 0.75 ps gear integration loses 0.7 dB of conversion gain (34.53 dB against 35.20 dB at trtol 1, tt).
+The first cut's vpace was a pulse with zero width, and ngspice 45 sets no breakpoints for it, so it never held the step. Under the tones the step was set by truncation error alone, about 0.75 ps at trtol 7, where gear integration loses 0.7 dB of conversion gain at tt (34.53 dB against 35.23 dB with the finest pace below).
 
 vpace is now a sine across a 1 pF bench capacitor, with its own node, from the start of the tones. Its truncation error holds the step to about 0.07/pace_hz.
 
@@ -33,11 +33,21 @@ vpace is now a sine across a 1 pF bench capacitor, with its own node, from the s
 | 280 GHz | 7,196 | 35.219 dB |
 | 560 GHz | 13,070 | 35.231 dB |
 
-From `signoff sim signoff/cloak.toml chain --corner tt --samples 0 --at pace_hz=140G,200G,280G,560G` (schematic). The benches use 280 GHz, where halving the step moves the gain by 0.012 dB.
+From `signoff sim signoff/cloak.toml chain --corner tt --samples 0 --at pace_hz=140G,200G,280G,560G` (schematic), with the tones from 89 ns and a 1 ns window 0.5 ns after them. With `--at pace_hz=1G`, which holds no step, the gain is 34.531 dB.
+
+The ripple figure needs the fine step more than the gain does, because the loss grows with frequency and the corners' top tone sets the ripple. At ss_hot, the corner with the largest ripple, the ripple bench with 1.5 ns segments gives:
+
+| pace_hz | Ripple at ss_hot | Gain at 66 GHz | CPU time |
+|---|---|---|---|
+| 140 GHz | 2.96 dB | 26.31 dB | |
+| 280 GHz | 2.54 dB | 26.92 dB | 434 s |
+| 560 GHz | 2.41 dB | 27.08 dB | 602 s |
+
+From `signoff sim signoff/cloak.toml ripple --corner ss_hot --samples 0 --at pace_hz=140G,560G` and the same run at the default (schematic), at the commit that brought vpace. The benches use 280 GHz. Halving the step there still moves the ripple by 0.13 dB, and the coarser step overstates it at ss_hot and ss_cold, where the top tone has the lowest gain. At tt and ff_cold the top tone is not the lowest, and the coarser step understates the ripple by about as much, with more than 1.3 dB of margin left.
 
 ## Tone timing
 
-- The IF settles within 0.5 ns of the start of the tones and of each frequency step: the gain taken from 0.5 ns and from 1 ns after the start differs by less than 0.02 dB at every tone at tt. Each tone now has 0.5 ns to settle and a 1 ns window.
+- The IF settles within 0.3 ns of the start of the tones and of each frequency step. In the ripple bench at all four corners with 1.5 ns segments (`signoff sim signoff/cloak.toml ripple --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at the commit that brought vpace), the gain from a 0.6 ns window that starts 0.3 ns after each step lies within 0.006 dB of the gain from a 1 ns window that starts 0.5 ns after it, at every tone. Each tone now has 0.3 ns to settle and a window of three IF periods (0.6 ns).
 - The tones start at 89 ns. done rises at 84.7 ns at ss_cold, the latest corner, which leaves 4.3 ns against the 2 ns of the rows search_margin and search_margin_ripple.
 - The trim window runs from 90 to 93 ns, 3.4 ns after done at ss_cold with late_vcc 1.
 
@@ -46,9 +56,9 @@ From `signoff sim signoff/cloak.toml chain --corner tt --samples 0 --at pace_hz=
 | Bench | Before | Now |
 |---|---|---|
 | trim | 63 s | 25 s |
-| chain | about 120 s | 77 s |
-| ripple | | |
+| chain | about 120 s | 61 s |
+| ripple | 486 s (first cut) | 240 s |
 | slowramp | 112 s | 39 s |
-| drift | | |
+| drift | | 39 s |
 
-ngspice's total analysis time of one run at tt, from the runs above and from `signoff sim signoff/cloak.toml chain ripple slowramp drift --corner tt --samples 0` (schematic). The trim bench runs three times at each corner and 30 times in the mismatch run.
+ngspice's CPU time of one run at tt, from `signoff sim signoff/cloak.toml trim chain ripple slowramp drift --corner tt --samples 0` (schematic). The first column is from the same benches at the commit before these changes, except the ripple bench, which had not run there since the first cut. The trim bench runs three times at each corner and 30 times in the mismatch run, where a run takes 26 s on average. The tones under vpace cost about 40 s per ns of simulated time, so the ripple bench remains the longest.

@@ -25,8 +25,17 @@ The trip lies at 2 VBE plus the copy times R. It follows 2 VBE, as the headroom 
 | tt | 2.154 V | 2.075 V | 79 mV |
 | ss_hot | 2.085 V | 1.997 V | 87 mV |
 | ss_cold | 2.321 V | 2.241 V | 80 mV |
-| ff_cold | 2.203 V | 2.133 V | 70 mV |
+| ff_cold | 2.202 V | 2.132 V | 70 mV |
 
 From the block testbench benches/blocks/ready_trips.sp (`signoff sim benches/blocks/blocks.toml ready_trips --corner C`, schematic), which sweeps vcc at 1 mV/ns up to the corner's supply and back.
 
-The rising trip lies above the vcc at which the LNA stack runs out of headroom, and at ss_cold 54 mV below the 2.375 V supply. In the slowramp bench, which climbs at 3 mV/ns, ready rises at 2.357 V at ss_cold. The spread of the trip in the mismatch run is not measured yet, so the margin at ss_cold against mismatch is open. The slowramp bench holds vcc just above the rising trip through the whole search at each corner (row slow_ramp_trim).
+The rising trip lies above the vcc at which the LNA stack runs out of headroom, and at ss_cold 54 mV below the 2.375 V supply. In the slowramp bench, which climbs at 3 mV/ns, ready rises at 2.357 V at ss_cold. The spread of the trip in the mismatch run is not measured yet, so the margin at ss_cold against mismatch is open. The slowramp bench holds vcc just above the rising trip through the whole search at each corner (row slow_ramp_trim) and then raises it to the corner's supply.
+
+| Corner | vcc at ready | Highest vcc during the search | done | Code | Tail error after the raise |
+|---|---|---|---|---|---|
+| tt | 2.189 V | 2.190 V | 117.6 ns | 1001 | 1.30% |
+| ss_hot | 2.138 V | 2.139 V | 101.7 ns | 1100 | 0.88% |
+| ss_cold | 2.357 V | 2.357 V | 173.7 ns | 1001 | 0.90% |
+| ff_cold | 2.235 V | 2.236 V | 133.6 ns | 1000 | 2.53% |
+
+From `signoff sim signoff/cloak.toml slowramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` (schematic). At tt and ff_cold the search near the trip ends one code above the code found at the full supply (1000 and 0111), and the error after the raise is larger there. It stays well inside 5%.
