@@ -56,9 +56,9 @@ From `signoff sim signoff/cloak.toml ripple --corner ss_hot --samples 0 --at pac
 | Bench | Before | Now |
 |---|---|---|
 | trim | 63 s | 25 s |
-| chain | about 120 s | 61 s |
+| chain | 221 s (first cut) | 61 s |
 | ripple | 486 s (first cut) | 240 s |
 | slowramp | 112 s | 39 s |
 | drift | | 39 s |
 
-ngspice's CPU time of one run at tt, from `signoff sim signoff/cloak.toml trim chain ripple slowramp drift --corner tt --samples 0` (schematic). The first column is from the same benches at the commit before these changes, except the ripple bench, which had not run there since the first cut. The trim bench runs three times at each corner and 30 times in the mismatch run, where a run takes 26 s on average. The tones under vpace cost about 40 s per ns of simulated time, so the ripple bench remains the longest.
+ngspice's CPU time of one run at tt, from `signoff sim signoff/cloak.toml trim chain ripple slowramp drift --corner tt --samples 0` (schematic). The first column is from the same benches at the commit before these changes, or from the first cut where they had not run since. The trim bench runs three times at each corner and 30 times in the mismatch run, where a run takes 26 s on average. The tones under vpace cost about 40 s per ns of simulated time, so the ripple bench remains the longest.
