@@ -18,7 +18,7 @@ ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, and the 10 ps 
 | 50 ps, 7 | 0.5007% | 73.60 ns |
 | 100 ps, 7 | 0.5011% | 73.61 ns |
 
-From `signoff sim signoff/cloak.toml trim --corner tt --samples 0 --at tmax=50p` and the same run at the default, and for the first line the same deck at the commit before the change (schematic). The codes, done times and errors at the other three corners moved by less than 0.01% (see "Bias: power-up in ngspice").
+From `signoff sim signoff/cloak.toml trim --corner tt --samples 0 --at tmax=50p` and the same run at the default, and for the first line the same deck at the commit before the change (schematic). At the other three corners the codes stayed the same, done moved by less than 0.1 ns and the errors by less than 0.01 percentage points (see "Bias: power-up in ngspice").
 
 ## Step under the tones
 
