@@ -2,7 +2,7 @@
 * compiled for Icarus.
 
 .model trim_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
-.model search_adc adc_bridge in_low={vddl/2} in_high={vddl/2}
+.model search_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 .model search_dac dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
 
 .subckt search clk rst_n ready cmp trim3 trim2 trim1 trim0 done vddl gnd
