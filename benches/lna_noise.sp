@@ -7,6 +7,8 @@ lna_noise: LNA core and coils alone, noise figure at 61 GHz with pads, bumps and
 
 .param lgnd=250p lsupply=250p lbump=60p cpad=40f iref_dc=100u
 
+.subckt lna_alone rfp rfn lop lon lnap lnan iref trim3 trim2 trim1 trim0 cmp vcc vddl chipgnd
+
 * LNA AND ITS LOAD
 * The line, shunts and mixer are the receiver's, so the LNA drives the load it has there.
 * The mixer's IF nodes keep only its own load resistors, which the LNA output does not see.
@@ -25,6 +27,11 @@ xcomparator tail1 rep cmp vcc vddl chipgnd comparator
 xdecouple vcc chipgnd cap_cmim w=30u l=30u m=24
 xdamped vcc damp cap_cmim w=30u l=30u m=24
 xdamp damp chipgnd chipgnd rppd w=20u l=0.5u
+.ends lna_alone
+
+* The instance name matches the receiver's, so the shared operating-point search
+* reaches the comparator.
+xdut rfp rfn lop lon lnap lnan iref trim3 trim2 trim1 trim0 cmp vcc vddl chipgnd lna_alone
 
 * BONDS, BUMPS AND PADS
 lgnd chipgnd 0 {lgnd}
@@ -53,23 +60,6 @@ xbuf_trim2 trim2 trim2_in vddl chipgnd sg13g2_buf_1
 xbuf_trim1 trim1 trim1_in vddl chipgnd sg13g2_buf_1
 xbuf_trim0 trim0 trim0_in vddl chipgnd sg13g2_buf_1
 xbuf_cmp cmp_out cmp vddl chipgnd sg13g2_buf_1
-
-* OPERATING-POINT HINTS
-* The same hints as the receiver's fixture, which keep Newton out of the comparator's
-* second operating point and the self-heating model's NaN.
-.nodeset v(xbias.vm)=1.14 v(iref)=1.69 v(rep)=0.35 v(xbias.top)=1.93
-.nodeset v(lnab)=1.195 v(vbm)=1.13 v(vbb)=1.13 v(xbias.hlp)=0.92
-.nodeset v(xcomparator.d1)=0.388 v(xcomparator.d2)=0.362 v(xcomparator.cs1)=0.86
-.nodeset v(xcomparator.hs)=1.19 v(xcomparator.pb)=1.107 v(xcomparator.cs2)=0.927
-.nodeset v(xcomparator.g1)=0.394 v(xcomparator.o1)=0.713 v(xcomparator.o2)=0.045
-.nodeset v(xcomparator.a)=1.2 v(xcomparator.cmpo)=0 v(xcomparator.cmpb)=1.2
-
-* At some trim codes gmin and source stepping fail and the default transient fallback
-* stops on a time step too small. A 5 us supply ramp there starts the circuit as
-* power-up does and settles.
-.control
-optran 1 1 1 10n 10u 5u
-.endc
 
 .include benches/opsearch.sp
 .include benches/steady.sp

@@ -8,15 +8,15 @@ rlo_p lop_board 0 50
 rlo_n lon_board 0 50
 
 * SUPPLY
-* vcc rises to 2.05 V in 20 ns, below every corner's trip, and then climbs at 3 mV/ns.
+* vcc rises to 1.95 V in 20 ns, below every corner's trip, and then climbs at 4 mV/ns.
 * Below about 2.15 V the slave sits near saturation at ss_cold, and the pin overshoot of
 * a faster first rise pushes it in far enough to stop ngspice.
 * hold follows the climb until ready rises and keeps that level, so the search runs
 * a few mV above the rising trip. Once done is high, up rises at 0.1 V/ns and takes
 * vcc to the corner's supply in 10 ns. These are bench sources, outside the IP.
 * The transient starts with uic from 0 V, as in benches/powerup.sp.
-.param climb_rate=3e6
-bclimb climb 0 v = time < 20n ? 2.05*time/20n : 2.05 + {climb_rate}*(time - 20n)
+.param climb_rate=4e6 start=1.95
+bclimb climb 0 v = time < 20n ? {start}*time/20n : {start} + {climb_rate}*(time - 20n)
 bhold 0 hold i = v(ready_out) < {vddl/2} ? 1e-3*(v(climb) - v(hold)) : 0
 chold hold 0 1p
 bup 0 up i = v(done) > {vddl/2} ? 1e-4 : 0

@@ -74,7 +74,7 @@ xin3 trimb3 trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps
 * and the LNA stack. The stack current at the trip is small against the copy, so the
 * 10% area draw of each npn13G2 moves the trip far less than when the whole stack
 * current was mirrored and compared. Without iref, ready stays low.
-xrsense vcc nx gnd rppd w=1u l=41u b=1
+xrsense vcc nx gnd rppd w=1u l=37u b=1
 xmcs nx vn gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 xqd1 nx nx ny gnd npn13G2 Nx=1
 xqd2 ny ny gnd gnd npn13G2 Nx=1
@@ -93,7 +93,7 @@ xmr nr nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16
 
 * hysteresis
 * Once tripped, xmhw adds half of the reference on nr to its sink, so the falling
-* trip lies about 80 mV below the rising one.
+* trip lies 60 to 75 mV below the rising one.
 xmhs hsn vn gnd gnd sg13_hv_nmos w=1u l=3.2u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 xmhw nr n2 hsn gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 

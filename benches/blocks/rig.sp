@@ -24,12 +24,6 @@ vtrim1 trim1 chipgnd {(floor(code/2)-2*floor(code/4))*vddl}
 vtrim0 trim0 chipgnd {(code-2*floor(code/2))*vddl}
 xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vcc vddl chipgnd bias
 
-* OPERATING-POINT HINTS
-* Without them each operating point needs gmin stepping, which at some sizes
-* ends in a state from which the transient stops on its first steps.
-.nodeset v(xbias.vm)=1.14 v(iref)=1.69 v(rep)=0.35 v(xbias.top)=1.93 v(xbias.hlp)=0.92
-.nodeset v(lnab)=1.195 v(vbm)=1.13 v(vbb)=1.13
-
 * QUIET LNA
 * The bias block's master leg runs through the replica resistor inside the LNA
 * core, so the LNA is biased here with its input terminated and its output open.

@@ -20,7 +20,7 @@ These figures come from the first cut and from block decks that were never commi
 - The comparator's bias reference went from about 10 uA into L = 2 um mirrors to about 40 uA into L = 1 um. Its slow tail moved the pair's gates and, through the 3.5 kohm replica, rep.
 - ready lost its delay capacitor (see "Bias: ready detector").
 
-The remaining start-up time is set by the bench's 0.5 pF from the pin to vcc. Over the 10 ns supply ramp it feeds about 125 uA into the pin, which the master carries on top of iref, and after the ramp the pin node settles with a time constant of about 2.5 ns (0.6 pF against the 3.5 kohm replica). The detector's copy of the slave current follows the same overshoot, so ready waits for it to decay. At ss_cold, where the detector trips closest to the supply, ready rises at 34.2 ns.
+The remaining start-up time is set by the bench's 0.5 pF from the pin to vcc. Over the 10 ns supply ramp it feeds about 125 uA into the pin, which the master carries on top of iref, and after the ramp the pin node settles with a time constant of about 2.5 ns (0.6 pF against the 3.5 kohm replica). The detector's copy of the slave current follows the same overshoot, so ready waits for it to decay. At ss_cold, where the detector trips closest to the supply, ready rose at 34.2 ns with 24 kohm in the detector. With 21.7 kohm (design note on the ready detector) it trips earlier, and the chain bench at ss_cold gives done at 80.6 ns (`signoff sim signoff/cloak.toml chain --corner ss_cold --samples 0`), 8.4 ns ahead of the tones.
 
 | Figure (tt, code 1000) | Value |
 |---|---|

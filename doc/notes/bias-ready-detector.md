@@ -1,6 +1,6 @@
 # Bias: ready detector
 
-ready tells the search that vcc and the bias are up. A copy of the slave current is drawn from vcc through 24 kohm of rppd (xrsense), and a stack of two diode-connected npn13G2 takes whatever current is left at the bottom of the resistor. That excess reaches the node nr through an npn13G2 (with an NMOS cascode), a PMOS diode and two MOS mirrors, against an eighth of the slave current from a PMOS copy. Once the excess wins, nr falls, n2 rises through another PMOS copy of the slave current, and ready goes high at vddl. Without iref both copies are off, so ready stays low.
+ready tells the search that vcc and the bias are up. A copy of the slave current is drawn from vcc through 21.7 kohm of rppd (xrsense), and a stack of two diode-connected npn13G2 takes whatever current is left at the bottom of the resistor. That excess reaches the node nr through an npn13G2 (with an NMOS cascode), a PMOS diode and two MOS mirrors, against an eighth of the slave current from a PMOS copy. Once the excess wins, nr falls, n2 rises through another PMOS copy of the slave current, and ready goes high at vddl. Without iref both copies are off, so ready stays low.
 
 The trip lies at 2 VBE plus the copy times R. It follows 2 VBE, as the headroom of the line (two VBE and the replica drop below the PMOS that feeds it) and of the LNA stack do, and it follows the copy, so during start-up it waits until the master's overshoot has decayed. Once ready is high, a switched sink of half the reference on nr holds the detector tripped down to a lower vcc.
 
@@ -22,20 +22,28 @@ The trip lies at 2 VBE plus the copy times R. It follows 2 VBE, as the headroom 
 
 | Corner | Rising trip | Falling trip | Hysteresis |
 |---|---|---|---|
-| tt | 2.154 V | 2.075 V | 79 mV |
-| ss_hot | 2.085 V | 1.997 V | 87 mV |
-| ss_cold | 2.321 V | 2.241 V | 80 mV |
-| ff_cold | 2.202 V | 2.132 V | 70 mV |
+| tt | 2.114 V | 2.046 V | 67 mV |
+| ss_hot | 2.047 V | 1.972 V | 75 mV |
+| ss_cold | 2.271 V | 2.203 V | 68 mV |
+| ff_cold | 2.161 V | 2.101 V | 60 mV |
 
 From the block testbench benches/blocks/ready_trips.sp (`signoff sim benches/blocks/blocks.toml ready_trips --corner C`, schematic), which sweeps vcc at 1 mV/ns up to the corner's supply and back.
 
-The rising trip lies above the vcc at which the LNA stack runs out of headroom, and at ss_cold 54 mV below the 2.375 V supply. In the slowramp bench, which climbs at 3 mV/ns, ready rises at 2.357 V at ss_cold. The spread of the trip in the mismatch run is not measured yet, so the margin at ss_cold against mismatch is open. The slowramp bench holds vcc just above the rising trip through the whole search at each corner (row slow_ramp_trim) and then raises it to the corner's supply.
+## Trip against the supply at ss_cold
+
+With 24 kohm in xrsense the rising trip lay at 2.321 V at ss_cold, 54 mV below the 2.375 V supply. In 10 mismatch samples at ss_cold (`signoff sim benches/blocks/blocks.toml ready_trips --corner ss_cold --samples 10`, schematic) it ranged from 2.283 to 2.367 V with a sigma of 27.6 mV, so in some chips ready would rise late or never. xrsense is now 21.7 kohm (37 um of rppd), which lowers every trip by 40 to 50 mV. In the same 10 samples the rising trip now ranges from 2.263 to 2.313 V (sigma 20.5 mV), 62 mV below the supply at worst.
+
+## Search just above the trip
+
+The slowramp bench holds vcc just above the rising trip through the whole search at each corner (row slow_ramp_trim) and then raises it to the corner's supply. vcc rises to 1.95 V, below every corner's trip, and then climbs at 4 mV/ns, so ready rises 30 to 50 mV above its static trip.
 
 | Corner | vcc at ready | Highest vcc during the search | done | Code | Tail error after the raise |
 |---|---|---|---|---|---|
-| tt | 2.189 V | 2.190 V | 117.6 ns | 1001 | 1.30% |
-| ss_hot | 2.138 V | 2.139 V | 101.7 ns | 1100 | 0.88% |
-| ss_cold | 2.357 V | 2.357 V | 173.7 ns | 1001 | 0.90% |
-| ff_cold | 2.235 V | 2.236 V | 133.6 ns | 1000 | 2.53% |
+| tt | 2.163 V | 2.163 V | 124.6 ns | 1001 | 0.83% |
+| ss_hot | 2.099 V | 2.099 V | 108.6 ns | 1110 | 3.13% |
+| ss_cold | 2.323 V | 2.323 V | 164.7 ns | 1001 | 1.20% |
+| ff_cold | 2.207 V | 2.208 V | 135.5 ns | 1000 | 1.97% |
+
+From `signoff sim signoff/cloak.toml slowramp --corner C --samples 0` (LNA core extracted, the other blocks schematic). At ss_hot the stack is short of headroom at 2.10 V, so the search ends two codes above the one it finds at full supply (1100) and the tail is 3.13% high once vcc is up. With 24 kohm and the earlier 2.05 V start the same corner ended on 1100 and 0.88%.
 
 From `signoff sim signoff/cloak.toml slowramp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` (schematic). At tt and ff_cold the search near the trip ends one code above the code found at the full supply (1000 and 0111), and the error after the raise is larger there. It stays well inside 5%.
