@@ -8,7 +8,8 @@ chain: whole receiver with its trim search, 61 GHz at -40 dBm into a 5 GHz IF
 * the step to about 0.07/pace_hz through its truncation error. Left to the circuit
 * alone the step grows to 0.75 ps, where gear integration loses 0.7 dB of gain.
 .param prf_dbm=-40 plo_dbm=0 frf=61e9 flo=56e9 tone_on=89n pace_hz=280G
-.param emf_rf={sqrt(800m*pow(10, prf_dbm/10))} emf_lo={sqrt(800m*pow(10, plo_dbm/10))}
+.param emf_rf={sqrt(800m*pow(10,prf_dbm/10))} emf_lo={sqrt(800m*pow(10,plo_dbm/10))}
+.csparam pin_value={prf_dbm}
 vrf_p rf_source_p 0 sin(0 {emf_rf/2} {frf} {tone_on})
 vrf_n rf_source_n 0 sin(0 {-emf_rf/2} {frf} {tone_on})
 rrf_p rf_source_p rfp_board 50
@@ -27,7 +28,7 @@ cpace pace 0 1p
 .control
 echo "setup: tone 61e9"
 echo "setup: if_hz 5e9"
-echo "setup: pin_dbm -40"
+echo "setup: pin_dbm $&pin_value"
 echo "setup: window_start 89.3e-9"
 echo "setup: window_stop 89.9e-9"
 echo "setup: settle 0.3e-9"

@@ -8,18 +8,23 @@ ripple: conversion gain at 57, 59, 61, 63 and 66 GHz RF after one trim search, 5
 * The LO follows the RF 5 GHz below it, so the IF stays at 5 GHz. As in the
 * chain bench, the tones start after the search and vpace holds the steps.
 .param prf_dbm=-40 plo_dbm=0 first=89n segment=0.9n pace_hz=280G
-.param emf_rf={sqrt(800m*pow(10, prf_dbm/10))} emf_lo={sqrt(800m*pow(10, plo_dbm/10))}
-.func rf_hz(t) {t < first+segment ? 57e9 : t < first+2*segment ? 59e9 : t < first+3*segment ? 61e9 : t < first+4*segment ? 63e9 : 66e9}
+.param emf_rf={sqrt(800m*pow(10,prf_dbm/10))} emf_lo={sqrt(800m*pow(10,plo_dbm/10))}
+.csparam pin_value={prf_dbm}
+* The phase runs on across each change of frequency and starts from zero at first,
+* so no source jumps.
+.func rf_phase(t) {t < first+segment ? 57e9*(t-first) : t < first+2*segment ? 57e9*segment + 59e9*(t-first-segment) : t < first+3*segment ? 116e9*segment + 61e9*(t-first-2*segment) : t < first+4*segment ? 177e9*segment + 63e9*(t-first-3*segment) : 240e9*segment + 66e9*(t-first-4*segment)}
 .func on(t) {t >= first ? 1 : 0}
-brf_p rf_source_p 0 v = {emf_rf/2} * on(time) * sin(2*pi*rf_hz(time)*time)
-brf_n rf_source_n 0 v = {-emf_rf/2} * on(time) * sin(2*pi*rf_hz(time)*time)
+brf_p rf_source_p 0 v = {emf_rf/2} * on(time) * sin(2*pi*rf_phase(time))
+brf_n rf_source_n 0 v = {-emf_rf/2} * on(time) * sin(2*pi*rf_phase(time))
 rrf_p rf_source_p rfp_board 50
 rrf_n rf_source_n rfn_board 50
-blo_p lo_source_p 0 v = {emf_lo/2} * on(time) * sin(2*pi*(rf_hz(time)-5e9)*time)
-blo_n lo_source_n 0 v = {-emf_lo/2} * on(time) * sin(2*pi*(rf_hz(time)-5e9)*time)
+blo_p lo_source_p 0 v = {emf_lo/2} * on(time) * sin(2*pi*(rf_phase(time) - 5e9*(time-first)))
+blo_n lo_source_n 0 v = {-emf_lo/2} * on(time) * sin(2*pi*(rf_phase(time) - 5e9*(time-first)))
 rlo_p lo_source_p lop_board 50
 rlo_n lo_source_n lon_board 50
-vpace pace 0 sin(0 1 {pace_hz} {first})
+* vpace starts 0.5 ns ahead of the tones. Started at first, its breakpoint made
+* ngspice cut the step to nothing at ss_hot, in the ready detector's xqr.
+vpace pace 0 sin(0 1 {pace_hz} {first-0.5n})
 cpace pace 0 1p
 
 .save v(ifp_load) v(ifn_load) v(vsupply) i(vsupply_source) v(done) v(vddl)
@@ -29,7 +34,7 @@ cpace pace 0 1p
 .control
 echo "setup: tone 57e9 59e9 61e9 63e9 66e9"
 echo "setup: if_hz 5e9"
-echo "setup: pin_dbm -40"
+echo "setup: pin_dbm $&pin_value"
 echo "setup: window_start 89.3e-9"
 echo "setup: window_stop 89.9e-9"
 echo "setup: settle 0.3e-9"

@@ -13,14 +13,14 @@ rlo_p lop_board 0 50
 rlo_n lon_board 0 50
 
 * SUPPLY SWEEP
-* Up to 1.9 V in 10 ns, below every corner's trip, then 1 mV/ns up to the corner's
+* Up to 1.8 V in 10 ns, below every trip, then 1 mV/ns up to the corner's
 * supply and back down. ready follows within a few ns, which is a few mV of the sweep. The run
 * starts from uic, and ready is high for its first ns or two until n3 has charged,
 * so the measures skip the first 20 ns.
-vsupply_source vsupply 0 pwl(0 0 10n 1.9 {10n+(vdd-1.9)*1u} {vdd} {10n+2*(vdd-1.9)*1u} 1.9)
+vsupply_source vsupply 0 pwl(0 0 10n 1.8 {10n+(vdd-1.8)*1u} {vdd} {10n+2*(vdd-1.8)*1u} 1.8)
 
 .save v(vcc) v(ready_out) v(vddl)
-.tran 100p 1470n 0 500p uic
+.tran 100p 1670n 0 500p uic
 
 .control
 run
