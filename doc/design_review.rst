@@ -137,3 +137,267 @@ that will bring it where that part is not built yet.
        bench at tt and bias operating point at ss_cold). The fixture feeds
        iref from a kit PMOS mirror on vcc.
      - trim bench, row iref_headroom, at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read again on its landed netlists, benches and waveforms
+and on a whole CI run in a clean clone. Each case below was mended at its
+cause. Figures come from the schematic unless they say that the LNA core
+was extracted, and the runs named are `signoff sim` runs of the committed
+benches, or the whole CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The search ended 3 ns before the tones at tt (done at 95.7 ns, tones
+       at 99 ns) and after them at ss_hot and ss_cold, because the master
+       loop settled slowly: the drop current of the beta helper followed
+       the master base.
+     - serious
+     - Diode-connected master with no helper, the line on a copy of the
+       master base, a faster comparator, no delay capacitor on ready. done
+       now rises at 71.5 to 86.6 ns over the four corners (trim bench), and
+       the tones start at 89 ns.
+     - chain and ripple at every corner, rows search_margin and
+       search_margin_ripple (at least 2 ns); done printed by chain, ripple,
+       trim and slowramp
+   * - 16
+     - The power-up transient stopped with 'Timestep too small' in the vcc
+       ramp at ff_cold and in 10 of 30 mismatch samples: a 2 ns ramp drove
+       the stage-2 bases through the interstage capacitors while the line
+       was still low, and the HBT self-heating model stalled.
+     - serious
+     - A 10 ns supply ramp, transients from uic, a sine clock through the
+       kit buffer (no breakpoints at clock edges), reltol 5e-4 and xtrtol 7.
+     - trim at every corner and both late_vcc, and the 30-sample trim run
+       (30 of 30 samples ran)
+   * - 17
+     - The operating point of the whole IP rested on tt .nodeset hints and
+       failed at 85 C with the tt and ff models.
+     - serious
+     - The hints are gone from every bench. The search over operating
+       points starts each decision from the comparator state that the
+       previous one left, held by a current into the preamp and released
+       by a short transient.
+     - match, noise, stability, ground, soa, soa_hot, drift and kick at
+       every corner; ground with 30 samples (30 of 30 ran); lna_core's
+       noise bench
+   * - 18
+     - ready's falling trip lay above its rising one at ss_cold, so it could
+       chatter on a slow ramp.
+     - serious
+     - A detector that compares the diode stack's excess current with an
+       eighth of the slave copy, and a sink switched in once tripped.
+       Hysteresis 60 to 75 mV over the four corners.
+     - block testbench ready_trips at every corner; row slow_ramp_trim at
+       every corner
+   * - 19
+     - Trimming could make the tail current worse: the worst of 20 samples
+       ended at 4.45%, and the comparator kept bits that it should have
+       cleared.
+     - serious
+     - The comparator decides within the search's wait. The trimmed error
+       was broken into its device families (design note on trim mismatch):
+       stage 2 against stage 1 through the HBTs' area draw (1.0% at one
+       sigma) leads, the comparator offset (0.45%) and the replica (0.22%)
+       follow. The leading term lies outside the sense chain, and with the
+       worst sample at 3.73% it was left as it is.
+     - trim with 30 samples, row tail_current_mismatch;
+       tools/trim_mismatch.py
+   * - 20
+     - The receiver compressed 4.4 dB at -30 dBm at tt while its gain sat 9
+       to 15 dB above the stretch row.
+     - serious
+     - The gain plan (a design note): about 10 dB less LNA gain, more
+       mixer and buffer current, with its own review below.
+     - block testbench receiver_levels at every corner; chain; the
+       linearity bench comes with the model
+   * - 21
+     - The ground-bond figure was zero by symmetry.
+     - minor
+     - The ground row also runs in the 30-sample mismatch run, and the
+       bench prints the gain shift of the same core driven on one side
+       only as a reported figure.
+     - ground bench, rows ground_bond_mismatch and
+       ground_bond_single_ended
+   * - 22
+     - Figures in the design notes came from block testbenches that were
+       not committed.
+     - minor
+     - The block testbenches are committed in benches/blocks with their
+       own configuration, and first-cut figures that no committed deck can
+       make again are marked as such.
+     - benches/blocks/blocks.toml, run with `signoff sim`
+   * - 23
+     - Common-mode K was 0.956 near 100 GHz at ff_cold, kick_decay was 0.40
+       at ss_cold and 0.36 at ss_hot, and the crossed-comparator fault could
+       not be judged.
+     - serious
+     - The gain plan's lower-Q loads and stage-2 degeneration raise
+       common-mode K. The kick tail came through the mixer RF pair's long
+       base bias bars, now 1.2 um. With tail_current met, the crossed
+       comparator drives the search to 0000.
+     - stability and kick at every corner; [[fault]] comparator_crossed
+   * - 24
+     - The same CI took 22 minutes on one machine and 38 on another, and
+       the drawn core adds DRC, LVS and extraction.
+     - serious
+     - Coarsest steps checked by halving once (trim 100 ps, kick 4 ps, the
+       chain's pace), xtrtol 7, earlier tones and windows.
+     - the CI time and each bench's CPU time in the README
+
+Review of the gain plan
+-----------------------
+
+Case 20 changed the gain plan, which was reviewed before it was built by a
+review that read only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - With the mixer at 5.2 mA the IF follower's VCE reaches 1.47 to 1.50 V
+       at DC at tt and 1.68 to 1.71 V at the receiver's 1 dB point, against
+       vce_max of 1.6 V.
+     - serious
+     - The followers' collectors share a 23 ohm rppd to vcc, bypassed by
+       MIM. VCE at DC is 1.06 to 1.16 V and at most 1.39 V at the 1 dB
+       point (extracted LNA core).
+     - soa at every corner; block testbenches currents and
+       receiver_levels
+   * - 26
+     - At ss_cold the conducting quad transistor keeps 0.21 to 0.41 V of VCE
+       at the 1 dB point, below the model's valid range.
+     - serious
+     - The LO bias divider moves from 0.80 to 0.70 of vcc, so the quad's
+       base-collector junction is 0.05 V reverse at DC at ss_cold. Quad
+       and RF pair keep 0.38 and 0.39 V at the 1 dB point, at the edge of
+       the range, and the plan states that margin.
+     - block testbenches currents, mixer_levels and receiver_levels at
+       ss_cold
+   * - 27
+     - kick_decay rises to 0.45 at tt and 0.69 at ss_cold with all four
+       changes.
+     - serious
+     - The late tail came through the mixer RF pair's 3.6 um base bias
+       bars. At 1.2 um, kick_decay is 0.12 to 0.17 over the four corners
+       (extracted LNA core).
+     - kick bench at every corner; block testbench kick_tail
+   * - 28
+     - The blocks' compression points added as powers give -29.0 dBm at
+       ff_cold, 1.0 dB of margin and not 2.2.
+     - minor
+     - The plan carries the 0.9 dB that the built blocks give (-29.1 dBm
+       at ff_cold).
+     - block testbenches receiver_levels, mixer_levels and ifbuf_levels
+       at ff_cold; the linearity bench comes with the model
+   * - 29
+     - The buffer sink's headroom at ss_cold is not budgeted: VCE 0.50 to
+       0.61 V at DC with its base-collector junction forward.
+     - minor
+     - An ss_cold column in the plan. The sink keeps 0.57 V at DC and
+       0.38 V at the 1 dB point, with its base-collector junction 0.42 V
+       forward at DC. Its collector-base voltage is set by vbb against
+       the follower's emitter, so only a lower vbb from the bias block
+       would mend it. Not mended: it fails no row.
+     - block testbenches currents and receiver_levels at ss_cold; soa
+
+Review of the changed bias block
+--------------------------------
+
+Case 15 changed the bias block (no beta helper, a diode-connected master,
+the line on a copy of the master base, a new ready detector). This review
+read only the specification and the changed plan, and it came after the
+first cut of the change had been built and run, not before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - ready's rising trip lay 54 mV below the 2.375 V supply at ss_cold,
+       and mismatch moves it by tens of mV, so in some chips ready would
+       never rise. In 10 samples at ss_cold it reached 2.367 V (sigma
+       27.6 mV).
+     - serious
+     - The detector's resistor goes from 24 to 21.7 kohm. The rising trip
+       is now 2.271 V at ss_cold, and in the same 10 samples at most
+       2.313 V (sigma 20.5 mV).
+     - `signoff sim benches/blocks/blocks.toml ready_trips --corner
+       ss_cold --samples 10` (outside CI); row slow_ramp_trim at every
+       corner
+   * - 31
+     - The tones start at a fixed time, and a late ready in one mismatch
+       sample at ss_cold would push done past them.
+     - serious
+     - Rows search_margin and search_margin_ripple hold at least 2 ns at
+       every corner, and the 30-sample trim run at tt spreads done by
+       3 ns. The lower trip of case 30 brings ready earlier.
+     - chain and ripple at every corner. Not run: a mismatch run of the
+       chain at ss_cold.
+   * - 32
+     - The slave's collector sits a PMOS VSG below vcc, and at ff, 85 C and
+       2.625 V its VCE may pass 1.6 V.
+     - serious
+     - None needed: the largest VCE of any HBT at ff_cold and 85 C is
+       1.567 V.
+     - soa_hot at every corner, row device_limits_hot
+   * - 33
+     - At code 1111 the PMOS that pushes current into the line resistor
+       keeps about 0.21 V at ss_cold and may leave saturation, compressing
+       the upper codes.
+     - minor
+     - None needed. At ss_cold the LNA's supply current steps by 0.152 to
+       0.156 mA from code 1011 to each code up to 1111, so the top codes
+       keep their step.
+     - `signoff sim benches/blocks/blocks.toml currents --corner ss_cold
+       --at code=11,12,13,14,15` (schematic)
+   * - 34
+     - The plan gave the detector's copy current as about iref, which does
+       not agree with its trip voltage.
+     - minor
+     - A figure of the plan, not of the circuit. The design note on the
+       ready detector gives the trip as two VBE plus the copy times the
+       resistor.
+     - block testbench ready_trips
+   * - 35
+     - The slave's base current is 0.10 to 0.19% of iref, not 0.03%, and
+       trim does not remove it.
+     - minor
+     - It is inside the tail error that the trim bench measures against
+       the metered pin current.
+     - trim at every corner, row tail_current
+   * - 36
+     - The loop from the slave through vp, the line PMOS and Qa back to the
+       slave's emitter is a feedback loop whose stability is not shown.
+     - minor
+     - The loop is negative. The bias line settles without ringing after
+       the power-up and after a kick.
+     - block testbench bias_startup at tt; kick at every corner, where
+       lnab's decay ratio stays under 0.09
+   * - 37
+     - The source of vddl and the swing at the ready inverter's gate are
+       not given.
+     - minor
+     - vddl is a pin of the IP, the host logic's supply. n3 is pulled up to
+       vddl, so the low-voltage inverter never sees vcc.
+     - trim and chain, where ready drives the search
