@@ -17,30 +17,32 @@ xq4n d2n cas2 c2n gnd npn13G2 Nx=6
 * INPUT COUPLING AND BASE BIAS
 xcin1p in1p b1p cap_cmim w=14.1u l=14.1u
 xcin1n in1n b1n cap_cmim w=14.1u l=14.1u
-* Base resistors are series strings of one 333 ohm unit, 6 for stage 1 and 5 for stage 2, so that
-* base current times resistance is the same in both stages at equal current density.
-xrb1p1 bias rb1p1 gnd rppd w=2u l=2.31u
-xrb1p2 rb1p1 rb1p2 gnd rppd w=2u l=2.31u
-xrb1p3 rb1p2 rb1p3 gnd rppd w=2u l=2.31u
-xrb1p4 rb1p3 rb1p4 gnd rppd w=2u l=2.31u
-xrb1p5 rb1p4 rb1p5 gnd rppd w=2u l=2.31u
-xrb1p6 rb1p5 b1p gnd rppd w=2u l=2.31u
-xrb1n1 bias rb1n1 gnd rppd w=2u l=2.31u
-xrb1n2 rb1n1 rb1n2 gnd rppd w=2u l=2.31u
-xrb1n3 rb1n2 rb1n3 gnd rppd w=2u l=2.31u
-xrb1n4 rb1n3 rb1n4 gnd rppd w=2u l=2.31u
-xrb1n5 rb1n4 rb1n5 gnd rppd w=2u l=2.31u
-xrb1n6 rb1n5 b1n gnd rppd w=2u l=2.31u
-xrb2p1 bias rb2p1 gnd rppd w=2u l=2.31u
-xrb2p2 rb2p1 rb2p2 gnd rppd w=2u l=2.31u
-xrb2p3 rb2p2 rb2p3 gnd rppd w=2u l=2.31u
-xrb2p4 rb2p3 rb2p4 gnd rppd w=2u l=2.31u
-xrb2p5 rb2p4 b2p gnd rppd w=2u l=2.31u
-xrb2n1 bias rb2n1 gnd rppd w=2u l=2.31u
-xrb2n2 rb2n1 rb2n2 gnd rppd w=2u l=2.31u
-xrb2n3 rb2n2 rb2n3 gnd rppd w=2u l=2.31u
-xrb2n4 rb2n3 rb2n4 gnd rppd w=2u l=2.31u
-xrb2n5 rb2n4 b2n gnd rppd w=2u l=2.31u
+* Base resistors are series strings of one 230 ohm unit, 6 for stage 1 and 5 for stage 2, so that
+* base current times resistance is the same in both stages at equal current density. The
+* strings and the base capacitance set how fast the tails follow a kick on the bias line,
+* and at 333 ohm a unit that kick still showed 0.30 of its first ns after 2 ns at ff_cold.
+xrb1p1 bias rb1p1 gnd rppd w=2u l=1.54u
+xrb1p2 rb1p1 rb1p2 gnd rppd w=2u l=1.54u
+xrb1p3 rb1p2 rb1p3 gnd rppd w=2u l=1.54u
+xrb1p4 rb1p3 rb1p4 gnd rppd w=2u l=1.54u
+xrb1p5 rb1p4 rb1p5 gnd rppd w=2u l=1.54u
+xrb1p6 rb1p5 b1p gnd rppd w=2u l=1.54u
+xrb1n1 bias rb1n1 gnd rppd w=2u l=1.54u
+xrb1n2 rb1n1 rb1n2 gnd rppd w=2u l=1.54u
+xrb1n3 rb1n2 rb1n3 gnd rppd w=2u l=1.54u
+xrb1n4 rb1n3 rb1n4 gnd rppd w=2u l=1.54u
+xrb1n5 rb1n4 rb1n5 gnd rppd w=2u l=1.54u
+xrb1n6 rb1n5 b1n gnd rppd w=2u l=1.54u
+xrb2p1 bias rb2p1 gnd rppd w=2u l=1.54u
+xrb2p2 rb2p1 rb2p2 gnd rppd w=2u l=1.54u
+xrb2p3 rb2p2 rb2p3 gnd rppd w=2u l=1.54u
+xrb2p4 rb2p3 rb2p4 gnd rppd w=2u l=1.54u
+xrb2p5 rb2p4 b2p gnd rppd w=2u l=1.54u
+xrb2n1 bias rb2n1 gnd rppd w=2u l=1.54u
+xrb2n2 rb2n1 rb2n2 gnd rppd w=2u l=1.54u
+xrb2n3 rb2n2 rb2n3 gnd rppd w=2u l=1.54u
+xrb2n4 rb2n3 rb2n4 gnd rppd w=2u l=1.54u
+xrb2n5 rb2n4 b2n gnd rppd w=2u l=1.54u
 
 * TAIL RESISTORS
 * One 350 ohm unit (w=4u l=5.13u), 5 in parallel for stage 1 (70 ohm) and 6 for stage 2 (58.3 ohm)

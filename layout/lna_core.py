@@ -19,7 +19,8 @@ DEVICES = {
     "cout": ("cmim", {"w": "14.1u", "l": "14.1u"}),
     "ccas": ("cmim", {"w": "25.8u", "l": "25.8u"}),
     "cvcc": ("cmim", {"w": "36.5u", "l": "36.5u"}),
-    "rbase": ("rppd", {"w": "2u", "l": "2.31u"}),  # base, divider and cascode-base unit
+    "rbase": ("rppd", {"w": "2u", "l": "2.31u"}),  # divider and cascode-base unit
+    "rstring": ("rppd", {"w": "2u", "l": "1.54u"}),  # base string unit
     "rtail": ("rppd", {"w": "4u", "l": "5.13u"}),  # tail and replica unit
     "rp1": ("rppd", {"w": "8u", "l": "7.45u"}),
     "rp2": ("rppd", {"w": "8u", "l": "4.67u"}),
@@ -331,8 +332,8 @@ def main():
         count = UNITS[f"rb{stage}"]
         last_end = "hi" if count % 2 == 0 else "lo"
         base_y = centre(stages[stage]["base_pad"])[1]
-        _, first, last = row(kit, half, "rbase", count, x_side - count * PITCH_SMALL,
-                             base_y - bar_offset("rbase", last_end), PITCH_SMALL, first_free="hi")
+        _, first, last = row(kit, half, "rstring", count, x_side - count * PITCH_SMALL,
+                             base_y - bar_offset("rstring", last_end), PITCH_SMALL, first_free="hi")
         stack(half, last, "m1", "m2")
         wire(half, "m2", [(xc, base_y), (centre(last)[0], base_y)])
         stack(half, first, "m1", "m3")
