@@ -163,9 +163,9 @@ benches, or the whole CI run that the README names.
        the master base.
      - serious
      - Diode-connected master with no helper, the line on a copy of the
-       master base, a faster comparator, no delay capacitor on ready. done
-       now rises at 71.5 to 86.6 ns over the four corners (trim bench), and
-       the tones start at 89 ns.
+       master base, a faster comparator, no delay capacitor on ready. In
+       the CI run done rises at 70.5 to 80.7 ns over the four corners
+       (chain bench), and the tones start at 89 ns.
      - chain and ripple at every corner, rows search_margin and
        search_margin_ripple (at least 2 ns); done printed by chain, ripple,
        trim and slowramp
@@ -209,7 +209,7 @@ benches, or the whole CI run that the README names.
        stage 2 against stage 1 through the HBTs' area draw (1.0% at one
        sigma) leads, the comparator offset (0.45%) and the replica (0.22%)
        follow. The leading term lies outside the sense chain, and with the
-       worst sample at 3.73% it was left as it is.
+       worst sample at 3.33% in the CI run it was left as it is.
      - trim with 30 samples, row tail_current_mismatch;
        tools/trim_mismatch.py
    * - 20
@@ -251,7 +251,8 @@ benches, or the whole CI run that the README names.
        the drawn core adds DRC, LVS and extraction.
      - serious
      - Coarsest steps checked by halving once (trim 100 ps, kick 4 ps, the
-       chain's pace), xtrtol 7, earlier tones and windows.
+       chain's pace), xtrtol 7, earlier tones and windows. The whole CI
+       took 11 minutes 48 seconds on 8 cores, 79 CPU-minutes.
      - the CI time and each bench's CPU time in the README
 
 Review of the gain plan
@@ -294,8 +295,10 @@ review that read only the specification and the plan.
        changes.
      - serious
      - The late tail came through the mixer RF pair's 3.6 um base bias
-       bars. At 1.2 um, kick_decay is 0.12 to 0.17 over the four corners
-       (extracted LNA core).
+       bars. At 1.2 um, kick_decay was 0.12 to 0.17 over the four corners
+       (extracted LNA core). With the changed bias block merged, the kick
+       on lnab left 0.304 at ff_cold, and shorter LNA base-string units
+       bring it to 0.19 to 0.25 in the CI run.
      - kick bench at every corner; block testbench kick_tail
    * - 28
      - The blocks' compression points added as powers give -29.0 dBm at
