@@ -57,7 +57,7 @@ The LNA core (layout/lna_core.py, drawn from the kit's npn13G2, rppd and cmim ce
 
 ### Gain and compression by block
 
-doc/gain_plan.md gives each block's gain and compression at the four corners. With the extracted LNA core, the block testbench receiver_levels gives 26.3, 21.1, 25.9 and 29.6 dB of conversion gain and input 1 dB points of -25.4, -22.3, -24.9 and -27.8 dBm at tt, ss_hot, ss_cold and ff_cold (`signoff sim benches/blocks/blocks.toml receiver_levels --corner C --at code=K` with the code that the search finds there), run before the changed bias block was merged and before the LNA's base strings were shortened. The chain bench of the CI run gives conversion gains within 0.2 dB of these. Adding the blocks' own compression points as powers gives -29.1 dBm at ff_cold, so the stretch row on compression (-30 dBm) has 0.9 dB of margin by the cascade. The linearity bench that will judge it comes with the model.
+The gain plan gives each block's gain and compression at the four corners. With the extracted LNA core, the block testbench receiver_levels gives 26.3, 21.1, 25.9 and 29.6 dB of conversion gain and input 1 dB points of -25.4, -22.3, -24.9 and -27.8 dBm at tt, ss_hot, ss_cold and ff_cold (`signoff sim benches/blocks/blocks.toml receiver_levels --corner C --at code=K` with the code that the search finds there), run before the changed bias block was merged and before the LNA's base strings were shortened. The chain bench of the CI run gives conversion gains within 0.2 dB of these. Adding the blocks' own compression points as powers gives -29.1 dBm at ff_cold, so the stretch row on compression (-30 dBm) has 0.9 dB of margin by the cascade. The linearity bench that will judge it comes with the model.
 
 ### Crossed corners
 

@@ -156,13 +156,13 @@ Adding these as powers, with the buffer at its bound, gives -29.1 dBm against -2
 | device_limits | 0 | 0 | 0 | 0 | 0 |
 | ground_bond_insensitive | at most 0.5 dB | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
 
-The chain and ripple benches give no value away from tt until their trim search ends in time, so the conversion gain row is taken from receiver_levels at the benches' trim codes. The LNA's own gain varies by at most 1.8 dB over 57, 59, 61, 63 and 66 GHz at any corner (1.81 dB at ss_hot, 0.69 dB at tt, lna_band), and the mixer and LO add under 0.5 dB by the architecture's budget, so we expect the receiver's ripple to stay under 2.3 dB at every corner (estimate). At tt the chain bench agrees with receiver_levels within 0.01 dB.
+When this table was made, the chain and ripple benches gave no value away from tt because their trim search ended too late, so the conversion gain row was taken from receiver_levels at the benches' trim codes. The figures in this table come from the circuits before the changed bias block was merged and before the LNA's base strings were shortened. With both, the README's CI run gives conversion gains of 26.3, 21.3, 26.0 and 29.6 dB, ripple of 0.89, 2.15, 1.44 and 0.61 dB, and kick_decay of 0.24, 0.19, 0.25 and 0.25 at tt, ss_hot, ss_cold and ff_cold. The LNA's own gain varies by at most 1.8 dB over 57, 59, 61, 63 and 66 GHz at any corner (1.81 dB at ss_hot, 0.69 dB at tt, lna_band), and the mixer and LO add under 0.5 dB by the architecture's budget, so we expect the receiver's ripple to stay under 2.3 dB at every corner (estimate). At tt the chain bench agrees with receiver_levels within 0.01 dB.
 
 ## Open points
 
 - The gain margin at ss_hot is 1.1 dB. A further dB needs less spread, and most of what remains is in the first stage, whose gain the matched input ties to fT.
 - The RF pair's DC VCE at ss_cold is 0.46 V and the sink's 0.57 V. Both blocks still work there (the receiver compresses at -24.9 dBm at ss_cold), but neither has room for more mixer current.
-- The codes come from the benches' operating-point search of the first cut. The chain and ripple benches will confirm them once their search ends in time at every corner.
+- The codes come from the benches' operating-point search of the first cut. The chain and ripple benches now end their search ahead of the tones at every corner and confirm the gains within 0.2 dB.
 
 ## Runs
 

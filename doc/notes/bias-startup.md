@@ -29,4 +29,4 @@ Every bench runs at reltol 5e-4 (the [spice] options of signoff/cloak.toml). Wit
 | ss_cold | 84.7 / 86.6 ns | 1001 | 0.90 / 0.90% | 22 s |
 | ff_cold | 71.6 / 73.5 ns | 0111 | 1.14 / 1.14% | 38 s |
 
-From `signoff sim signoff/cloak.toml trim --corner C --samples 0` (schematic), with the 100 ps maximum step and trtol 7 of "Run time of the transient benches". The CPU time is ngspice's total analysis time of the run with late_vcc 0. In the first cut done rose at 95.7 ns at tt, and a trim run took about 2.5 minutes.
+From `signoff sim signoff/cloak.toml trim --corner C --samples 0` (schematic), with the 100 ps maximum step and trtol 7 of "Run time of the transient benches". The CPU time is ngspice's total analysis time of the run with late_vcc 0. In the first cut done rose at 95.7 ns at tt, and a trim run took about 2.5 minutes. These runs had the first cut's RF chain and 24 kohm in ready's detector. With the gain plan's RF chain and 21.7 kohm, the CI run of the README gives done at 70.5 to 80.7 ns and tail errors of 0.33 to 1.67% over the four corners.

@@ -28,7 +28,7 @@ The bars are 1.2 um long. The lower resistance loads the mixer input a little, a
 | ss_cold | 0.171 | 0.00003 mV |
 | ff_cold | 0.161 | 0.00006 mV |
 
-The kick bench now steps at 4 ps. At tt a 2 ps step gives 0.1224 and a 1 ps step 0.1201, against 0.1224 at 4 ps.
+The kick bench now steps at 4 ps. At tt a 2 ps step gives 0.1224 and a 1 ps step 0.1201, against 0.1224 at 4 ps. These runs had the first cut's bias block. With the changed bias block the kick on lnab became the worst response, and the design note on the LNA base strings and the bias-line kick takes it from there.
 
 ## Runs
 

@@ -39,6 +39,6 @@ The search over operating points ends on the same code as the transient search i
 | untrimmed error, mean and sigma | 2.04%, 1.44% |
 | final codes | 0110 once, 0111 six times, 1000 twelve times, 1001 eight times, 1100 three times |
 
-From `signoff sim signoff/cloak.toml trim --corner tt --samples 30` (schematic). The same run with the 10 ps step of the earlier benches gave the same worst sample and figure.
+From `signoff sim signoff/cloak.toml trim --corner tt --samples 30` (schematic). The same run with the 10 ps step of the earlier benches gave the same worst sample and figure. These runs had the first cut's RF chain and base strings. The CI run of the README, with the gain plan's RF chain and the shorter base-string units, gives 3.33% in its worst sample, 1.67% of margin.
 
 The worst samples are set by stage 2. In sample 28 stage 1 ends 0.87% high and stage 2 3.73% high. Sample 25 ends on code 1000, with stage 1 1.31% low and stage 2 3.10% low. No sample ends worse than before trim by more than 0.01%, and those that come close end on code 1000, where the trim leaves the tails as they were.
