@@ -12,35 +12,42 @@ rsource_p source_p rfp_board 50
 rsource_n source_n rfn_board 50
 
 .control
-* DIFFERENTIAL DRIVE
+* Both drives run at the deck's lgnd before it is shorted, so that a sweep of
+* lgnd (signoff sim --at lgnd=...) gives the gain of each drive at each value.
+
+* DIFFERENTIAL DRIVE, BONDED
 ac lin 1 61e9 61e9
 let bonded = db(v(xdut.lnap) - v(xdut.lnan))
 echo "lna_gain_db = $&bonded"
+
+* ONE SIDE, BONDED
+* The same core used single-ended: rfp driven, rfn on its 50 ohm termination,
+* output taken at lnap against board ground. Its signal current returns
+* through the bond.
+alterparam mag_p = 1
+alterparam mag_n = 0
+reset
+ac lin 1 61e9 61e9
+let single_bonded = db(v(xdut.lnap))
+echo "single_gain_db = $&single_bonded"
+
+* ONE SIDE, SHORTED
 alterparam lgnd = 1e-15
+reset
+ac lin 1 61e9 61e9
+let single_shorted = db(v(xdut.lnap))
+echo "single_gain_shorted_db = $&single_shorted"
+let single_shift = abs(ac2.single_bonded - single_shorted)
+echo "single_shift_db = $&single_shift"
+
+* DIFFERENTIAL DRIVE, SHORTED
+alterparam mag_p = 0.5
+alterparam mag_n = 0.5
 reset
 ac lin 1 61e9 61e9
 let shorted = db(v(xdut.lnap) - v(xdut.lnan))
 echo "lna_gain_shorted_db = $&shorted"
 let shift = abs(ac1.bonded - shorted)
 echo "ground_shift_db = $&shift"
-
-* ONE SIDE
-* The same core used single-ended: rfp driven, rfn on its 50 ohm termination,
-* output taken at lnap against board ground. Its signal current returns
-* through the bond.
-alterparam mag_p = 1
-alterparam mag_n = 0
-alterparam lgnd = 250p
-reset
-ac lin 1 61e9 61e9
-let single_bonded = db(v(xdut.lnap))
-echo "single_gain_db = $&single_bonded"
-alterparam lgnd = 1e-15
-reset
-ac lin 1 61e9 61e9
-let single_shorted = db(v(xdut.lnap))
-echo "single_gain_shorted_db = $&single_shorted"
-let single_shift = abs(ac3.single_bonded - single_shorted)
-echo "single_shift_db = $&single_shift"
 .endc
 .end
