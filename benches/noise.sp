@@ -13,7 +13,7 @@ rfloat_n source_n 0 1g noisy=0
 
 .control
 echo "setup: frequency 61e9"
-noise v(xdut.lnap, xdut.lnan) vsource lin 3 60e9 62e9
+noise v(xdut.lnap, xdut.lnan) vsource lin 10 57e9 66e9
 setplot noise1
 wrdata noise.dat inoise_spectrum
 .endc
