@@ -227,26 +227,42 @@ def bench_kick(folder):
 
 # SMALL-SIGNAL BENCHES
 
-def bench_match(folder):
+def match_curve(folder):
+    """Frequency and differential S11 of the match bench."""
     frequency, data = measure.read_complex_columns(folder / "match.dat", ["s11", "s12", "s21", "s22"])
-    sdd11 = (data["s11"] - data["s12"] - data["s21"] + data["s22"]) / 2
+    return frequency, (data["s11"] - data["s12"] - data["s21"] + data["s22"]) / 2
+
+
+def bench_match(folder):
+    frequency, sdd11 = match_curve(folder)
     return {"s11_max_db": float(measure.db20(sdd11).max()),
             "s11_at_61g_db": float(np.interp(61e9, frequency, measure.db20(sdd11)))}
 
 
-def bench_stability(folder):
+def stability_curves(folder):
+    """Frequency, and K and |delta| of the stability bench in each mode ('dm' and 'cm')."""
     names = [f"s{row}{column}" for row in range(1, 5) for column in range(1, 5)]
     frequency, data = measure.read_complex_columns(folder / "stability.dat", names)
     s4 = np.stack([np.stack([data[f"s{row}{column}"] for column in range(1, 5)], axis=-1)
                    for row in range(1, 5)], axis=-2)
     sdd, scc = measure.mixed_mode(s4)
+    return frequency, {"dm": measure.rollett(sdd), "cm": measure.rollett(scc)}
+
+
+def bench_stability(folder):
+    frequency, modes = stability_curves(folder)
     figures = {}
-    for mode, s2 in (("dm", sdd), ("cm", scc)):
-        k, delta = measure.rollett(s2)
+    for mode, (k, delta) in modes.items():
         figures[f"k_{mode}_min"] = float(k.min())
         figures[f"delta_{mode}_max"] = float(delta.max())
         figures[f"k_{mode}_min_at_ghz"] = float(frequency[int(np.argmin(k))] / 1e9)
     return figures
+
+
+def noise_curve(folder):
+    """Frequency and noise figure in dB at every point of the noise bench."""
+    frequency, data = measure.read_columns(folder / "noise.dat", ["inoise"])
+    return frequency, np.array([measure.noise_figure_db(value ** 2, SOURCE_OHM) for value in data["inoise"]])
 
 
 def bench_noise(folder):
