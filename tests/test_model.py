@@ -1,0 +1,233 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from cloak import model, model_bench
+from cloak.model import ModelError, Stage
+
+CASES = Path(__file__).parent / "cases"
+
+
+# S-PARAMETER EXTRACTION
+
+def rc_expected(frequency, series_ohm, across_farad, z0=100.0):
+    """Differential two-port of a series resistor per pin followed by a capacitor across the pins."""
+    series = 2 * series_ohm
+    shunt = 2j * math.pi * frequency * across_farad
+    a, b, c, d = 1 + series * shunt, series, shunt, 1
+    delta = a + b / z0 + c * z0 + d
+    return np.array([[(a + b / z0 - c * z0 - d) / delta, 2 * (a * d - b * c) / delta],
+                     [2 / delta, (-a + b / z0 - c * z0 + d) / delta]])
+
+
+@pytest.fixture(scope="module")
+def rc_network(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "rc_network.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "rc_network.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return model.read_sparameters(folder / "rc_network.dat")
+
+
+def test_rc_network_matches_its_formula(rc_network):
+    assert rc_network.nports == 2
+    assert np.allclose(np.ravel(rc_network.z0), 100)
+    for frequency, s in zip(rc_network.f, rc_network.s):
+        assert np.allclose(s, rc_expected(frequency, 40, 50e-15), atol=1e-6)
+
+
+def test_rc_tolerance_catches_a_factor_of_two_and_swapped_ports(rc_network):
+    frequency, s = rc_network.f[-1], rc_network.s[-1]
+    for wrong in (rc_expected(frequency, 80, 50e-15), rc_expected(frequency, 40, 100e-15),
+                  rc_expected(frequency, 40, 50e-15)[::-1, ::-1]):
+        assert not np.allclose(s, wrong, atol=1e-6)
+
+
+def test_open_load_voltage_gain_of_rc_network(rc_network):
+    # open output: the capacitor divides the source against 100 ohm of source and 80 ohm in series
+    frequency = 60e9
+    capacitor = 1 / (2j * math.pi * frequency * 50e-15)
+    expected = capacitor / (100 + 80 + capacitor)
+    assert abs(model.voltage_gain(rc_network, frequency) - expected) < 1e-6
+    assert abs(model.level_gain_db(expected) - 10 * math.log10(4 * abs(expected) ** 2)) < 1e-9
+
+
+def test_matched_load_gain_of_a_thru():
+    thru = skrf.Network(frequency=skrf.Frequency.from_f([61e9], unit="hz"),
+                        s=np.array([[[0, 1], [1, 0]]]), z0=100)
+    # a matched 100 ohm load takes the available power, an open load doubles the voltage
+    assert abs(model.voltage_gain(thru, 61e9, load_ohm=100) - 0.5) < 1e-12
+    assert abs(model.voltage_gain(thru, 61e9) - 1.0) < 1e-12
+    with pytest.raises(ModelError):
+        model.voltage_gain(thru, 60e9)
+
+
+def test_sparameter_data_garbled_or_missing(tmp_path):
+    with pytest.raises(ModelError):
+        model.read_sparameters(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" 1e9 0.1 0.0\n 2e9 0.1 0.0\n")
+    with pytest.raises(ModelError):
+        model.read_sparameters(garbled)
+
+
+# STABILITY
+
+def test_rollett_on_a_known_unstable_two_port():
+    network = model.read_touchstone(CASES / "unstable.s2p")
+    assert network.s[0, 1, 0] == 2.0 and network.s[0, 0, 1] == 0.2
+    k, delta = model.stability(network)
+    assert np.allclose(k, -0.564875, atol=1e-9)
+    assert np.allclose(delta, 0.41, atol=1e-9)
+    assert np.allclose(k, network.stability)
+
+
+# TOUCHSTONE
+
+def test_garbled_touchstone_fails_clearly():
+    with pytest.raises(ModelError, match="garbled.s2p: not a readable touchstone file"):
+        model.read_touchstone(CASES / "garbled.s2p")
+
+
+def test_missing_touchstone_fails(tmp_path):
+    with pytest.raises(ModelError, match="no such file"):
+        model.read_touchstone(tmp_path / "lna.s2p")
+
+
+def test_touchstone_round_trip(tmp_path):
+    network = model.read_touchstone(CASES / "unstable.s2p")
+    network.write_touchstone(str(tmp_path / "copy"), form="ri")
+    again = model.read_touchstone(tmp_path / "copy.s2p")
+    assert np.allclose(again.s, network.s) and np.allclose(again.f, network.f)
+
+
+# FRIIS CASCADE
+
+QUIET = Stage("quiet", gain_db=10, noise_factor=2, ip1db_dbm=-10)
+LOUD = Stage("loud", gain_db=20, noise_factor=10, ip1db_dbm=0)
+
+
+def test_friis_noise_in_both_orders():
+    assert abs(model.cascade_noise_figure_db([QUIET, LOUD]) - 10 * math.log10(2 + 9 / 10)) < 1e-12
+    assert abs(model.cascade_noise_figure_db([LOUD, QUIET]) - 10 * math.log10(10 + 1 / 100)) < 1e-12
+
+
+def test_cascade_gain_in_both_orders():
+    assert model.cascade_gain_db([QUIET, LOUD]) == model.cascade_gain_db([LOUD, QUIET]) == 30
+
+
+def test_cascade_compression_in_both_orders():
+    # 1/P = 1/0.1 mW + 10/1 mW, and 1/P = 1/1 mW + 100/0.1 mW
+    assert abs(model.cascade_ip1db_dbm([QUIET, LOUD]) - 10 * math.log10(1 / 20)) < 1e-9
+    assert abs(model.cascade_ip1db_dbm([LOUD, QUIET]) - 10 * math.log10(1 / 1001)) < 1e-9
+    assert model.referred_points_dbm([LOUD, QUIET]) == {"loud": 0, "quiet": -30}
+
+
+def test_cascade_refuses_bad_stages():
+    with pytest.raises(ModelError):
+        model.cascade_noise_figure_db([Stage("below", 10, noise_factor=0.5)])
+    with pytest.raises(ModelError):
+        model.cascade_gain_db([])
+    with pytest.raises(ModelError):
+        model.cascade_ip1db_dbm([Stage("linear", 10)])
+
+
+def test_noise_factor_of_a_stage():
+    source = model.LEVEL_OHM * 1.380649e-23 * 290
+    assert abs(model.noise_factor(source) - 2) < 1e-12
+    assert model.noise_factor(0) == 1
+    with pytest.raises(ModelError):
+        model.noise_factor(-source)
+    with pytest.raises(ModelError):
+        model.noise_factor(float("nan"))
+
+
+# COMPRESSION
+
+def test_one_db_point_known_curve():
+    assert abs(model.one_db_point([-40, -30, -20, -10], [10, 9.8, 9.5, 8.5]) - (-15)) < 1e-9
+    assert model.one_db_point([-40, -30], [10, 9.5]) is None
+    with pytest.raises(ModelError):
+        model.one_db_point([-30, -40], [10, 9])
+
+
+# TRIM
+
+def test_worst_error_in_both_orders():
+    assert model.worst_error_pct([1.0, -3.0]) == -3.0
+    assert model.worst_error_pct([-3.0, 1.0]) == -3.0
+    assert model.worst_error_pct([0.5, 2.0]) == 2.0
+    assert model.worst_error_pct([2.0, 0.5]) == 2.0
+
+
+def test_tail_error_sign_and_size():
+    assert abs(model.tail_error_pct(5.1e-3, 100e-6, 50) - 2.0) < 1e-9
+    assert abs(model.tail_error_pct(5.88e-3, 100e-6, 60) + 2.0) < 1e-9
+
+
+def test_trim_slope_and_gain_shift():
+    slope = model.trim_slope_db_per_pct(20.0, -1.0, 20.3, 2.0)
+    assert abs(slope - 0.1) < 1e-12
+    assert abs(model.gain_at_error_db(20.0, -1.0, slope, -11.0) - 19.0) < 1e-12
+    with pytest.raises(ModelError):
+        model.trim_slope_db_per_pct(20.0, 1.0, 20.3, 1.0)
+
+
+# RIPPLE
+
+def test_ripple_in_both_orders():
+    rising = dict(zip(model.BAND_HZ, [20, 21, 22, 23, 24.5]))
+    falling = dict(zip(model.BAND_HZ, [24.5, 23, 22, 21, 20]))
+    assert model.ripple_db(rising) == model.ripple_db(falling) == 4.5
+    with pytest.raises(ModelError):
+        model.ripple_db(dict(zip(model.BAND_HZ[:4], [1, 2, 3, 4])))
+
+
+# RECEIVER
+
+def flat_lna(gain_db):
+    """A matched two-port whose open-load gain into the level count is gain_db."""
+    s21 = 10 ** (gain_db / 20) / 2
+    frequency = skrf.Frequency.from_f(list(model.BAND_HZ), unit="hz")
+    s = np.zeros((len(model.BAND_HZ), 2, 2), dtype=complex)
+    s[:, 1, 0] = s21
+    return skrf.Network(frequency=frequency, s=s, z0=100)
+
+
+def test_receiver_cascade_and_trim():
+    receiver = model.Receiver(
+        lna=flat_lna(20), lna_noise_factor=2, mixer_gain_db=dict(zip(model.BAND_HZ, [8, 8, 8.5, 8, 7])),
+        mixer_noise_factor=101, ifbuf_gain_db=-2, ifbuf_noise_factor=1,
+        tail_error_pct=-2.0, trim_slope_db_per_pct=0.05)
+    assert abs(receiver.gain_db() - 26.5) < 1e-9
+    assert abs(receiver.ripple_db() - 1.5) < 1e-9
+    assert abs(receiver.noise_figure_db() - 10 * math.log10(3)) < 1e-9
+    assert abs(receiver.trim_gain_db() + 0.1) < 1e-9
+
+
+# BENCH HELPERS
+
+def test_tone_fit_over_a_window_of_partial_periods():
+    time = np.linspace(0, 1e-9, 4001)
+    value = 0.02 * np.cos(2 * np.pi * 61e9 * time + 0.3) + 0.5 * np.sin(2 * np.pi * 56e9 * time) + 0.1
+    amplitude = model_bench.tone_fit(time, value, 61e9, (56e9,), 0.2e-9, 0.8e-9)
+    assert abs(abs(amplitude) - 0.02) < 1e-6
+    assert abs(np.angle(amplitude) - 0.3) < 1e-4
+
+
+def test_code_and_tails_from_a_log(tmp_path):
+    log = tmp_path / "lna.log"
+    log.write_text("setup: trim3 1\nsetup: trim2 0\nsetup: trim1 1\nsetup: trim0 1\n"
+                   "tails: found 5e-3 6e-3 1e-4\ntails: lsb0 4.9e-3 5.9e-3 1e-4\ntails: lsb1 5e-3 6e-3 1e-4\n")
+    assert model_bench.read_code(log) == 11
+    assert model_bench.read_tails(log)["lsb0"] == (4.9e-3, 5.9e-3, 1e-4)
+    log.write_text("setup: trim3 1\nsetup: trim2 0\nsetup: trim0 1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_code(log)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_tails(log)
