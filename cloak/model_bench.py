@@ -272,6 +272,8 @@ def bench_linearity(folder, root):
             figures[f"{name}_compressed"] = 1
         gain = small_signal.get(name, gains[0])
         figures[f"{name}_gain_db"] = gain
+        if name in small_signal:
+            figures[f"{name}_transient_gain_db"] = gains[0]
         figures[f"{name}_ip1db_dbm"] = point
         stages.append(model.Stage(name, gain, ip1db_dbm=point))
     for name, value in model.referred_points_dbm(stages).items():
