@@ -48,6 +48,8 @@ def write_deck(name, folder, root, code=None):
     """Write benches/model/NAME.sp into the run folder with the corner's models and cells."""
     lines = flatten(root / DECKS / f"{name}.sp", root)
     if code is not None:
+        if ".param code=8" not in (line.strip() for line in lines):
+            raise BenchError(f"{name}.sp has no line '.param code=8' to set the code in")
         lines = [f".param code={code}" if line.strip() == ".param code=8" else line for line in lines]
     deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck += lines[1:]
@@ -300,7 +302,7 @@ def measure_setup(log_path):
 BENCHES = {"model": bench_model, "linearity": bench_linearity}
 
 NOTES = {
-    "nf_db": "note: the mixer and IF buffer noise in nf_db is an estimate from .noise with the LO stopped, "
+    "nf_db": "note: mixer_nf_db, ifbuf_nf_db and their part of nf_db are estimates from .noise with the LO stopped, "
              "because ngspice has no periodic noise analysis of a clocked circuit",
     "ip1db_dbm": "note: ip1db_dbm is the model's cascade of each block's own 1 dB point, taken in the receiver at 61 GHz",
 }

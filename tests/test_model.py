@@ -231,3 +231,21 @@ def test_code_and_tails_from_a_log(tmp_path):
         model_bench.read_code(log)
     with pytest.raises(model_bench.BenchError):
         model_bench.read_tails(log)
+
+
+def test_deck_is_flattened_with_its_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    (tmp_path / "benches" / "model").mkdir(parents=True)
+    (tmp_path / "benches" / "rig.sp").write_text(".param code=8\nxsearch a b search_model\n")
+    (tmp_path / "benches" / "model" / "block.sp").write_text(
+        "block: a title\n.include benches/rig.sp\n.model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    lines = model_bench.write_deck("block", run, tmp_path, code=11).read_text().splitlines()
+    assert lines[:3] == ["block: a title", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param code=11" in lines and ".param code=8" not in lines
+    assert f'.model m d_cosim sim_args=["{tmp_path}/build/x.vvp"]' in lines
+    (tmp_path / "benches" / "rig.sp").write_text("xsearch a b search_model\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.write_deck("block", run, tmp_path, code=11)
