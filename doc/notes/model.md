@@ -59,7 +59,7 @@ From `signoff sim signoff/cloak.toml model --corner C --samples 0` for each corn
 | ss_cold | 1001 | 26.24 | 26.05 | 0.19 | 5.68 | 1.32 | 0.62 | 161 |
 | ff_cold | 0111 | 29.70 | 29.60 | 0.10 | 4.00 | 0.70 | 0.78 | 194 |
 
-The model reads 0.10 to 0.19 dB high at every corner. The CPU time is that of every ngspice run the bench started, as it prints it (cpu_s), on a machine shared with other runs. The mixer deck takes about half of it and the chain deck a fifth. The linearity bench took 97 s at tt.
+The model reads 0.10 to 0.19 dB high at every corner. The CPU time is that of every ngspice run the bench started, as it prints it (cpu_s), on a machine shared with other runs. The mixer deck takes about half of it and the chain deck a fifth.
 
 At ss_hot the model's noise figure is 8.19 dB, of which the LNA gives 6.09 dB and the estimated mixer and buffer noise the rest. No row judges it. The LNA's own noise figure (row noise_figure) comes from the noise bench.
 
