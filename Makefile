@@ -4,7 +4,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl tables layout plots test sar check clean
+.PHONY: all rtl tables layout plots test sar flow check clean
 
 # whole receiver at one corner, with the trim search in the loop
 all: rtl
@@ -27,12 +27,15 @@ plots: layout
 tables:
 	$(PYTHON) tools/device_tables.py --out doc/devices
 
-sar: build/rtl/tb_trim_sar.vvp
-	vvp -n $<
+# logic bench and reset test, the same script as the sar bench of signoff/cloak.toml
+sar:
+	tests/sar/run.sh build/sar
+	grep -qx "failures = 0" build/sar/sar.log
+	grep -qx "unknown_outputs = 0" build/sar/sar.log
 
-build/rtl/tb_trim_sar.vvp: rtl/trim_sar.sv tests/sar/tb_trim_sar.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+# stock OpenROAD flow of the search on ihp-sg13g2, the same script as the flow bench
+flow:
+	flow/run.sh build/flow
 
 test: sar
 	$(PYTHON) -m pytest -q tests

@@ -11,21 +11,19 @@ module trim_sar (
 );
 
   localparam logic [3:0] CODE_RESET = 4'b1000;
-  localparam logic [3:0] ARM_CLOCKS = 4'd8;
-  // Eight clocks of settling, then two more while cmp crosses the synchronizer.
-  localparam logic [3:0] BIT_CLOCKS = 4'd10;
 
-  typedef enum logic [1:0] {
-    ARMING,
-    SETTLING,
-    FINISHED
-  } state_t;
-
-  state_t     state;
-  logic [3:0] count;
-  logic [3:0] probe;          // one-hot bit under test
+  // Every register but the synchronisers takes at most two gates of logic, so
+  // that the search closes at 1 GHz on the slow corner. The bit timer is a
+  // Johnson counter of ten states, and each decision is a one-hot flag made a
+  // clock ahead of its edge from a tick made a clock ahead of that.
   logic       ready_meta, ready_sync;
   logic       cmp_meta, cmp_sync;
+  logic [4:0] phase;          // Johnson counter, state n holds n clocks after ready mod 10
+  logic       armed;          // the eight clocks of arming are over
+  logic       tick;           // high in state 6 once armed
+  logic [3:0] probe;          // one-hot bit still to decide
+  logic [3:0] decide;         // one-hot, high in state 7 before that bit's decision
+  logic       phase_five, phase_seven;
 
   // SYNCHRONIZERS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -42,51 +40,48 @@ module trim_sar (
     end
   end
 
-  // SEARCH
+  // TIMING
+  // States 5 (11111) and 7 (11100) each decode from two bits.
+  assign phase_five  = phase[4] & phase[0];
+  assign phase_seven = phase[2] & ~phase[1];
+
+  // Arming ends on the first pass through state 7, eight clocks after ready.
+  // Decisions fall on the later passes, ten clocks apart.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= ARMING;
-      count <= '0;
-      probe <= CODE_RESET;
-      trim  <= CODE_RESET;
-      done  <= 1'b0;
+      phase  <= '0;
+      armed  <= 1'b0;
+      tick   <= 1'b0;
+      probe  <= CODE_RESET;
+      decide <= '0;
     end else if (!ready_sync) begin
-      state <= ARMING;
-      count <= '0;
-      probe <= CODE_RESET;
-      trim  <= CODE_RESET;
-      done  <= 1'b0;
+      phase  <= '0;
+      armed  <= 1'b0;
+      tick   <= 1'b0;
+      probe  <= CODE_RESET;
+      decide <= '0;
     end else begin
-      case (state)
-        ARMING: begin
-          if (count == ARM_CLOCKS - 1) begin
-            state <= SETTLING;
-            count <= '0;
-          end else begin
-            count <= count + 1'b1;
-          end
-        end
+      phase  <= {phase[3:0], ~phase[4]};
+      armed  <= armed | phase_seven;
+      tick   <= armed & phase_five;
+      decide <= tick ? probe : 4'b0000;
+      probe  <= (probe & ~decide) | (decide >> 1);
+    end
+  end
 
-        SETTLING: begin
-          if (count == BIT_CLOCKS - 1) begin
-            count <= '0;
-            if (probe[0]) begin
-              trim  <= cmp_sync ? (trim & ~probe) : trim;
-              done  <= 1'b1;
-              state <= FINISHED;
-            end else begin
-              trim  <= (cmp_sync ? (trim & ~probe) : trim) | (probe >> 1);
-              probe <= probe >> 1;
-            end
-          end else begin
-            count <= count + 1'b1;
-          end
-        end
-
-        default: begin
-          state <= FINISHED;
-        end
-      endcase
+  // SEARCH
+  // The bit under decision is cleared when cmp is high, and the next bit is set.
+  // The bit under decision is always set, which saves a gate.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim <= CODE_RESET;
+      done <= 1'b0;
+    end else if (!ready_sync) begin
+      trim <= CODE_RESET;
+      done <= 1'b0;
+    end else begin
+      trim <= (trim & ~(decide & {4{cmp_sync}})) | (decide >> 1);
+      done <= done | decide[0];
     end
   end
 

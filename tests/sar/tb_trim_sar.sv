@@ -1,22 +1,22 @@
-// Self-checking testbench for trim_sar around a behavioural tail comparator.
+// Self-checking testbench of trim_sar around a behavioural trim DAC and tail comparator.
 `timescale 1ns / 1ps
 
 module tb_trim_sar;
 
+  localparam real STEP = 0.015;           // DAC step, share of the target
+  localparam int SEARCH_CLOCKS = 50;      // ready to done: 2 sync + 8 arming + 4 x 10
+  localparam int LIMIT_CLOCKS = 120;
+
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       ready = 1'b0;
-  logic       cmp = 1'b0;
+  logic       rst_n = 1'bx;
+  logic       ready = 1'bx;
+  logic       cmp;
   logic [3:0] trim;
   logic       done;
 
-  int passed = 0;
-  int failed = 0;
-  int unknown_cycles = 0;
-  bit watch_unknown = 1'b0;
-
-  real target_ua = 5000.0;
-  real tail_ua;
+  int failures = 0;
+  int checks = 0;
+  int unknown_outputs = 0;
 
   trim_sar dut (
     .clk  (clk),
@@ -29,113 +29,315 @@ module tb_trim_sar;
 
   always #0.5 clk = ~clk;
 
-  // BEHAVIOURAL COMPARATOR
-  // Tail current of the LNA stand-in: 1.5 % of 5 mA per code step, code 1000 nominal,
-  // with a fixed process offset. cmp follows the code 3 ns late, like the settling bias.
-  real process_offset = 0.0;
+  // DAC AND COMPARATOR MODEL
+  // The tail current is normalised to its target at code 1000 and zero offset.
+  // cmp is high while the current is above the target, and follows the code
+  // after the settling time of the bias and comparator (a transport delay).
+  real target = 1.0;
+  real offset = 0.0;
+  real settle = 3.0;
+  bit  chatter = 1'b0;
 
-  function automatic real tail_current(input logic [3:0] code);
-    return 5000.0 * (1.0 + process_offset + 0.015 * ($itor(code) - 8.0));
+  function automatic real tail(input logic [3:0] code);
+    return 1.0 + offset + STEP * ($itor(code) - 8.0);
   endfunction
 
-  always @(trim or target_ua or process_offset) begin
-    tail_ua = tail_current(trim);
-    cmp <= #3 (tail_ua > target_ua);
+  always @(trim, target, offset) begin
+    if (!chatter) begin
+      if ($isunknown(trim))
+        cmp <= #(settle) 1'bx;
+      else
+        cmp <= #(settle) (tail(trim) > target);
+    end
   end
 
-  // UNKNOWN OUTPUT WATCH
-  always @(posedge clk) begin
-    if (watch_unknown && ($isunknown(trim) || $isunknown(done)))
-      unknown_cycles++;
+  // A comparator sitting on its trip point flips on every rising edge.
+  always @(posedge clk)
+    if (chatter) cmp = ~cmp;
+
+  // RESET TEST
+  // Every edge from the first rising edge after rst_n first falls.
+  bit reset_asserted = 1'b0;
+  bit watching = 1'b0;
+
+  always @(negedge rst_n) reset_asserted = 1'b1;
+
+  always @(posedge clk or negedge clk) begin
+    if (clk === 1'b1 && reset_asserted) watching = 1'b1;
+    if (watching && ($isunknown(trim) || $isunknown(done))) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 10)
+        $display("UNKNOWN at %0.3f ns: trim=%b done=%b", $realtime, trim, done);
+    end
   end
 
   // CHECKS
-  task automatic check(input string name, input bit condition);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s (trim=%b done=%b)", name, trim, done);
+  task automatic check(input string name, input bit condition, input string detail = "");
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s: %s (trim %b, done %b at %0.3f ns)", name, detail, trim, done, $realtime);
     end
   endtask
 
-  function automatic logic [3:0] expected_code(input real target);
-    logic [3:0] best;
-    best = 4'd0;
-    for (int code = 0; code < 16; code++) begin
-      if (tail_current(code[3:0]) <= target)
-        best = code[3:0];
-    end
+  // Largest code whose current is at or under the target, by definition.
+  function automatic logic [3:0] code_under(input real goal);
+    logic [3:0] best = 4'd0;
+    for (int code = 0; code < 16; code++)
+      if (tail(code[3:0]) <= goal) best = code[3:0];
     return best;
   endfunction
 
-  task automatic search_and_check(input real offset, input real target);
-    logic [3:0] expected;
-    process_offset = offset;
-    target_ua = target;
-    ready = 1'b0;
-    repeat (4) @(posedge clk);
-    check($sformatf("code held at 1000 while not ready (offset %0.3f)", offset),
-          trim == 4'b1000 && done == 1'b0);
-    ready = 1'b1;
-    fork
-      wait (done === 1'b1);
-      repeat (200) @(posedge clk);
-    join_any
-    disable fork;
-    @(posedge clk);
-    expected = expected_code(target);
-    check($sformatf("final code %b for offset %0.3f target %0.1f uA", expected, offset, target),
-          done === 1'b1 && trim === expected);
-    repeat (20) @(posedge clk);
-    check("code holds after done", done === 1'b1 && trim === expected);
+  // Trial codes of the search after each decision. A set bit of stale makes
+  // that decision see the previous trial code, as a comparator slower than the
+  // wait would.
+  function automatic logic [15:0] reference(input logic [2:0] stale);
+    logic [15:0] codes;
+    logic [3:0] trial = 4'b1000;
+    logic [3:0] previous = 4'b1000;
+    logic [3:0] seen;
+    for (int bit_index = 3; bit_index >= 0; bit_index--) begin
+      seen = (bit_index < 3 && stale[bit_index]) ? previous : trial;
+      previous = trial;
+      if (tail(seen) > target) trial[bit_index] = 1'b0;
+      if (bit_index > 0) trial[bit_index - 1] = 1'b1;
+      codes[4 * (3 - bit_index) +: 4] = trial;
+    end
+    return codes;
+  endfunction
+
+  // STIMULUS HELPERS
+  logic [3:0] history[LIMIT_CLOCKS + 1];
+  logic       done_history[LIMIT_CLOCKS + 1];
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+    #0.1;
   endtask
 
-  initial begin
-    // RESET
-    repeat (3) @(posedge clk);
-    #0.1;
-    check("reset value", trim === 4'b1000 && done === 1'b0);
-    rst_n = 1'b1;
-    watch_unknown = 1'b1;
+  // Counts rising edges from now until done rises, keeping the code after each.
+  // A search stopped within two clocks of its end can still raise done on the
+  // first edge, because ready reaches the search through the synchroniser, so
+  // done counts only once it has been seen low after that.
+  task automatic run_to_done(output int taken);
+    bit restarted = 1'b0;
+    taken = 0;
+    while (!(restarted && done === 1'b1) && taken < LIMIT_CLOCKS) begin
+      @(posedge clk);
+      #0.1;
+      taken++;
+      history[taken] = trim;
+      done_history[taken] = done;
+      if (done === 1'b0 && taken >= 2) restarted = 1'b1;
+    end
+  endtask
 
-    // SEARCHES
-    search_and_check(0.0, 5000.0);
-    search_and_check(0.05, 5000.0);
-    search_and_check(-0.05, 5000.0);
-    search_and_check(0.0037, 5000.0);
-    search_and_check(0.20, 5000.0);
-    search_and_check(-0.20, 5000.0);
-    search_and_check(0.0, 5000.0 * 1.075);
+  task automatic set_case(input real new_offset, input real new_target, input real new_settle);
+    offset = new_offset;
+    target = new_target;
+    settle = new_settle;
+  endtask
+
+  task automatic idle;
+    ready = 1'b0;
+    clocks(4);
+  endtask
+
+  // Checks a search that starts now, with ready or rst_n just changed.
+  task automatic finish_search(input string name, input logic [3:0] expected, input bit check_trials);
+    int       taken;
+    logic [15:0] trials;
+    bit       held = 1'b1;
+    bit       trials_right = 1'b1;
+    trials = reference(3'b000);
+    run_to_done(taken);
+    check(name, taken == SEARCH_CLOCKS,
+          $sformatf("done after %0d clocks, expected %0d", taken, SEARCH_CLOCKS));
+    check(name, trim === expected, $sformatf("final code, expected %b", expected));
+    for (int edge_count = 2; edge_count < 20 && edge_count <= taken; edge_count++)
+      if (history[edge_count] !== 4'b1000 || done_history[edge_count] !== 1'b0) held = 1'b0;
+    check(name, held, "code 1000 and done low until the first decision");
+    if (check_trials && taken == SEARCH_CLOCKS) begin
+      for (int step = 0; step < 4; step++)
+        if (history[20 + 10 * step] !== trials[4 * step +: 4]) trials_right = 1'b0;
+      check(name, trials_right, $sformatf("trial codes %b %b %b %b, expected %b %b %b %b",
+            history[20], history[30], history[40], history[50],
+            trials[3:0], trials[7:4], trials[11:8], trials[15:12]));
+    end
+    clocks(20);
+    check(name, trim === expected && done === 1'b1, "code and done held after done");
+  endtask
+
+  task automatic search(input string name, input logic [3:0] expected);
+    idle();
+    check(name, trim === 4'b1000 && done === 1'b0, "code 1000 and done low while ready is low");
+    ready = 1'b1;
+    finish_search(name, expected, 1'b1);
+  endtask
+
+  // CASES
+  int         taken;
+  real        fraction[3] = '{0.1, 0.5, 0.9};
+  logic [3:0] expected;
+  logic [15:0] trials;
+  string      name;
+  int         drop_at[13] = '{1, 3, 6, 12, 19, 20, 25, 33, 41, 48, 49, 50, 70};
+  int         reset_at[10] = '{0, 4, 11, 19, 20, 28, 37, 49, 50, 65};
+
+  initial begin
+    // RESET FROM UNKNOWN
+    // Every input is unknown until rst_n falls. ready and cmp settle during reset.
+    #2.3;
+    rst_n = 1'b0;
+    #0.05;
+    check("reset from power-up", trim === 4'b1000 && done === 1'b0, "asynchronous reset value");
+    clocks(3);
+    ready = 1'b0;
+    clocks(5);
+    check("reset from power-up", trim === 4'b1000 && done === 1'b0, "held in reset");
+    rst_n = 1'b1;
+    clocks(2);
+
+    // EVERY TARGET CODE
+    // The crossing sits a tenth, a half and nine tenths of a step above each code,
+    // under process offsets from -9 % to +9 %.
+    for (int code = 0; code < 16; code++) begin
+      for (int place = 0; place < 3; place++) begin
+        set_case(-0.09 + 0.012 * code - 0.002 * place, 0.0, 3.0);
+        target = tail(code[3:0]) + fraction[place] * STEP;
+        expected = code_under(target);
+        name = $sformatf("target code %b, crossing at %0.1f of a step", code[3:0], fraction[place]);
+        check(name, expected == code[3:0], "model places the crossing above this code");
+        search(name, code[3:0]);
+      end
+    end
+
+    // OUT OF RANGE
+    set_case(0.20, 1.0, 3.0);
+    search("current above range at every code", 4'b0000);
+    set_case(-0.20, 1.0, 3.0);
+    search("current below range at every code", 4'b1111);
+
+    // CMP CHANGING AT THE SAMPLING EDGE
+    // The first synchroniser flop samples cmp eight clocks after each code step.
+    // A comparator that settles one picosecond sooner must give the right code,
+    // one that settles one picosecond later must use the previous trial code,
+    // and one that changes on the edge itself may do either at each decision.
+    for (int code = 0; code < 16; code += 3) begin
+      logic [3:0] allowed[8];
+      bit         found;
+
+      set_case(0.004 * code - 0.03, 0.0, 8.0 - 0.001);
+      target = tail(code[3:0]) + 0.5 * STEP;
+      name = $sformatf("cmp settles just before the sampling edge, code %b", code[3:0]);
+      search(name, code_under(target));
+
+      settle = 8.0 + 0.001;
+      name = $sformatf("cmp settles just after the sampling edge, code %b", code[3:0]);
+      idle();
+      ready = 1'b1;
+      trials = reference(3'b111);
+      finish_search(name, trials[15:12], 1'b0);
+
+      settle = 8.0;
+      for (int stale = 0; stale < 8; stale++) begin
+        trials = reference(stale[2:0]);
+        allowed[stale] = trials[15:12];
+      end
+      name = $sformatf("cmp changes on the sampling edge, code %b", code[3:0]);
+      idle();
+      ready = 1'b1;
+      run_to_done(taken);
+      check(name, taken == SEARCH_CLOCKS, $sformatf("done after %0d clocks", taken));
+      found = 1'b0;
+      for (int stale = 0; stale < 8; stale++) if (trim === allowed[stale]) found = 1'b1;
+      check(name, found, "final code is one that fresh or stale decisions give");
+    end
+
+    // Chattering comparator: any code will do, but on time and never unknown.
+    set_case(0.0, 1.0, 3.0);
+    idle();
+    chatter = 1'b1;
+    ready = 1'b1;
+    run_to_done(taken);
+    check("cmp flips on every rising edge", taken == SEARCH_CLOCKS && !$isunknown(trim),
+          $sformatf("done after %0d clocks", taken));
+    chatter = 1'b0;
+    offset = offset + 1e-6;
+
+    // CODE HOLDS AFTER DONE
+    // The code ends at 0111, so a search that kept deciding would move it either way.
+    set_case(0.007, 1.0, 3.0);
+    search("search before the current moves", 4'b0111);
+    expected = trim;
+    offset = -0.10;
+    clocks(30);
+    offset = 0.10;
+    clocks(30);
+    check("code holds while the current moves after done", trim === expected && done === 1'b1,
+          $sformatf("expected %b", expected));
 
     // READY DROPS MID-SEARCH
-    process_offset = 0.05;
-    target_ua = 5000.0;
-    ready = 1'b0;
-    repeat (4) @(posedge clk);
-    ready = 1'b1;
-    repeat (27) @(posedge clk);
-    check("search under way before ready drops", done == 1'b0 && trim != 4'b1000);
-    ready = 1'b0;
-    repeat (4) @(posedge clk);
-    check("restart returns code to 1000", trim === 4'b1000 && done === 1'b0);
-    search_and_check(0.05, 5000.0);
+    // Dropped at the given clock after ready rose, for one or four clocks. The
+    // search must restart from 1000 and find the same code.
+    foreach (drop_at[index]) begin
+      for (int low = 1; low <= 4; low += 3) begin
+        bit cleared;
+        cleared = 1'b1;
+        set_case(-0.04 + 0.005 * index, 1.0, 3.0);
+        expected = code_under(target);
+        name = $sformatf("ready low for %0d clocks from clock %0d", low, drop_at[index]);
+        idle();
+        ready = 1'b1;
+        clocks(drop_at[index]);
+        ready = 1'b0;
+        for (int edge_count = 1; edge_count <= low; edge_count++) begin
+          clocks(1);
+          if (edge_count >= 3 && (trim !== 4'b1000 || done !== 1'b0)) cleared = 1'b0;
+        end
+        check(name, cleared, "code 1000 and done low from the third clock of ready low");
+        ready = 1'b1;
+        finish_search(name, expected, 1'b1);
+      end
+    end
 
     // RESET MID-SEARCH
-    ready = 1'b0;
-    repeat (4) @(posedge clk);
-    ready = 1'b1;
-    repeat (30) @(posedge clk);
-    rst_n = 1'b0;
-    #0.2;
-    check("asynchronous reset mid-search", trim === 4'b1000 && done === 1'b0);
-    @(posedge clk);
-    rst_n = 1'b1;
-    search_and_check(-0.03, 5000.0);
+    // rst_n falls 0.3 ns after an edge, with ready high. Every other case releases it
+    // before the next edge.
+    foreach (reset_at[index]) begin
+      set_case(0.045 - 0.01 * index, 1.0, 3.0);
+      expected = code_under(target);
+      name = $sformatf("reset at clock %0d of a search", reset_at[index]);
+      idle();
+      ready = 1'b1;
+      clocks(reset_at[index]);
+      #0.2;
+      rst_n = 1'b0;
+      #0.05;
+      check(name, trim === 4'b1000 && done === 1'b0, "asynchronous reset value");
+      if (index % 2 == 0) begin
+        clocks(2);
+        check(name, trim === 4'b1000 && done === 1'b0, "held in reset");
+        #0.5;
+      end else begin
+        #0.2;    // a pulse between two edges
+      end
+      rst_n = 1'b1;
+      finish_search(name, expected, 1'b1);
+    end
 
-    check("no unknown output after reset", unknown_cycles == 0);
-    $display("%0d passed, %0d failed", passed, failed);
+    // SUMMARY
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $finish(0);
+  end
+
+  // A bench that stops here prints no counts, so its run fails.
+  initial begin
+    #200us;
+    $display("bench stopped by its watchdog at %0.3f ns", $realtime);
+    $finish(1);
   end
 
 endmodule

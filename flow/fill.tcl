@@ -1,0 +1,2 @@
+filler_placement $::env(TRIM_FILL_CELLS)
+check_placement
