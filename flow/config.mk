@@ -23,6 +23,9 @@ export TRIM_SDC = $(SDC_FILE)
 # FLOORPLAN
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
+# Pins two tracks apart left the detailed router a spacing fault by clk that
+# took it three minutes to clear.
+export PLACE_PINS_ARGS = -min_distance 4
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

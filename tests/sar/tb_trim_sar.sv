@@ -181,8 +181,7 @@ module tb_trim_sar;
   logic [3:0] expected;
   logic [15:0] trials;
   string      name;
-  int         drop_at[13] = '{1, 3, 6, 12, 19, 20, 25, 33, 41, 48, 49, 50, 70};
-  int         reset_at[10] = '{0, 4, 11, 19, 20, 28, 37, 49, 50, 65};
+  int         drop_at[4] = '{6, 19, 33, 49};
 
   initial begin
     // RESET FROM UNKNOWN
@@ -278,49 +277,52 @@ module tb_trim_sar;
           $sformatf("expected %b", expected));
 
     // READY DROPS MID-SEARCH
-    // Dropped at the given clock after ready rose, for one or four clocks. The
-    // search must restart from 1000 and find the same code.
-    foreach (drop_at[index]) begin
-      for (int low = 1; low <= 4; low += 3) begin
-        bit cleared;
-        cleared = 1'b1;
-        set_case(-0.04 + 0.005 * index, 1.0, 3.0);
-        expected = code_under(target);
-        name = $sformatf("ready low for %0d clocks from clock %0d", low, drop_at[index]);
-        idle();
-        ready = 1'b1;
-        clocks(drop_at[index]);
-        ready = 1'b0;
-        for (int edge_count = 1; edge_count <= low; edge_count++) begin
-          clocks(1);
-          if (edge_count >= 3 && (trim !== 4'b1000 || done !== 1'b0)) cleared = 1'b0;
-        end
-        check(name, cleared, "code 1000 and done low from the third clock of ready low");
-        ready = 1'b1;
-        finish_search(name, expected, 1'b1);
+    // Low for one clock from every clock of a search and of the clocks after
+    // done, and for four clocks from a few. The search must restart from 1000
+    // and find the same code.
+    for (int at = 0; at < 64; at++) begin
+      int  drop;
+      int  low;
+      bit  cleared;
+      drop = (at < 60) ? at : drop_at[at - 60];
+      low = (at < 60) ? 1 : 4;
+      cleared = 1'b1;
+      set_case(-0.04 + 0.003 * (at % 20), 1.0, 3.0);
+      expected = code_under(target);
+      name = $sformatf("ready low for %0d clocks from clock %0d", low, drop);
+      idle();
+      ready = 1'b1;
+      clocks(drop);
+      ready = 1'b0;
+      for (int edge_count = 1; edge_count <= low; edge_count++) begin
+        clocks(1);
+        if (edge_count >= 3 && (trim !== 4'b1000 || done !== 1'b0)) cleared = 1'b0;
       end
+      check(name, cleared, "code 1000 and done low from the third clock of ready low");
+      ready = 1'b1;
+      finish_search(name, expected, 1'b1);
     end
 
     // RESET MID-SEARCH
-    // rst_n falls 0.3 ns after an edge, with ready high. Every other case releases it
-    // before the next edge.
-    foreach (reset_at[index]) begin
-      set_case(0.045 - 0.01 * index, 1.0, 3.0);
+    // rst_n falls 0.3 ns after an edge of every clock of a search, with ready
+    // high. Every other case releases it before the next edge.
+    for (int at = 0; at < 60; at++) begin
+      set_case(0.045 - 0.004 * (at % 20), 1.0, 3.0);
       expected = code_under(target);
-      name = $sformatf("reset at clock %0d of a search", reset_at[index]);
+      name = $sformatf("reset at clock %0d of a search", at);
       idle();
       ready = 1'b1;
-      clocks(reset_at[index]);
+      clocks(at);
       #0.2;
       rst_n = 1'b0;
       #0.05;
       check(name, trim === 4'b1000 && done === 1'b0, "asynchronous reset value");
-      if (index % 2 == 0) begin
+      if (at % 2 == 0) begin
         clocks(2);
         check(name, trim === 4'b1000 && done === 1'b0, "held in reset");
         #0.5;
       end else begin
-        #0.2;    // a pulse between two edges
+        #0.2;
       end
       rst_n = 1'b1;
       finish_search(name, expected, 1'b1);
