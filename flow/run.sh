@@ -6,12 +6,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-${SIGNOFF_DIR:?give a work folder or set SIGNOFF_DIR}/flow}")
 cores=${NUM_CORES:-2}
 results=$work/results/ihp-sg13g2/trim_sar/base
-reports=$work/reports/ihp-sg13g2/trim_sar/base
 logs=$work/logs/ihp-sg13g2/trim_sar/base
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 
-rm -rf "$work"
+# Only the flow's own folders are emptied, in case the folder holds more.
 mkdir -p "$work"
+rm -rf "$work"/{results,logs,reports,objects} "$work"/flow.log "$work"/sta_*.log
 started=$SECONDS
 
 # FLOW
@@ -41,15 +41,15 @@ for corner in slow fast; do
 done
 
 # FIGURES
-python3 - "$reports" "$logs" "$work" "$flow_seconds" <<'PYTHON'
+python3 - "$logs" "$work" "$flow_seconds" <<'PYTHON'
 import json, math, re, sys
 from pathlib import Path
 
-reports, logs, work = map(Path, sys.argv[1:4])
-seconds = int(sys.argv[4])
+logs, work = map(Path, sys.argv[1:3])
+seconds = int(sys.argv[3])
 
 def metric(path, key):
-    value = json.loads(Path(path).read_text())[key]
+    value = json.loads(path.read_text()).get(key)
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         sys.exit(f"{key} in {path} is not a number")
     return value
@@ -64,14 +64,16 @@ def slack(corner):
 
 drc = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
 antenna = metric(logs / "5_2_route.json", "detailedroute__antenna__violating__nets")
-final = json.loads((logs / "6_report.json").read_text())
-cells = final["finish__design__instance__count__stdcell"]
-area = final["finish__design__instance__area__stdcell"]
+cells = metric(logs / "6_report.json", "finish__design__instance__count__stdcell")
+area = metric(logs / "6_report.json", "finish__design__instance__area__stdcell")
 
 print(f"route_violations = {drc + antenna:g}")
 for corner in ("slow", "fast"):
     values = slack(corner)
     setup, hold = float(values["setup"]), float(values["hold"])
+    # An unconstrained design reports a slack of about 1e30.
+    if not all(math.isfinite(value) and abs(value) < 10 for value in (setup, hold)):
+        sys.exit(f"the {corner} corner's slack is not a timed figure")
     print(f"setup_{corner}_ns = {setup:.4f}")
     print(f"hold_{corner}_ns = {hold:.4f}")
     print(f"slack_{corner}_ns = {min(setup, hold):.4f}")

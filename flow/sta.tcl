@@ -15,6 +15,9 @@ read_spef $::env(TRIM_RESULTS)/sta_$::env(TRIM_CORNER).spef
 set ::clock_tree_built 1
 read_sdc $::env(TRIM_SDC)
 set_propagated_clock [all_clocks]
+if {[llength [all_clocks]] != 1 || [llength [all_registers]] == 0} {
+  error "the SDC left no clocked register to time"
+}
 
 # REPORTS
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap fanout}

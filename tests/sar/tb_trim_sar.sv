@@ -262,7 +262,7 @@ module tb_trim_sar;
     check("cmp flips on every rising edge", taken == SEARCH_CLOCKS && !$isunknown(trim),
           $sformatf("done after %0d clocks", taken));
     chatter = 1'b0;
-    offset = offset + 1e-6;
+    offset = offset + 1e-6;   // so that cmp follows the model again
 
     // CODE HOLDS AFTER DONE
     // The code ends at 0111, so a search that kept deciding would move it either way.
