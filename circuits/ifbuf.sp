@@ -16,9 +16,10 @@ xqfn cf bfn efn gnd npn13G2 Nx=10
 
 * COLLECTOR DROP
 * The follower's base sits on the mixer load, so its VCE is the load drop plus a
-* VBE plus the output swing, above vce_max at the 1 dB point. 23 ohm shared by both
-* collectors drops 0.3 V, and the MIM holds the node at IF. Both followers
-* share it because their signal currents cancel there.
+* VBE plus the output swing, above vce_max at the 1 dB point. The two bars, about
+* 30 ohm in parallel with their contacts, drop 0.40 V at tt and 0.44 V at ss_cold,
+* and the MIM holds the node at IF. Both followers share it because their signal
+* currents cancel there.
 xrcfa vcc cf gnd rppd w=20u l=4.35u
 xrcfb vcc cf gnd rppd w=20u l=4.35u
 xccfa cf gnd cap_cmim w=58u l=58u
@@ -30,6 +31,9 @@ cwefn efn gnd 3f
 * 6.6 mA a side at tt for 2.3 dB more output swing into 50 ohm. Nx=3 rather
 * than more keeps the sink's VBE up, so its VCE gains a little at ss_cold, and
 * puts less collector capacitance on the output.
+* At ss_cold the sink's base sits 0.43 V above its collector at DC. A lower vbb
+* cannot mend that, because the follower's emitter is 0.21 V below the VBE that an
+* Nx=3 sink needs for this current even with no emitter resistor.
 xqsp efp bsp esp gnd npn13G2 Nx=3
 xqsn efn bsn esn gnd npn13G2 Nx=3
 xrbsp vbb bsp gnd rppd w=0.5u l=1.8u

@@ -34,6 +34,11 @@ let rfpair_vce_v = v(xmixer.cmp) - v(xmixer.ep)
 let follower_vce_v = v(xifbuf.cf) - v(xifbuf.efp)
 let sink_vce_v = v(xifbuf.efp) - v(xifbuf.esp)
 let sink_vbc_v = v(xifbuf.bsp) - v(xifbuf.efp)
+let sink_vbe_v = v(xifbuf.bsp) - v(xifbuf.esp)
+let sink_emitter_v = v(xifbuf.esp)
+let follower_vbe_v = v(mixifp) - v(xifbuf.efp)
+let follower_vbc_v = v(mixifp) - v(xifbuf.cf)
+let collector_drop_v = v(vcc) - v(xifbuf.cf)
 echo "lna_ma = $&lna_ma"
 echo "mixer_ma = $&mixer_ma"
 echo "ifbuf_ma = $&ifbuf_ma"
@@ -45,5 +50,10 @@ echo "rfpair_vce_v = $&rfpair_vce_v"
 echo "follower_vce_v = $&follower_vce_v"
 echo "sink_vce_v = $&sink_vce_v"
 echo "sink_vbc_v = $&sink_vbc_v"
+echo "sink_vbe_v = $&sink_vbe_v"
+echo "sink_emitter_v = $&sink_emitter_v"
+echo "follower_vbe_v = $&follower_vbe_v"
+echo "follower_vbc_v = $&follower_vbc_v"
+echo "collector_drop_v = $&collector_drop_v"
 .endc
 .end
