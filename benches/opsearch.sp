@@ -44,7 +44,7 @@ end
 * comparator has o2 below 15% or above 95% of vddl by then, and one that sits
 * on a trip, as in mismatch sample 1 at ss_cold, has not.
 reset
-tran 20p 40n
+tran 200p 40n
 let level = v(xdut.xcomparator.o2)[length(v(xdut.xcomparator.o2)) - 1] / v(vddl)[0]
 if level > 0.15
   if level < 0.95

@@ -21,7 +21,7 @@ Both end on 1000. In sample 2 the input at 1000 is well below the falling trip, 
 
 ## Fix
 
-benches/opsearch.sp now releases the comparator at the final code for 40 ns, starting from the last decision's state, and reads o2 at the end. A decided comparator has o2 below 15% or above 95% of vddl by then. Only where o2 lies between those levels does a new bench source (ilatch) put 10 uA into o2, on the side that o2 has reached. This opens the loop at the gain stage and leaves the preamp, which loads tail1 and rep, untouched. ilatch has a DC value for the benches' operating points and a zero PWL for transients, so the kick bench is unchanged. The parameters code3 to code0 and the "setup: trimN" lines are unchanged.
+benches/opsearch.sp now releases the comparator at the final code for 40 ns, starting from the last decision's state, and reads o2 at the end. A decided comparator has o2 below 15% or above 95% of vddl by then. Only where o2 lies between those levels does a new bench source (ilatch) put 10 uA into o2, on the side that o2 has reached. This opens the loop at the gain stage and leaves the preamp, which loads tail1 and rep, untouched. ilatch has a DC value for the benches' operating points and a zero PWL for transients, so the kick bench is unchanged. The parameters code3 to code0 and the "setup: trimN" lines are unchanged. The extra release runs with a 200 ps output step and adds about 4 s to each bench that includes the search (the ground bench at tt took 25 s before and 29 s after, one core).
 
 Sample 1 now converges with dynamic gmin stepping:
 
@@ -52,7 +52,7 @@ At tt and ss_cold without mismatch the final code is decided, ilatch stays at ze
 | stability, k_cm_min | 1.8049 | 1.7421 |
 | stability, delta_cm_max | 0.7511 | 0.7682 |
 
-From `signoff sim signoff/cloak.toml ground match noise stability --corner tt,ss_cold -j 1 --samples 0` before and after the change (schematic, LNA core extracted). The two outputs are identical line for line. With the lower level at 10% of vddl the hold was applied at tt and moved single_shift_db in its fifth digit, which is why it sits at 15%.
+From `signoff sim signoff/cloak.toml ground match noise stability --corner tt,ss_cold -j 2 --samples 0` before and after the change (schematic, LNA core extracted). The two outputs are identical line for line. With the lower level at 10% of vddl the hold was applied at tt and moved single_shift_db in its fifth digit, which is why it sits at 15%.
 
 ## What was tried first
 
