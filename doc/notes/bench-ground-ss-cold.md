@@ -54,6 +54,22 @@ At tt and ss_cold without mismatch the final code is decided, ilatch stays at ze
 
 From `signoff sim signoff/cloak.toml ground match noise stability --corner tt,ss_cold -j 2 --samples 0` before and after the change (schematic, LNA core extracted). The two outputs are identical line for line. With the lower level at 10% of vddl the hold was applied at tt and moved single_shift_db in its fifth digit, which is why it sits at 15%.
 
+## Other corners and the mismatch run
+
+At ss_hot and ff_cold the comparator ends between the two levels, so the hold is applied there and moves the common-mode and single-ended figures in their last digits. The match, noise and soa benches print the same figures as before.
+
+| Bench, figure | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| stability, k_cm_min | 1.7635 | 1.764 | 1.8479 | 1.8483 |
+| stability, delta_cm_max | 0.77219 | 0.77219 | 0.72825 | 0.72827 |
+| ground, single_gain_db | 3.5536 | 3.5534 | 8.4726 | 8.4727 |
+| ground, single_shift_db | 0.0018239 | 0.0020316 | 0.23301 | 0.23297 |
+| ground, ground_shift_db | 1.3695e-10 | 1.369e-10 | 1.4646e-10 | 1.4641e-10 |
+
+From `signoff sim signoff/cloak.toml ground match noise stability soa --corner ss_hot,ff_cold -j 1 --samples 0` on the commit before the change and after it (schematic, LNA core extracted).
+
+In the 30 mismatch samples at tt the hold is applied in 10 (samples 1, 4, 6, 7, 8, 12, 15, 17, 27 and 28). Their ground_shift_db moves by at most 0.11% and their single_shift_db by at most 1.0% (sample 4, 0.1721 to 0.17031 dB). The largest ground_shift_db, which sets the row ground_bond_mismatch, is 0.0144901 dB in sample 14 before and after (`signoff sim signoff/cloak.toml ground --corner tt -j 2 --samples 30`, against the CI run of the README).
+
 ## What was tried first
 
 - A DC hold on d2, always applied, toward the last decision or toward the final state. Sample 1 converged, but the preamp's operating point moved, and with it the single-ended figures of the ground bench and the common-mode stability figures in their last printed digits.
