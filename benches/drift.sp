@@ -12,6 +12,12 @@ vtrim1 trim1_in chipgnd {code1*vddl}
 vtrim0 trim0_in chipgnd {code0*vddl}
 iforce 0 xdut.xcomparator.d2 pwl(0 {hold} 1n {hold} 3n 0)
 
+* ilatch holds the comparator's gain stage where the code leaves it on a trip at
+* the measuring temperature, as in benches/opsearch.sp, so that the operating
+* point there has a solution.
+.param latch=0
+ilatch 0 xdut.xcomparator.o2 dc {latch} pwl(0 0 1 0)
+
 * The search of benches/opsearch.sp runs at the trim temperature, and the held code
 * is then measured at the other end. A reset restores the corner's .temp, so the
 * temperature is set again after every reset.
@@ -42,6 +48,20 @@ foreach phase 1 2
     else
       alterparam hold = -50u
       echo "setup: phase $phase trim$bit 1"
+    end
+  end
+  alterparam latch = 0
+  reset
+  option temp = $run_temp
+  tran 200p 40n
+  let level = v(xdut.xcomparator.o2)[length(v(xdut.xcomparator.o2)) - 1] / v(vddl)[0]
+  if level > 0.15
+    if level < 0.95
+      if level > 0.5
+        alterparam latch = 10u
+      else
+        alterparam latch = -10u
+      end
     end
   end
   alterparam hold = 0

@@ -77,3 +77,5 @@ In the 30 mismatch samples at tt the hold is applied in 10 (samples 1, 4, 6, 7, 
 - A supply ramp in the transient operating point (`optran`). It converged, but to a state with the stage-1 tail far from rep, not to the bias that the search had set, so it was not kept.
 
 These trials ran on uncommitted copies of the ground bench's deck at ss_cold, and only the outcome is recorded here.
+
+benches/drift.sp keeps its own copy of the search, because it trims at one end of the temperature range and measures at the other. It now releases the comparator for 40 ns at the measuring temperature and applies the same hold where o2 is undecided. Its figures at tt and ss_cold are unchanged to the fifth digit (`signoff sim signoff/cloak.toml drift --corner C -j 1 --samples 0`, schematic, LNA core extracted: 0.55264 and 0.43362% at tt, 2.4154 and 2.4532% at ss_cold).

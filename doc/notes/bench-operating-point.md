@@ -31,6 +31,8 @@ At tt the last trial (code 1001) lies within a fraction of a millivolt of the tr
 | ss_cold | 1001 | 1001 |
 | ff_cold | 0111 | 0111 |
 
+The table holds the codes of the circuit at the time of this note. Since the changed bias block and the gain plan were merged, the two searches differ at ss_hot, where the transient search keeps 1100 and the search over operating points ends on 1011. The note on the trim code of the search over operating points traces that case and six mismatch samples.
+
 The drift bench runs the same search at -20 C and at 85 C and holds the code found at one end while it measures the other.
 
 ## Checks

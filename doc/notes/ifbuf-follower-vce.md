@@ -4,7 +4,7 @@ The follower's base is DC-coupled to the mixer load and its collector was on vcc
 
 ## Fix
 
-Both followers' collectors now go to vcc through a shared 23 ohm rppd (two 20 um by 4.35 um bars in parallel), which drops 0.3 V at 13 mA. Two 58 um MIM cells hold the node at IF. The followers' signal currents are in antiphase and mostly cancel there, so sharing the resistor costs no gain.
+Both followers' collectors now go to vcc through a shared 23 ohm rppd (two 20 um by 4.35 um bars in parallel), which dropped 0.3 V at 13 mA. With the larger sinks of the gain plan the drop is 0.40 V at tt and 0.44 V at ss_cold (block testbench currents, design note on the sink junction). Two 58 um MIM cells hold the node at IF. The followers' signal currents are in antiphase and mostly cancel there, so sharing the resistor costs no gain.
 
 | Corner | VCE at DC, collector on vcc | VCE at DC, 23 ohm drop | Largest VCE at the receiver's 1 dB point |
 |---|---|---|---|
