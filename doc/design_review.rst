@@ -5,8 +5,7 @@ The plan was reviewed before design work by reviews that had no part in it
 and read only the requirements and the plan. Each finding below came with a
 failing case, and the plan was fixed before the first cut. Cases 12 to 14
 came from a second reading of the plan, and were each run on the first cut.
-The last column names the bench or run that covers the case, or the part
-that will bring it where that part is not built yet.
+The last column names the bench or run that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +26,7 @@ that will bring it where that part is not built yet.
        stagger-tuned from about 56 to 70 GHz at a loaded Q of 2 to 3,
        highest centre last.
      - ripple bench, row gain_ripple, at every corner. The datasheet's plot of
-       gain against RF frequency comes with the datasheet.
+       gain against RF frequency at each corner is in the datasheet.
    * - 2
      - One npn13G2 replica against a tail differs by 2 to 2.9% at one sigma,
        because every instance draws its own area, and a bipolar comparator
@@ -53,8 +52,8 @@ that will bring it where that part is not built yet.
      - serious
      - Emitter resistors under 40 ohm into a common tail resistor and loads
        dropping 0.5 V.
-     - chain bench, rows function_tt and conversion_gain. The mixer's own
-       gain in the model bench comes with the model.
+     - chain bench, rows function_tt and conversion_gain; the model bench
+       gives the mixer's own gain at every corner
    * - 5
      - A 200 ns search ahead of tones at steps under 1 ps costs about 137
        CPU-minutes, and one ripple run exceeds the 30-minute bench limit.
@@ -69,8 +68,8 @@ that will bring it where that part is not built yet.
      - serious
      - The bias block raises ready once vcc and the bias chain are up. The
        search waits eight clocks of ready and restarts when it falls.
-     - trim bench at late_vcc 1 at every corner (row tail_current). The logic
-       bench that drops ready mid-search comes with the logic bench.
+     - trim bench at late_vcc 1 at every corner (row tail_current); the
+       logic bench drops ready at every clock of a search (row logic_bench)
    * - 7
      - The stability rows see only the RF port and the LNA output, and the IF
        follower's base shows about -50 ohm at 61 GHz behind its pad, bump and
@@ -99,14 +98,15 @@ that will bring it where that part is not built yet.
      - minor
      - Two flops on cmp inside the eight-clock wait, a few mV of hysteresis,
        one adc_bridge threshold.
-     - the Icarus testbench of the search (tests/sar). The reset test that
-       fails on any unknown comes with the logic bench.
+     - the logic bench drives cmp into the sampling edge (row logic_bench),
+       and its reset test counts unknown outputs (row logic_reset)
    * - 11
      - A compression search that finds nothing would void the model row if
        both shared a bench.
      - minor
      - The stretch compression figure comes from its own bench, linearity.
-     - comes with the model and the linearity bench
+     - linearity bench (stretch row input_p1db_stretch) and model bench
+       (row model_agreement), apart, at every corner
    * - 12
      - On a slow supply ramp the search can finish before vcc is up and hold
        a wrong code.
@@ -117,8 +117,8 @@ that will bring it where that part is not built yet.
        that are not committed), but at ss_cold its falling trip lies above
        the rising one, and the lowest vcc at which the trim holds is not
        measured yet.
-     - a trim run that holds vcc just above the trip until done, not built
-       yet (pending as slow_ramp_trim)
+     - slowramp bench, which holds vcc just above the trip until done, row
+       slow_ramp_trim at every corner
    * - 13
      - A code trimmed at a cold power-up does not follow the LNA's
        density-dependent VBE offset when the chip warms.
@@ -219,7 +219,7 @@ benches, or the whole CI run that the README names.
      - The gain plan (a design note): about 10 dB less LNA gain, more
        mixer and buffer current, with its own review below.
      - block testbench receiver_levels at every corner; chain; the
-       linearity bench comes with the model
+       linearity bench at every corner
    * - 21
      - The ground-bond figure was zero by symmetry.
      - minor
@@ -307,7 +307,7 @@ review that read only the specification and the plan.
      - The plan carries the 0.9 dB that the built blocks give (-29.1 dBm
        at ff_cold).
      - block testbenches receiver_levels, mixer_levels and ifbuf_levels
-       at ff_cold; the linearity bench comes with the model
+       at ff_cold; the linearity bench at every corner
    * - 29
      - The buffer sink's headroom at ss_cold is not budgeted: VCE 0.50 to
        0.61 V at DC with its base-collector junction forward.
@@ -404,3 +404,53 @@ first cut of the change had been built and run, not before it.
      - vddl is a pin of the IP, the host logic's supply. n3 is pulled up to
        vddl, so the low-voltage inverter never sees vcc.
      - trim and chain, where ready drives the search
+
+Findings of the model, logic and trace runs
+-------------------------------------------
+
+These cases were not found by a review. They came from the logic bench, the
+trace testbenches of the two trim searches and the block testbench of the
+IF buffer's currents, and are kept here with their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 38
+     - ready falls within two clocks of the last decision. It reaches the
+       search through two flops, so done can rise for one clock before the
+       search returns to reset.
+     - minor
+     - None in the logic, because ready is asynchronous and any
+       synchroniser leaves such a window. The datasheet states that done
+       and the code are valid only while ready is high.
+     - logic bench, ready dropped at each of clocks 0 to 59 of a search
+       (row logic_bench)
+   * - 39
+     - Within about 2.5 mV of a trip, the comparator flips 7 to 9 ns after
+       the code step, after the logic has sampled it, so the search keeps
+       the previous decision and can end one LSB from the static answer (6
+       of 30 mismatch samples at tt, and ss_hot).
+     - minor
+     - None. The error is one LSB (1.5% of tail current) at most, and the
+       tail error rows are judged on the transient search. The small-signal
+       benches can sit one LSB away from it in those samples.
+     - trim bench, rows tail_current and tail_current_mismatch; block
+       testbenches search_trace and opsearch_trace (design note on the trim
+       code of the search over operating points)
+   * - 40
+     - The IF buffer's sink has its base-collector junction 0.43 V forward at
+       DC at ss_cold, because the mixer's load drop, two VBE and the emitter
+       drop add up to more than vcc there.
+     - minor
+     - Not mended. With no emitter resistor the junction stays 0.21 V
+       forward, so a mend needs a smaller mixer load drop or another buffer
+       topology, which reopens the gain plan. It fails no row and stands as
+       an open find.
+     - block testbenches currents and sink_floor at every corner; soa and
+       soa_hot benches (rows device_limits and device_limits_hot)
