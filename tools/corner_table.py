@@ -9,7 +9,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 MODEL_BENCHES = {"model", "linearity"}
-LOGIC_BENCHES = {"sar": "RTL in Icarus", "flow": "routed logic, OpenSTA"}
+LOGIC_BENCHES = {"sar": "RTL in Icarus, one run", "flow": "routed logic, stock OpenROAD flow, one run"}
 
 
 def direction(limit):

@@ -1,0 +1,211 @@
+# Cloak: 60 GHz receive front end on IHP SG13G2
+
+Cloak turns the 57 to 66 GHz band into a fixed 5 GHz IF for a short-range WPAN radio. A two-stage differential cascode LNA with emitter degeneration feeds a Gilbert-cell mixer, and an emitter-follower buffer drives the IF into 50 ohm per side. An npn13G2 current mirror biases every block from a 100 uA reference. At power-up a 4-bit successive-approximation search, synthesised on the host chip's logic rail, trims the LNA's tail current against a replica of its tail resistor. The LNA is differential, so its signal current does not flow through the shared ground bond, and every figure below is taken with 250 pH between chip and board ground.
+
+| Figure | Value | Conditions |
+|---|---|---|
+| RF band | 57 to 66 GHz | LO 5 GHz below the RF, 52 to 61 GHz |
+| IF | 5 GHz, fixed | into 50 ohm per side |
+| Conversion gain | 21.3 to 29.6 dB | 61 GHz, -40 dBm, four corners |
+| Gain ripple | 2.15 dB at most | 57, 59, 61, 63, 66 GHz |
+| LNA noise figure | 3.29 to 6.09 dB | 61 GHz, input network included, extracted core |
+| Input match | -10.1 dB or better | 58 to 64 GHz, with pads and bumps |
+| Supply | 2.375 to 2.625 V, 77.5 mW at 2.5 V | one rail, plus the host's 1.2 V logic rail at the trim interface |
+| Temperature | -20 to 85 C | |
+| LNA core | 149 um by 164 um, 24 493 um2 | drawn, DRC and LVS clean |
+
+## Block diagram
+
+```
+            bump+pad                                                  pad+bump
+ RF 100R ──►[lna: lna_core + coils]──line──►[mixer]──►[ifbuf]──► 50R per side
+ diff            │ tail1, rep                  ▲ LO (bump+pad, 100R diff)
+                 ▼                             │
+ iref ──►[bias + DAC]──►[comparator]──cmp──► trim_sar (host logic, vddl)
+             │  └── ready ───────────────────►      │
+             └──◄──────────── trim[3:0] ─────────────┘
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rfp, rfn | input | AC, DC-blocked inside | RF from a 100 ohm differential source through the bump |
+| lop, lon | input | AC, DC-blocked inside | LO, 0 dBm available from 100 ohm differential |
+| ifp, ifn | output | AC-coupled inside | IF into 50 ohm per side |
+| iref | input | 100 uA into the pin | reference current from a PMOS mirror on vcc |
+| trim3 to trim0 | input | 0 or vddl | trim code, binary, trim3 is the MSB |
+| cmp | output | 0 or vddl | high when the stage-1 tail current exceeds its target |
+| ready | output | 0 or vddl | high once vcc and the bias chain are up |
+| vcc | supply | 2.375 to 2.625 V | the analog rail |
+| vddl | supply | 1.08 to 1.32 V | logic interface only (trim inputs, cmp and ready outputs) |
+| gnd | ground | | chip ground, one 250 pH bond to the board |
+
+The search logic (trim_sar) sits on the host's logic rail and connects to trim, cmp and ready.
+
+| trim_sar port | Direction | Function |
+|---|---|---|
+| clk | input | 1 GHz search clock |
+| rst_n | input | asynchronous reset, active low; holds the code at 1000 |
+| ready | input | from the IP, through two flops |
+| cmp | input | from the IP, through two flops |
+| trim[3:0] | output | to the IP's trim pins |
+| done | output | high once the last bit is decided; the code then holds |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vcc | 2.375 | 2.5 | 2.625 | V |
+| vddl | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature range simulated | -20 | 27 | 85 | C |
+| iref | | 100 | | uA |
+| LO level, available from 100 ohm differential | | 0 | | dBm |
+| Ground bond and supply bond | | 250 | | pH |
+
+The corners simulated are tt (2.5 V, 27 C), ss_hot (slow models and passives, 2.375 V, 85 C), ss_cold (slow, 2.375 V, -20 C) and ff_cold (fast, 2.625 V, -20 C).
+
+## Power-up and trim
+
+1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range.
+2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 2.18% once vcc is up (row slow_ramp_trim).
+3. After eight clocks of ready the search sets each bit from the MSB down, waits ten clocks for the bias and the comparator to settle, and clears the bit if cmp is high.
+4. done rises 50 clocks after ready reaches the search (72.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
+
+The DAC steps both LNA tail currents by 1.5% of the target per code, with a range of about -12 to +10.5% around code 1000. The targets are 50 and 60 times the current that enters iref.
+
+## Gain, noise and compression by block
+
+The system model (cloak/model.py) cascades the blocks at 61 GHz from their own simulations at each corner. Every level is referred to 100 ohm differential at the node where it is taken, so the block gains add up to the conversion gain into both 50 ohm loads. The LNA's gain runs from the source to the mixer input and includes the bumps, pads, input network and the line. The figures below come from the model and linearity benches of the CI run named under Electrical characteristics, with the LNA core extracted and the other blocks as schematics.
+
+| Corner | Trim code | LNA (dB) | Mixer (dB) | IF buffer (dB) | Model gain (dB) | Transistor chain (dB) | LNA NF (dB) | Model NF, estimated (dB) | Model input 1 dB point (dBm) | Receiver's own 1 dB point (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 20.12 | 8.10 | -1.76 | 26.46 | 26.31 | 4.45 | 5.58 | -26.6 | -25.4 |
+| ss_hot | 1011 | 16.93 | 6.80 | -2.32 | 21.41 | 21.26 | 6.08 | 8.19 | -23.4 | -21.8 |
+| ss_cold | 1001 | 20.21 | 7.93 | -1.90 | 26.24 | 26.05 | 4.41 | 5.68 | -27.2 | -26.2 |
+| ff_cold | 0111 | 22.01 | 9.08 | -1.38 | 29.70 | 29.60 | 3.29 | 4.00 | -29.1 | -27.8 |
+
+- The model reads 0.10 to 0.19 dB above the transistor chain at every corner (row model_agreement).
+- The model's noise figure adds the mixer's and the IF buffer's noise by the Friis formula. That part is an estimate from .noise with the LO stopped and the quad at its balanced point, because ngspice has no periodic noise analysis, and it is on the high side. No row judges it. The LNA's own noise figure (row noise_figure) is .noise at 61 GHz on the extracted core.
+- The input 1 dB point adds each block's own point, referred to the input, as powers. The mixer limits at tt, ss_hot and ff_cold, and at ss_cold the three blocks lie within 1.7 dB of each other. Where the IF buffer did not compress within the sweep (ss_hot, ss_cold), its largest input level stands in as its point, so the model's figure there is a lower bound.
+- The supply power is 77.5 mW at tt (row supply_power), and 69.0, 73.2 and 86.8 mW at ss_hot, ss_cold and ff_cold (chain bench).
+
+## Block design
+
+- **LNA.** Two cascode stages of npn13G2 (Nx=5 at 2.5 mA a side, Nx=6 at 3.0 mA a side) run at 0.5 mA per Nx, below the fT peak, where noise and gain are balanced. Base and degeneration coils (165 pH and 37 pH) match the pads and bumps to 100 ohm differential. Each stage's common node reaches ground through a resistor rather than a tail transistor, which saves 0.35 V of headroom at 2.375 V and is a higher impedance at 61 GHz. The stage loads and the line into the mixer are stagger-tuned at a loaded Q of 2 to 3, so the band stays flat when the tanks move by 5 to 6% over the corners. The stage-2 degeneration (50 pH) takes about 10 dB out of the LNA to keep the receiver's compression above -30 dBm at the fast corner.
+- **Mixer.** A Gilbert cell with emitter resistors under 40 ohm into a common tail, rppd loads dropping 0.5 V and a quad switched hard by 0 dBm of LO from 52 to 61 GHz.
+- **IF buffer.** One emitter follower a side with an npn13G2 sink, a base stopper and an output MIM capacitor, which keep the follower's input resistance positive up to 110 GHz with its pad, bump and load.
+- **Bias and trim.** The master leg carries iref through a diode-connected npn13G2 and the replica of the stage-1 tail resistor, so the comparator compares the drop across the real tail resistor with iref across the same rppd units. Only the comparator's offset, the resistor ratio and the mismatch between the stages remain after trim. The replica is half an LSB high, so the one-sided search centres on its target.
+- **Comparator.** A MOS input pair of over 35 um2 a device with a few mV of hysteresis, and an output that swings 0 to vddl.
+
+## Electrical characteristics
+
+Every row of the specification and every row of our own, at each corner, from `.ci/run` in a clean clone of 49ea171 (17 minutes 47 seconds on 8 cores). Conversion gain is the transducer gain from the 100 ohm source into both 50 ohm loads, on tones coherent with 1 GHz, after the trim search. The Mismatch column is the worst of 30 fixed-seed samples at tt, with the count of samples that gave a value, or the mean less and plus three sigma. Transistor rows simulate the LNA core from its layout with extracted wiring capacitance and every other block from its schematic. The logic rows run once: the logic bench in Icarus, and the flow's routing and its timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+
+Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 49ea171.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source |
+|---|---|---|---|---|---|---|---|
+| conversion_gain | at least 15 dB | 26.3 | 21.3 | 26 | 29.6 |  | transistors, lna_core extracted |
+| conversion_gain_stretch | at least 20 dB | 26.3 | 21.3 | 26 | 29.6 |  | transistors, lna_core extracted |
+| device_limits | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| device_limits_hot | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| function_tt | at least 15 dB | 26.3 |  |  |  |  | transistors, lna_core extracted |
+| gain_ripple | at most 3 dB | 0.893 | 2.15 | 1.44 | 0.609 |  | transistors, lna_core extracted |
+| ground_bond_insensitive | at most 0.5 dB | 1.49e-10 | 1.37e-10 | 1.48e-10 | 1.46e-10 |  | transistors, lna_core extracted |
+| ground_bond_mismatch | at most 0.5 dB |  |  |  |  | 0.0145 (30) | transistors, lna_core extracted |
+| ground_bond_single_ended | no limit | 0.183 | 0.00203 | 0.0326 | 0.233 |  | transistors, lna_core extracted |
+| input_match | at most -7 dB | -11.3 | -12.4 | -11.9 | -10.1 |  | transistors, lna_core extracted |
+| input_p1db_stretch | at least -30 dBm | -26.6 | -23.4 | -27.2 | -29.1 |  | model, from block runs on transistors, lna_core extracted |
+| iref_headroom | at least 0.4 V | 1.36 | 1.24 | 1.15 | 1.48 |  | transistors, lna_core extracted |
+| kick_decay | at most 0.3 | 0.236 | 0.193 | 0.252 | 0.253 |  | transistors, lna_core extracted |
+| kick_idle | at most 1 mV | 4e-07 | 3.79e-06 | 2.1e-06 | 7e-07 |  | transistors, lna_core extracted |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus, one run |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus, one run |
+| logic_route | at most 0 | 0 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
+| logic_slack_fast | at least 0 ns | 0.0756 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
+| logic_slack_slow | at least 0 ns | 0.0217 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
+| model_agreement | at most 1.5 dB | 0.146 | 0.152 | 0.192 | 0.101 |  | model, from block runs on transistors, lna_core extracted |
+| model_tail_current | at most 5 % | 0.328 | 0.374 | 0.616 | 0.778 |  | model, from block runs on transistors, lna_core extracted |
+| noise_figure | at most 8 dB | 4.45 | 6.09 | 4.42 | 3.29 |  | transistors, lna_core extracted |
+| search_margin | at least 2 ns | 16.4 | 14.4 | 8.33 | 18.5 |  | transistors, lna_core extracted |
+| search_margin_ripple | at least 2 ns | 16.4 | 14.4 | 8.32 | 18.5 |  | transistors, lna_core extracted |
+| slow_ramp_trim | at most 5 % | 1.36 | 1.74 | 0.603 | 2.18 |  | transistors, lna_core extracted |
+| stability_delta_cm | at most 1 | 0.751 | 0.772 | 0.768 | 0.728 |  | transistors, lna_core extracted |
+| stability_delta_dm | at most 1 | 0.748 | 0.757 | 0.757 | 0.736 |  | transistors, lna_core extracted |
+| stability_k_cm | at least 1 | 1.8 | 1.76 | 1.74 | 1.85 |  | transistors, lna_core extracted |
+| stability_k_dm | at least 1 | 2.54e+03 | 2.48e+03 | 1.93e+03 | 3.02e+03 |  | transistors, lna_core extracted |
+| supply_power | at most 100 mW | 77.5 |  |  |  |  | transistors, lna_core extracted |
+| tail_current | at most 5 % | 0.329 | 1.67 | 0.616 | 0.778 |  | transistors, lna_core extracted |
+| tail_current_cold_trim | at most 5 % | 0.553 | 2.42 | 2.42 | 1.25 |  | transistors, lna_core extracted |
+| tail_current_hot_trim | at most 5 % | 0.434 | 2.45 | 2.45 | 1.04 |  | transistors, lna_core extracted |
+| tail_current_mismatch | at most 5 % |  |  |  |  | 3.33 (30) | transistors, lna_core extracted |
+| tail_error_untrimmed | no limit | 0.321 | 3.61 | 1.97 | 2.24 |  | transistors, lna_core extracted |
+| tail_spread_untrimmed | no limit |  |  |  |  | -1.56 to 5.26 (3 sigma) | transistors, lna_core extracted |
+
+In the same run the LNA core's own configuration (signoff/lna_core.toml) found no DRC violation, matched 100 devices and 18 ports in LVS, and gave the LNA's noise figure on the extracted core as 4.45, 6.09, 4.42 and 3.29 dB at tt, ss_hot, ss_cold and ff_cold. Both configurations end SIGNOFF PASS.
+
+The search logic is 87 cells of sg13g2_stdcell (1744 um2 of cells) after the stock flow, with 21.7 ps of setup slack at the slow corner and 75.6 ps of hold slack at the fast corner. Its testbench made 1204 checks with no failure and saw no unknown output after reset.
+
+Planted faults, each a patch applied to a copy by the sign-off and caught in the same run:
+
+| Fault | Caught by | Figure with the fault |
+|---|---|---|
+| base and degeneration coil values exchanged | input_match | S11 -3.8 to -2.7 dB over the four corners |
+| comparator inputs crossed | tail_current | the search walks to 0000, tail error 9.96 to 12.9% |
+| the same, seen by the model | model_tail_current | tail error at the model's code 9.96 to 12.9% |
+| search clears a bit on cmp low | logic_bench | 561 failed checks |
+| a via left out of the core's wiring | lvs (lna_core) | an extra net in the layout |
+
+## Curves
+
+The plots are drawn by `make plots` (tools/plots.py) from the run folders of the CI run named under Electrical characteristics, except the ground-bond sweep, which `make ground-sweep` runs at tt. Every curve comes from the transistors with the extracted LNA core.
+
+![Conversion gain against RF frequency](plots/conversion_gain.png)
+
+Conversion gain at 57, 59, 61, 63 and 66 GHz with the LO 5 GHz below, from the ripple bench after the search at each corner.
+
+![S11 against frequency](plots/input_match.png)
+
+Differential S11 at the RF pins of the board, through the bumps and pads, from the match bench.
+
+![Noise figure against frequency](plots/noise_figure.png)
+
+Noise figure of the LNA with its input network, loaded by the mixer, from the noise bench (.noise, source at 290 K).
+
+![K and delta, differential mode](plots/stability_dm.png)
+
+![K and delta, common mode](plots/stability_cm.png)
+
+Rollett K and |delta| from 1 to 110 GHz at the RF port and the LNA output, in differential and common mode, with the 250 pH ground bond, from the stability bench.
+
+![Tail current error before and after trim](plots/tail_trim.png)
+
+Worse stage's tail current error of the 30 mismatch samples at tt, at code 1000 before the search and after it, from the trim bench.
+
+![LNA gain against ground-bond inductance](plots/ground_bond.png)
+
+LNA gain at 61 GHz from the RF source to the LNA output against the ground-bond inductance at tt, driven differentially and on rfp alone with the output taken at lnap, from the ground bench swept by `make ground-sweep`. The differential gain moves by less than 1e-9 dB from a shorted bond to 1 nH, and the single-ended gain by 0.53 dB.
+
+## From the published receiver to SG13G2
+
+Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Front-End in SiGe:C BiCMOS Technology (Chapters IV to VI), built in a 0.25 um SiGe:C BiCMOS process with HBTs of 200 GHz fT and fmax and about 2 V of breakdown. Its two-stage cascode LNA gave 20 dB at 60 GHz from 3.3 V, its Gilbert-cell mixer and emitter-follower buffer gave 10.3 dB from 3.5 V, and the integrated receiver gave 19.3 to 22.1 dB of conversion gain to a fixed 5 GHz IF.
+
+| Topic | Published receiver | Cloak | Why |
+|---|---|---|---|
+| Devices | HBTs of 200/200 GHz fT/fmax, one to eight fingers | npn13G2, about 345 GHz fT and 445 GHz fmax at tt (device tables in doc/devices) | 61 GHz now sits near a sixth of fT, so each stage has gain to spare. We spend it on degeneration for linearity and on low-Q loads for flatness over the corners. |
+| Supply | 3.3 V for the LNA, 3.5 V for the mixer and buffer | one 2.5 V rail, 2.375 to 2.625 V | npn13G2 allows 1.6 V of VCE in the model's limits, against about 2 V of breakdown before. The stack was rebuilt for 2.375 V at -20 C, and no device exceeds its limits at 2.625 V and 85 C. |
+| LNA topology | single-ended two-stage cascode with microstrip-line matching; the differential design was the three-stage common-emitter LNA | differential two-stage cascode with emitter degeneration, resistive tails and lumped coils of Q 15 | The differential LNA's virtual ground keeps its signal current out of the 250 pH ground bond, which the thesis names as a cause of oscillation in a single-ended 60 GHz amplifier (Section 4.3). A resistor tail leaves the cascode the headroom that a tail transistor would take at 2.375 V. |
+| Band shaping | three resonators, maximally flat, 56 to 65 GHz at 3 dB (Section 4.4) | three stagger-tuned resonators at a loaded Q of 2 to 3, highest centre last | The band must stay within 3 dB of ripple at every process, supply and temperature corner, where the tanks move by 5 to 6%. |
+| Bias and trim | bias integrated into each stage from vcc, no trim | npn13G2 mirror from a 100 uA reference, 4-bit DAC, replica comparator and a power-up search | The specification holds the LNA tail current within 5% at every corner and over mismatch. The search compares the real tail resistor's drop with a replica, so the trim is independent of the HBT's VBE spread. |
+| Matching | wideband input match to 100 ohm differential through bond pads, S11 below -13 dB from 49 to 90 GHz (measured) | base and degeneration coils match 40 fF pads and 60 pH bumps to 100 ohm, S11 below -7 dB from 58 to 64 GHz at every corner | The RF reaches the chip through a bump and a shielded pad, not a bond wire, so the match takes that network in. |
+| Stability | every stage unconditionally stable after matching, mu above 1 from 30 to 90 GHz (measured) | K above 1 and delta below 1 from 1 to 110 GHz in differential and common mode with the 250 pH ground, and a kick bench that strikes every block's nodes | The common mode of a differential LNA sees the ground bond, and the IF follower's input resistance turns negative near 61 GHz without a base stopper. Both loops are invisible at the RF port. |
+
+## Known limitations
+
+- done and the trim code are valid only while ready is high. ready reaches the search through two flops, so if ready falls within two clocks of the last decision, done can rise for one clock before the search restarts.
+- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 3.33% against 5%).
+- The IF buffer's sink has its base-collector junction 0.43 V forward at DC at ss_cold, because the mixer's load drop, two VBE and the emitter drop exceed vcc there. No row fails, and no device passes the model's voltage limits.
+- The noise of the mixer and the IF buffer is an estimate (see above), and the input 1 dB point is the model's, not a transistor figure.
+- Coils and lines are lumped models with a Q of 15, outside the drawn core. Only wiring capacitance is extracted, and no inductance.
+- Corners cover -20 to 85 C and 2.375 to 2.625 V with slow and fast models, passives and HBTs moving together. Crossed corners (slow models at -20 C and 2.625 V, fast at 85 C and 2.375 V, passives against HBTs both ways) were run once outside CI with no row missed (design note on crossed corners).
