@@ -65,7 +65,7 @@ The LNA core (layout/lna_core.py, drawn from the kit's npn13G2, rppd and cmim ce
 
 ### Gain and compression by block
 
-The gain plan gives each block's gain and compression at the four corners. In the CI run the model bench gives the LNA 16.9 to 22.0 dB (source to mixer input), the mixer 6.8 to 9.1 dB and the IF buffer -2.3 to -1.4 dB, and its cascade lies 0.10 to 0.19 dB above the transistor chain that the same bench runs (row model_agreement). The linearity bench adds the blocks' own compression points as powers and gives -26.6, -23.4, -27.2 and -29.1 dBm at tt, ss_hot, ss_cold and ff_cold, so the stretch row on compression (-30 dBm) keeps 0.9 dB at ff_cold. The same sweep of the whole receiver compresses at -25.4 to -21.8 dBm, 1.0 to 1.6 dB above the model's figure. The datasheet gives the block figures at each corner.
+The gain plan gives each block's gain and compression at the four corners. In the CI run the model bench (model figures, from block runs with the LNA core extracted and the other blocks as schematics) gives the LNA 16.9 to 22.0 dB (source to mixer input), the mixer 6.8 to 9.1 dB and the IF buffer -2.3 to -1.4 dB, and its cascade lies 0.10 to 0.19 dB above the transistor chain that the same bench runs (row model_agreement). The linearity bench adds the blocks' own compression points as powers and gives -26.6, -23.4, -27.2 and -29.1 dBm at tt, ss_hot, ss_cold and ff_cold, so the stretch row on compression (-30 dBm) keeps 0.9 dB at ff_cold. The same sweep of the whole receiver compresses at -25.4 to -21.8 dBm, 1.0 to 1.6 dB above the model's figure. The datasheet gives the block figures at each corner.
 
 ### System model
 

@@ -48,11 +48,11 @@ The search logic (trim_sar) sits on the host's logic rail and connects to trim, 
 | trim_sar port | Direction | Function |
 |---|---|---|
 | clk | input | 1 GHz search clock |
-| rst_n | input | asynchronous reset, active low; holds the code at 1000 |
+| rst_n | input | asynchronous reset, active low, which holds the code at 1000 |
 | ready | input | from the IP, through two flops |
 | cmp | input | from the IP, through two flops |
 | trim[3:0] | output | to the IP's trim pins |
-| done | output | high once the last bit is decided; the code then holds |
+| done | output | high once the last bit is decided, with the code held |
 
 ## Operating conditions
 
@@ -197,7 +197,7 @@ Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Fro
 |---|---|---|---|
 | Devices | HBTs of 200/200 GHz fT/fmax, one to eight fingers | npn13G2, about 345 GHz fT and 445 GHz fmax at tt (device tables in doc/devices) | 61 GHz now sits near a sixth of fT, so each stage has gain to spare. We spend it on degeneration for linearity and on low-Q loads for flatness over the corners. |
 | Supply | 3.3 V for the LNA, 3.5 V for the mixer and buffer | one 2.5 V rail, 2.375 to 2.625 V | npn13G2 allows 1.6 V of VCE in the model's limits, against about 2 V of breakdown before. The stack was rebuilt for 2.375 V at -20 C, and no device exceeds its limits at 2.625 V and 85 C. |
-| LNA topology | single-ended two-stage cascode with microstrip-line matching; the differential design was the three-stage common-emitter LNA | differential two-stage cascode with emitter degeneration, resistive tails and lumped coils of Q 15 | The differential LNA's virtual ground keeps its signal current out of the 250 pH ground bond, which the thesis names as a cause of oscillation in a single-ended 60 GHz amplifier (Section 4.3). A resistor tail leaves the cascode the headroom that a tail transistor would take at 2.375 V. |
+| LNA topology | single-ended two-stage cascode with microstrip-line matching (the differential design was the three-stage common-emitter LNA) | differential two-stage cascode with emitter degeneration, resistive tails and lumped coils of Q 15 | The differential LNA's virtual ground keeps its signal current out of the 250 pH ground bond, which the thesis names as a cause of oscillation in a single-ended 60 GHz amplifier (Section 4.3). A resistor tail leaves the cascode the headroom that a tail transistor would take at 2.375 V. |
 | Band shaping | three resonators, maximally flat, 56 to 65 GHz at 3 dB (Section 4.4) | three stagger-tuned resonators at a loaded Q of 2 to 3, highest centre last | The band must stay within 3 dB of ripple at every process, supply and temperature corner, where the tanks move by 5 to 6%. |
 | Bias and trim | bias integrated into each stage from vcc, no trim | npn13G2 mirror from a 100 uA reference, 4-bit DAC, replica comparator and a power-up search | The specification holds the LNA tail current within 5% at every corner and over mismatch. The search compares the real tail resistor's drop with a replica, so the trim is independent of the HBT's VBE spread. |
 | Matching | wideband input match to 100 ohm differential through bond pads, S11 below -13 dB from 49 to 90 GHz (measured) | base and degeneration coils match 40 fF pads and 60 pH bumps to 100 ohm, S11 below -7 dB from 58 to 64 GHz at every corner | The RF reaches the chip through a bump and a shielded pad, not a bond wire, so the match takes that network in. |
