@@ -9,9 +9,16 @@ LGND_SWEEP := 1f,25p,50p,75p,100p,150p,250p,500p,1n
 
 .PHONY: all rtl tables layout plots ground-sweep test sar flow check clean
 
-# whole receiver at one corner, with the trim search in the loop
-all: rtl
-	signoff sim signoff/cloak.toml chain --corner $(CORNER) | grep -E "gain_db|power_mw"
+# Whole receiver at one corner, with the trim search in the loop. The whole log
+# is printed when the chain gives no gain, so that signoff's reason shows.
+all: rtl layout
+	@mkdir -p build
+	@signoff sim signoff/cloak.toml chain --corner $(CORNER) > build/chain.log 2>&1; \
+	if grep -q "gain_db=" build/chain.log; then \
+		grep -E "^chain |^row (conversion_gain|supply_power)," build/chain.log; \
+	else \
+		cat build/chain.log; exit 1; \
+	fi
 
 rtl: build/rtl/trim_sar.vvp
 

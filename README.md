@@ -118,11 +118,11 @@ The times below are each run's time from its deck or command to its last log lin
 
 The project needs `signoff`, the sign-off command installed on the machine, whose last line is the verdict. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also needs ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout (the kit's PCells are read through it when the LNA core is drawn), Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for the search logic's flow, and the IHP SG13G2 PDK under PDK_ROOT. The Python packages (numpy, scipy, scikit-rf, matplotlib, gdstk, pytest) are in requirements.txt.
 
-Set-up:
+Set-up in a fresh clone is one install line. `make` then builds the search logic and the LNA core's layout and runs the whole receiver at tt, printing its conversion gain and supply power, or signoff's whole log when no gain came out:
 
 ```
 python3 -m pip install -r requirements.txt
-make rtl
+make
 ```
 
 The test command, which CI runs, builds everything and runs the tests and the sign-off:
@@ -133,7 +133,7 @@ make check
 
 | Target | What it does |
 |---|---|
-| `make` | runs the whole receiver at tt with the search in the loop and prints its conversion gain and power (`CORNER=ss_cold` for another corner) |
+| `make` | builds the logic and the layout, runs the whole receiver at tt with the search in the loop and prints its conversion gain and power (`CORNER=ss_cold` for another corner) |
 | `make rtl` | compiles rtl/trim_sar.sv for ngspice's d_cosim |
 | `make layout` | draws the LNA core into build/layout/lna_core.gds |
 | `make plots` | draws the datasheet's plots in doc/plots from the run folders of the last `signoff run signoff/cloak.toml` (SIGNOFF_OUT) and a ground-bond sweep, and renders doc/lna_core.png from the layout |
