@@ -137,6 +137,45 @@ def db20(value):
     return 20 * np.log10(np.abs(value))
 
 
+def on_grid(frequency, target):
+    return bool(np.any(np.abs(np.asarray(frequency) - target) <= 1e-6 * target))
+
+
+def span_max(frequency, value, low, high):
+    """Largest value over the points from low to high, both of which must be points of the sweep."""
+    frequency, value = np.asarray(frequency, dtype=float), np.asarray(value, dtype=float)
+    for end in (low, high):
+        if not on_grid(frequency, end):
+            raise MeasureError(f"no point at {end / 1e9:g} GHz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    if not np.all(np.isfinite(value[inside])):
+        raise MeasureError(f"a value from {low / 1e9:g} to {high / 1e9:g} GHz is not a number")
+    return float(value[inside].max())
+
+
+# IMAGE
+
+def image_rejection_db(signal_db, image_db, if_hz):
+    """Signal gain over image gain in dB, keyed by the signal's RF.
+
+    Both are keyed by their own RF. An image at f pairs with the signal at
+    f + 2 IF, which shares its LO. Every image needs its signal.
+    """
+    if not image_db:
+        raise MeasureError("no image gain")
+    rejection = {}
+    for image_hz, image_gain in image_db.items():
+        signal_hz = image_hz + 2 * if_hz
+        match = [f for f in signal_db if abs(f - signal_hz) <= 1e-6 * signal_hz]
+        if not match:
+            raise MeasureError(f"no signal gain at {signal_hz / 1e9:g} GHz for the image at {image_hz / 1e9:g} GHz")
+        difference = signal_db[match[0]] - image_gain
+        if not math.isfinite(difference):
+            raise MeasureError(f"the gain at {signal_hz / 1e9:g} GHz or its image is not a number")
+        rejection[match[0]] = difference
+    return rejection
+
+
 # NOISE
 
 def noise_figure_db(input_noise_v2, source_ohm, temperature=T0):

@@ -14,6 +14,8 @@ from cloak.measure import MeasureError
 SOURCE_OHM = 100.0    # differential RF source
 LOAD_OHM = 100.0      # both IF loads in series
 HBT_LIMITS = {"vbe_max": 1.6, "vbc_max": 5.1, "vce_max": 1.6}
+MATCH_SPAN_HZ = (58e9, 64e9)   # the specification's input match row
+BAND_HZ = (57e9, 66e9)
 
 
 # SETUP LINES
@@ -72,13 +74,16 @@ def chain_figures(folder, setup):
     tones = setup.get("tone", [])
     if not tones:
         raise MeasureError("the deck gave no tone")
-    for index, tone in enumerate(tones):
+
+    # image segments, where a deck has them, follow the tones
+    segments = [("gain", tone) for tone in tones] + [("image_gain", image) for image in setup.get("image", [])]
+    for index, (label, tone) in enumerate(segments):
         rf = float(tone)
         tone_start = start + index * setup_number(setup, "segment")
         tone_stop = tone_start + (stop - start)
         amplitude = measure.tone_phasor(time, data["ifp"] - data["ifn"], setup_number(setup, "if_hz"),
                                         tone_start, tone_stop)
-        figures[f"gain_{rf / 1e9:.0f}g_db"] = measure.transducer_gain_db(
+        figures[f"{label}_{rf / 1e9:.0f}g_db"] = measure.transducer_gain_db(
             amplitude, LOAD_OHM, setup_number(setup, "pin_dbm"))
     figures["power_mw"] = 1e3 * measure.window_mean(time, data["psupply"], start, stop)
     return figures
@@ -99,12 +104,20 @@ def bench_chain(folder):
 
 def bench_ripple(folder):
     setup = read_setup(folder / "run.log")
+    if not setup.get("image"):
+        raise MeasureError("the deck gave no image")
     figures = chain_figures(folder, setup)
     gains = gains_of(figures)
     if gains:
         figures["ripple_db"] = max(gains) - min(gains)
         figures["gain_min_db"] = min(gains)
         del figures["power_mw"]
+        signal = {float(tone): figures[f"gain_{float(tone) / 1e9:.0f}g_db"] for tone in setup["tone"]}
+        image = {float(rf): figures[f"image_gain_{float(rf) / 1e9:.0f}g_db"] for rf in setup["image"]}
+        rejections = measure.image_rejection_db(signal, image, setup_number(setup, "if_hz"))
+        for rf, rejection in rejections.items():
+            figures[f"image_rejection_{rf / 1e9:.0f}g_db"] = rejection
+        figures["image_rejection_min_db"] = min(rejections.values())
     return figures
 
 
@@ -235,8 +248,10 @@ def match_curve(folder):
 
 def bench_match(folder):
     frequency, sdd11 = match_curve(folder)
-    return {"s11_max_db": float(measure.db20(sdd11).max()),
-            "s11_at_61g_db": float(np.interp(61e9, frequency, measure.db20(sdd11)))}
+    s11_db = measure.db20(sdd11)
+    return {"s11_max_db": measure.span_max(frequency, s11_db, *MATCH_SPAN_HZ),
+            "s11_band_max_db": measure.span_max(frequency, s11_db, *BAND_HZ),
+            "s11_at_61g_db": float(np.interp(61e9, frequency, s11_db))}
 
 
 def stability_curves(folder):

@@ -172,16 +172,66 @@ def test_stability_picks_the_worst_in_either_order(tmp_path, k_values):
     assert abs(figures["k_cm_min"] - 2.125) < 1e-6
 
 
-def test_match_picks_the_worst(tmp_path):
+def write_match(folder, reflections):
     rows = []
-    for frequency, s11 in ((58e9, 0.1), (61e9, 0.5), (64e9, 0.2)):
+    for frequency, s11 in reflections.items():
         # differential reflection only: s11 = s22 = g, s12 = s21 = -g gives sdd11 = 2 g
         g = s11 / 2
         values = [g, -g, -g, g]
         rows.append(" ".join(f"{frequency:.6e} {value:.9e} 0" for value in values))
-    (tmp_path / "match.dat").write_text("\n".join(rows) + "\n")
+    (folder / "match.dat").write_text("\n".join(rows) + "\n")
+
+
+BAND_GRID = [f * 1e9 for f in range(57, 67)]
+
+
+@pytest.mark.parametrize("worst_in_span, worst_outside", [(59e9, 57e9), (64e9, 66e9)])
+def test_match_keeps_the_span_and_the_band_apart(tmp_path, worst_in_span, worst_outside):
+    reflections = dict.fromkeys(BAND_GRID, 0.1)
+    reflections[worst_in_span] = 0.25
+    reflections[worst_outside] = 0.5
+    write_match(tmp_path, reflections)
     figures = post.bench_match(tmp_path)
-    assert abs(figures["s11_max_db"] - 20 * math.log10(0.5)) < 1e-6
+    assert abs(figures["s11_max_db"] - 20 * math.log10(0.25)) < 1e-6
+    assert abs(figures["s11_band_max_db"] - 20 * math.log10(0.5)) < 1e-6
+    assert abs(figures["s11_at_61g_db"] + 20) < 1e-6
+
+
+def test_match_without_a_span_end_fails(tmp_path):
+    write_match(tmp_path, {f: 0.1 for f in BAND_GRID if f != 64e9})
+    with pytest.raises(MeasureError, match="64 GHz"):
+        post.bench_match(tmp_path)
+    # the former sweep from 58 to 64 GHz gives no band figure
+    write_match(tmp_path, {58e9: 0.1, 61e9: 0.5, 64e9: 0.2})
+    with pytest.raises(MeasureError, match="57 GHz"):
+        post.bench_match(tmp_path)
+
+
+def test_span_max_needs_numbers_on_its_ends():
+    frequency = np.array([57e9, 58e9, 61e9, 64e9, 66e9])
+    assert measure.span_max(frequency, [9, 1, 3, 2, 8], 58e9, 64e9) == 3
+    assert measure.span_max(frequency, [9, 2, 3, 1, 8], 58e9, 64e9) == 3
+    assert measure.span_max(frequency, [0, 4, 3, 1, 8], 58e9, 64e9) == 4
+    with pytest.raises(MeasureError, match="60 GHz"):
+        measure.span_max(frequency, [9, 1, 3, 2, 8], 58e9, 60e9)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.span_max(frequency, [9, 1, np.nan, 2, 8], 58e9, 64e9)
+
+
+# IMAGE
+
+def test_image_rejection_pairs_each_image_with_its_signal():
+    signal = {57e9: 26.0, 59e9: 30.0, 61e9: 26.5, 66e9: 25.5}
+    image = {47e9: 22.5, 51e9: 24.5, 56e9: 26.0}
+    rejection = measure.image_rejection_db(signal, image, 5e9)
+    # signal over image, so an image that converts more than its signal gives a negative figure
+    assert rejection == pytest.approx({57e9: 3.5, 61e9: 2.0, 66e9: -0.5}, abs=1e-12)
+    with pytest.raises(MeasureError, match="61 GHz"):
+        measure.image_rejection_db({57e9: 26.0, 66e9: 25.5}, image, 5e9)
+    with pytest.raises(MeasureError, match="no image"):
+        measure.image_rejection_db(signal, {}, 5e9)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.image_rejection_db(signal, {51e9: float("nan")}, 5e9)
 
 
 def test_post_fails_on_missing_output(tmp_path, capsys):
@@ -287,6 +337,67 @@ def test_chain_with_late_done_gives_no_gain(tmp_path):
     figures = post.bench_chain(tmp_path)
     assert abs(figures["done_margin_ns"] + 1) < 0.01
     assert "gain_db" not in figures
+
+
+TONES_HZ = [57e9, 59e9, 61e9, 63e9, 66e9]
+IMAGES_HZ = [47e9, 51e9, 56e9]
+
+
+def write_ripple(folder, amplitudes, images=True, tone_start=20e-9, segment=0.9e-9):
+    """Segments of a 5 GHz IF of the given peak amplitudes, one after another from tone_start."""
+    stop = tone_start + len(amplitudes) * segment
+    time = np.concatenate([np.arange(0, tone_start, 0.1e-9), uneven_time(tone_start, stop, 4000 * len(amplitudes))])
+    index = np.clip(((time - tone_start) // segment).astype(int), 0, len(amplitudes) - 1)
+    signal = np.where(time >= tone_start, np.asarray(amplitudes)[index] * np.sin(2 * np.pi * 5e9 * time), 0.0)
+    done = np.where(time >= 15e-9, 1.2, 0.0)
+    columns = [signal / 2, -signal / 2, np.full_like(time, 0.06), done, np.full_like(time, 1.2)]
+    lines = [" ".join(f"{t:.9e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+    (folder / "chain.dat").write_text("\n".join(lines) + "\n")
+    log = [f"setup: tone {' '.join(f'{f:g}' for f in TONES_HZ)}"]
+    if images:
+        log.append(f"setup: image {' '.join(f'{f:g}' for f in IMAGES_HZ)}")
+    log += ["setup: if_hz 5e9", "setup: pin_dbm -40", f"setup: window_start {tone_start + 0.3e-9:g}",
+            f"setup: window_stop {tone_start + 0.9e-9:g}", "setup: settle 0.3e-9", f"setup: segment {segment:g}"]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def gain_db(amplitude):
+    # peak volts across the 100 ohm pair of loads, over -40 dBm available
+    return 10 * math.log10(amplitude ** 2 / 200 / 1e-7)
+
+
+@pytest.mark.parametrize("image_amplitudes, worst", [((0.05, 0.1, 0.18), 66e9), ((0.2, 0.1, 0.045), 57e9)])
+def test_ripple_gains_and_image_rejection(tmp_path, image_amplitudes, worst):
+    tones = (0.1, 0.11, 0.12, 0.1, 0.09)
+    write_ripple(tmp_path, tones + image_amplitudes)
+    figures = post.bench_ripple(tmp_path)
+    assert abs(figures["ripple_db"] - 20 * math.log10(0.12 / 0.09)) < 0.01
+    assert abs(figures["gain_min_db"] - gain_db(0.09)) < 0.01
+    assert abs(figures["image_gain_51g_db"] - gain_db(0.1)) < 0.01
+    expected = {57e9: 20 * math.log10(0.1 / image_amplitudes[0]), 61e9: 20 * math.log10(0.12 / 0.1),
+                66e9: 20 * math.log10(0.09 / image_amplitudes[2])}
+    for rf, rejection in expected.items():
+        assert abs(figures[f"image_rejection_{rf / 1e9:.0f}g_db"] - rejection) < 0.01
+    assert abs(figures["image_rejection_min_db"] - expected[worst]) < 0.01
+    assert "power_mw" not in figures
+
+
+def test_ripple_without_image_segments_fails(tmp_path):
+    write_ripple(tmp_path, (0.1, 0.11, 0.12, 0.1, 0.09), images=False)
+    with pytest.raises(MeasureError, match="no image"):
+        post.bench_ripple(tmp_path)
+    # image segments written but never run
+    write_ripple(tmp_path, (0.1, 0.11, 0.12, 0.1, 0.09))
+    with pytest.raises(MeasureError, match="does not cover"):
+        post.bench_ripple(tmp_path)
+
+
+def test_ripple_image_without_its_signal_fails(tmp_path):
+    write_ripple(tmp_path, (0.1, 0.11, 0.1, 0.09, 0.05, 0.1, 0.18))
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(text.replace("setup: tone 5.7e+10 5.9e+10 6.1e+10", "setup: tone 5.7e+10 5.9e+10"))
+    with pytest.raises(MeasureError, match="no signal gain at 61 GHz"):
+        post.bench_ripple(tmp_path)
 
 
 def write_slowramp(folder, done_at=60e-9, code_after=9, trimmed_scale=1.02):

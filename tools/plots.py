@@ -88,8 +88,9 @@ def plot_gain(curves):
 
 def plot_match(curves):
     figure, (axis,) = new_figure()
-    corner_curves(axis, curves, marker=False)
-    axis.axhline(-7, **LIMIT, label="-7 dB, maximum")
+    corner_curves(axis, curves)
+    axis.hlines(-7, 58, 64, **LIMIT, label="-7 dB, maximum from 58 to 64 GHz")
+    axis.set_xlim(*BAND)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("differential S11 (dB)")
     axis.set_ylim(None, 0)
