@@ -15,6 +15,8 @@ SOURCE_OHM = 100.0         # differential RF source
 T0 = 290.0
 BAND_HZ = (57e9, 59e9, 61e9, 63e9, 66e9)
 CENTRE_HZ = 61e9
+IF_HZ = 5e9
+IMAGE_HZ = CENTRE_HZ - 2 * IF_HZ   # converts to the same IF with the LO at 56 GHz
 
 
 class ModelError(ValueError):
@@ -158,6 +160,25 @@ def cascade_noise_figure_db(stages):
     return db10(total)
 
 
+def single_sideband_noise_figure_db(stages, image_noise_factor, image_gain_db):
+    """Friis cascade with the noise of the image band added, referred to the signal.
+
+    The LNA's output noise at the image (its noise factor there, which holds
+    the source's own noise) reaches the IF through image_gain_db, the LNA's
+    gain at the image plus the mixer's conversion of it. The mixer's and IF
+    buffer's own noise lies at the IF and counts once, as in the cascade.
+    """
+    if len(stages) < 2:
+        raise ModelError("an LNA and a mixer are needed ahead of the image term")
+    if image_noise_factor is None or not math.isfinite(image_noise_factor) or image_noise_factor < 1:
+        raise ModelError(f"image noise factor {image_noise_factor} is not a number of at least 1")
+    if image_gain_db is None or not math.isfinite(image_gain_db):
+        raise ModelError(f"image gain {image_gain_db} is not a number")
+    signal_gain = from_db10(stages[0].gain_db + stages[1].gain_db)
+    image = image_noise_factor * from_db10(image_gain_db) / signal_gain
+    return db10(from_db10(cascade_noise_figure_db(stages)) + image)
+
+
 def cascade_ip1db_dbm(stages):
     """Input 1 dB point of the cascade, each stage's own point referred to the input and added as powers."""
     if not stages:
@@ -260,6 +281,8 @@ class Receiver:
     lna_ip1db_dbm: float = math.inf
     mixer_ip1db_dbm: float = math.inf
     ifbuf_ip1db_dbm: float = math.inf
+    lna_image_noise_factor: float | None = None   # at IMAGE_HZ
+    mixer_image_gain_db: float | None = None      # RF at IMAGE_HZ, LO 5 GHz below CENTRE_HZ
 
     def lna_gain_db(self, frequency_hz, tail_error_pct=None):
         """Source to mixer input, with the trim error carried into the tail current."""
@@ -279,7 +302,25 @@ class Receiver:
         return cascade_gain_db(self.stages(frequency_hz, tail_error_pct))
 
     def noise_figure_db(self):
+        """Signal-band figure: the Friis cascade at 61 GHz, with no noise from the image band."""
         return cascade_noise_figure_db(self.stages())
+
+    def image_gain_db(self):
+        """LNA gain at the image and the mixer's conversion of it, as simulated."""
+        if self.mixer_image_gain_db is None:
+            raise ModelError("the receiver has no mixer gain at the image")
+        return self.lna_gain_db(IMAGE_HZ) + self.mixer_image_gain_db
+
+    def image_rejection_db(self):
+        """LNA and mixer gain at 61 GHz over that at its image, 51 GHz."""
+        stages = self.stages()
+        return stages[0].gain_db + stages[1].gain_db - self.image_gain_db()
+
+    def noise_figure_ssb_db(self):
+        """Single-sideband figure at 61 GHz, the image band's noise included."""
+        if self.lna_image_noise_factor is None:
+            raise ModelError("the receiver has no LNA noise at the image")
+        return single_sideband_noise_figure_db(self.stages(), self.lna_image_noise_factor, self.image_gain_db())
 
     def ripple_db(self):
         return ripple_db({f: self.gain_db(f) for f in BAND_HZ})

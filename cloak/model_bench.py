@@ -19,7 +19,7 @@ from cloak.model import ModelError
 DECKS = Path("benches/model")
 PARALLEL = 2
 PIN_DBM = -40.0            # chain level
-IF_HZ = 5e9
+IF_HZ = model.IF_HZ
 TAIL_RATIOS = (50, 60)     # stage-1 and stage-2 tail targets over the iref pin current
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                         r"interrupted due to error|Timestep too small|no such command|Undefined parameter|"
@@ -148,17 +148,22 @@ def tone_fit(time, value, frequency, others, start, stop):
     return solution[1] - 1j * solution[2]
 
 
-def mixer_gains(path, segment=0.9e-9, settle=0.3e-9, window=0.6e-9):
-    """Mixer voltage conversion gain in dB at each band frequency, mixer input to IF buffer input."""
+# RF and LO of each segment of the mixer deck: the band, then the image of 61 GHz
+MIXER_SEGMENTS = [(frequency, frequency - IF_HZ) for frequency in model.BAND_HZ] + [
+    (model.IMAGE_HZ, model.CENTRE_HZ - IF_HZ)]
+
+
+def mixer_gains(path, segments=MIXER_SEGMENTS, segment=0.9e-9, settle=0.3e-9, window=0.6e-9):
+    """Mixer voltage conversion gain in dB of each segment, mixer input to IF buffer input."""
     time, data = measure.read_columns(path, ["rfp", "rfn", "ifp", "ifn", "loadp", "loadn"])
     rf = data["rfp"] - data["rfn"]
     intermediate = data["ifp"] - data["ifn"]
-    gains = {}
-    for index, frequency in enumerate(model.BAND_HZ):
+    gains = []
+    for index, (frequency, lo) in enumerate(segments):
         start = index * segment + settle
-        amplitude_in = tone_fit(time, rf, frequency, (frequency - IF_HZ, IF_HZ), start, start + window)
+        amplitude_in = tone_fit(time, rf, frequency, (lo, IF_HZ), start, start + window)
         amplitude_out = measure.tone_phasor(time, intermediate, IF_HZ, start, start + window)
-        gains[frequency] = 20 * math.log10(abs(amplitude_out) / abs(amplitude_in))
+        gains.append(20 * math.log10(abs(amplitude_out) / abs(amplitude_in)))
     return gains
 
 
@@ -191,9 +196,11 @@ def bench_model(folder, root):
         model.level_gain_db(model.voltage_gain(other, model.CENTRE_HZ)), other_errors[0])
 
     # noise and IF buffer
-    mixer = mixer_gains(folder / "mixer.dat")
+    gains = mixer_gains(folder / "mixer.dat")
+    mixer = dict(zip(model.BAND_HZ, gains))
     ifbuf = ifbuf_gain(folder / "ifbuf_ac.dat")
     lna_noise = noise_at(folder / "noise_lna.dat", model.CENTRE_HZ) ** 2
+    lna_image_noise = noise_at(folder / "noise_lna.dat", model.IMAGE_HZ) ** 2
     mixer_out = noise_at(folder / "noise_mixer.dat", IF_HZ) ** 2
     load_out = noise_at(folder / "noise_load.dat", IF_HZ) ** 2
     mixer_voltage_gain = 10 ** (mixer[model.CENTRE_HZ] / 20)
@@ -205,7 +212,9 @@ def bench_model(folder, root):
         ifbuf_gain_db=20 * math.log10(ifbuf),
         ifbuf_noise_factor=model.noise_factor(max(load_out / ifbuf ** 2 - mixer_out, 0.0)),
         tail_error_pct=errors[0],
-        trim_slope_db_per_pct=slope)
+        trim_slope_db_per_pct=slope,
+        lna_image_noise_factor=10 ** (measure.noise_figure_db(lna_image_noise, model.SOURCE_OHM) / 10),
+        mixer_image_gain_db=gains[len(model.BAND_HZ)])
 
     chain_db, power_mw = chain_gain(folder / "chain.dat")
     gain_db = receiver.gain_db()
@@ -223,7 +232,12 @@ def bench_model(folder, root):
         "lna_nf_db": 10 * math.log10(receiver.lna_noise_factor),
         "mixer_nf_db": 10 * math.log10(receiver.mixer_noise_factor),
         "ifbuf_nf_db": 10 * math.log10(receiver.ifbuf_noise_factor),
+        "lna_image_gain_db": receiver.lna_gain_db(model.IMAGE_HZ),
+        "lna_image_nf_db": 10 * math.log10(receiver.lna_image_noise_factor),
+        "mixer_image_gain_db": receiver.mixer_image_gain_db,
+        "image_rejection_db": receiver.image_rejection_db(),
         "nf_db": receiver.noise_figure_db(),
+        "nf_ssb_db": receiver.noise_figure_ssb_db(),
         "ripple_db": receiver.ripple_db(),
         **{f"gain_{f / 1e9:.0f}g_db": receiver.gain_db(f) for f in model.BAND_HZ},
         "gain_db": gain_db,
@@ -302,8 +316,13 @@ def measure_setup(log_path):
 BENCHES = {"model": bench_model, "linearity": bench_linearity}
 
 NOTES = {
-    "nf_db": "note: mixer_nf_db, ifbuf_nf_db and their part of nf_db are estimates from .noise with the LO stopped, "
-             "because ngspice has no periodic noise analysis of a clocked circuit",
+    "lna_image_gain_db": "note: the image is 51 GHz, which converts to the 5 GHz IF with the LO at 56 GHz as 61 GHz does; "
+                         "image_rejection_db is the LNA and mixer gain at 61 GHz over that at 51 GHz",
+    "nf_db": "note: nf_db is the signal-band figure, the Friis cascade at 61 GHz with no noise from the image band; "
+             "mixer_nf_db, ifbuf_nf_db and their part of nf_db and nf_ssb_db are estimates from .noise with the LO "
+             "stopped, because ngspice has no periodic noise analysis of a clocked circuit",
+    "nf_ssb_db": "note: nf_ssb_db is the single-sideband figure, nf_db with the source's and the LNA's noise at 51 GHz "
+                 "added through the LNA's gain there and the mixer's conversion of the image",
     "ip1db_dbm": "note: ip1db_dbm is the model's cascade of each block's own 1 dB point, taken in the receiver at 61 GHz",
 }
 

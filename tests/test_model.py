@@ -8,6 +8,7 @@ import pytest
 import skrf
 
 from cloak import model, model_bench
+from cloak.measure import MeasureError
 from cloak.model import ModelError, Stage
 
 CASES = Path(__file__).parent / "cases"
@@ -147,6 +148,45 @@ def test_noise_factor_of_a_stage():
         model.noise_factor(float("nan"))
 
 
+# IMAGE
+
+LNA = Stage("lna", gain_db=20, noise_factor=2)
+MIXER = Stage("mixer", gain_db=8)
+IFBUF = Stage("ifbuf", gain_db=-2)
+
+
+def test_image_with_the_signal_gain_adds_3_db():
+    cascade = model.cascade_noise_figure_db([LNA, MIXER, IFBUF])
+    ssb = model.single_sideband_noise_figure_db([LNA, MIXER, IFBUF], 2, 28)
+    assert abs(ssb - cascade - 10 * math.log10(2)) < 1e-9
+
+
+def test_image_10_db_down():
+    cascade = model.cascade_noise_figure_db([LNA, MIXER, IFBUF])
+    ssb = model.single_sideband_noise_figure_db([LNA, MIXER, IFBUF], 2, 18)
+    assert abs(ssb - cascade - 10 * math.log10(1.1)) < 1e-9
+
+
+def test_image_term_beside_noisy_later_stages():
+    # F = 2 + 10/10 = 3 for the signal, and the image adds 4 x 10^1.7 / 10^2
+    stages = [Stage("lna", 10, 2), Stage("mixer", 10, 11), Stage("ifbuf", 0, 1)]
+    ssb = model.single_sideband_noise_figure_db(stages, 4, 17)
+    assert abs(ssb - 10 * math.log10(3 + 4 * 10 ** -0.3)) < 1e-9
+    # the IF side counts once: the same stages with the image far down give the cascade
+    assert abs(model.single_sideband_noise_figure_db(stages, 4, -100) - 10 * math.log10(3)) < 1e-9
+
+
+@pytest.mark.parametrize("factor, gain", [(None, 18), (float("nan"), 18), (0.5, 18), (2, None), (2, float("inf"))])
+def test_image_term_refuses_missing_inputs(factor, gain):
+    with pytest.raises(ModelError):
+        model.single_sideband_noise_figure_db([LNA, MIXER, IFBUF], factor, gain)
+
+
+def test_image_term_needs_a_mixer():
+    with pytest.raises(ModelError):
+        model.single_sideband_noise_figure_db([LNA], 2, 18)
+
+
 # COMPRESSION
 
 def test_one_db_point_known_curve():
@@ -190,13 +230,15 @@ def test_ripple_in_both_orders():
 
 # RECEIVER
 
-def flat_lna(gain_db):
-    """A matched two-port whose open-load gain into the level count is gain_db."""
-    s21 = 10 ** (gain_db / 20) / 2
-    frequency = skrf.Frequency.from_f(list(model.BAND_HZ), unit="hz")
-    s = np.zeros((len(model.BAND_HZ), 2, 2), dtype=complex)
-    s[:, 1, 0] = s21
-    return skrf.Network(frequency=frequency, s=s, z0=100)
+def flat_lna(gain_db, image_gain_db=None):
+    """A matched two-port whose open-load gain into the level count is gain_db, and image_gain_db at 51 GHz."""
+    gains = dict.fromkeys(model.BAND_HZ, gain_db)
+    if image_gain_db is not None:
+        gains[model.IMAGE_HZ] = image_gain_db
+    points = sorted(gains)
+    s = np.zeros((len(points), 2, 2), dtype=complex)
+    s[:, 1, 0] = [10 ** (gains[f] / 20) / 2 for f in points]
+    return skrf.Network(frequency=skrf.Frequency.from_f(points, unit="hz"), s=s, z0=100)
 
 
 def test_receiver_cascade_and_trim():
@@ -208,6 +250,35 @@ def test_receiver_cascade_and_trim():
     assert abs(receiver.ripple_db() - 1.5) < 1e-9
     assert abs(receiver.noise_figure_db() - 10 * math.log10(3)) < 1e-9
     assert abs(receiver.trim_gain_db() + 0.1) < 1e-9
+    with pytest.raises(ModelError, match="image"):
+        receiver.noise_figure_ssb_db()
+
+
+def image_receiver(lna, image_factor=3.0, mixer_image_db=7.5):
+    return model.Receiver(
+        lna=lna, lna_noise_factor=2, mixer_gain_db=dict.fromkeys(model.BAND_HZ, 8.5),
+        mixer_noise_factor=101, ifbuf_gain_db=-2, ifbuf_noise_factor=1,
+        tail_error_pct=0.0, trim_slope_db_per_pct=0.05,
+        lna_image_noise_factor=image_factor, mixer_image_gain_db=mixer_image_db)
+
+
+def test_receiver_single_sideband_figure():
+    # the image is 4 dB down in the LNA and 1 dB down in the mixer, 5 dB in all
+    receiver = image_receiver(flat_lna(20, image_gain_db=16))
+    assert abs(receiver.image_rejection_db() - 5) < 1e-9
+    assert abs(receiver.noise_figure_db() - 10 * math.log10(3)) < 1e-9
+    assert abs(receiver.noise_figure_ssb_db() - 10 * math.log10(3 + 3 * 10 ** -0.5)) < 1e-9
+    # an image that the LNA passes better than the signal gives a negative rejection
+    assert abs(image_receiver(flat_lna(20, image_gain_db=23)).image_rejection_db() + 2) < 1e-9
+
+
+def test_receiver_without_the_image_point_fails():
+    with pytest.raises(ModelError, match="51 GHz"):
+        image_receiver(flat_lna(20)).noise_figure_ssb_db()
+    with pytest.raises(ModelError, match="LNA noise at the image"):
+        image_receiver(flat_lna(20, 16), image_factor=None).noise_figure_ssb_db()
+    with pytest.raises(ModelError, match="mixer gain at the image"):
+        image_receiver(flat_lna(20, 16), mixer_image_db=None).image_rejection_db()
 
 
 # BENCH HELPERS
@@ -218,6 +289,28 @@ def test_tone_fit_over_a_window_of_partial_periods():
     amplitude = model_bench.tone_fit(time, value, 61e9, (56e9,), 0.2e-9, 0.8e-9)
     assert abs(abs(amplitude) - 0.02) < 1e-6
     assert abs(np.angle(amplitude) - 0.3) < 1e-4
+
+
+def test_mixer_gains_of_each_segment_and_the_image(tmp_path):
+    # the RF beside its LO, 5 GHz below it in the band and 5 GHz above it at the image;
+    # no sample falls on a segment's end, where the made-up waveform jumps
+    time = np.append(np.arange(0, 5.4e-9, 0.27e-12), 5.4e-9)
+    segments = model_bench.MIXER_SEGMENTS
+    rf_in = [0.01, 0.012, 0.01, 0.008, 0.01, 0.02]
+    if_out = [0.025, 0.03, 0.03, 0.02, 0.02, 0.02]
+    index = np.minimum((time // 0.9e-9).astype(int), len(segments) - 1)
+    rf_hz = np.array([rf for rf, _ in segments])[index]
+    lo_hz = np.array([lo for _, lo in segments])[index]
+    rf = np.array(rf_in)[index] * np.sin(2 * np.pi * rf_hz * time) + 0.3 * np.sin(2 * np.pi * lo_hz * time)
+    intermediate = np.array(if_out)[index] * np.cos(2 * np.pi * 5e9 * time)
+    columns = [rf / 2, -rf / 2, intermediate / 2, -intermediate / 2, intermediate / 4, -intermediate / 4]
+    lines = [" ".join(f"{t:.6e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+    (tmp_path / "mixer.dat").write_text("\n".join(lines) + "\n")
+    gains = model_bench.mixer_gains(tmp_path / "mixer.dat")
+    assert [rf for rf, _ in segments[-1:]] == [51e9] and segments[-1][1] == 56e9
+    assert np.allclose(gains, [20 * math.log10(out / inp) for out, inp in zip(if_out, rf_in)], atol=0.02)
+    with pytest.raises(MeasureError):
+        model_bench.mixer_gains(tmp_path / "mixer.dat", segments=segments + [(47e9, 52e9)])
 
 
 def test_code_and_tails_from_a_log(tmp_path):

@@ -1,4 +1,4 @@
-model lna: differential S-parameters from the RF board pins to the mixer input, and the LNA tail currents
+model lna: differential S-parameters from the RF board pins to the mixer input, 47 to 66 GHz, and the LNA tail currents
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
@@ -22,7 +22,8 @@ let tail1 = i(l.xdut.xlna.xle1p.l1) + i(l.xdut.xlna.xle1n.l1)
 let tail2 = i(l.xdut.xlna.xle2p.l1) + i(l.xdut.xlna.xle2n.l1)
 let pin = i(viref)
 echo "tails: found $&tail1 $&tail2 $&pin"
-sp lin 10 57e9 66e9
+* from 47 GHz, so that the image of 61 GHz (51 GHz) is on the grid
+sp lin 20 47e9 66e9
 wrdata lna_found.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 destroy all
 

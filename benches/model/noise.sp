@@ -1,4 +1,4 @@
-model noise: LNA noise at 61 GHz, and mixer and IF buffer noise and buffer gain at 5 GHz with the LO stopped
+model noise: LNA noise at 61 GHz and at its image, 51 GHz, and mixer and IF buffer noise and buffer gain at 5 GHz with the LO stopped
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
@@ -20,7 +20,8 @@ iif_n chipgnd xdut.mixifn dc 0 ac 0 180
 
 .control
 * LNA, SOURCE TO MIXER INPUT
-noise v(xdut.mixrfp, xdut.mixrfn) vsource lin 3 60e9 62e9
+* 51 GHz is the image of 61 GHz
+noise v(xdut.mixrfp, xdut.mixrfn) vsource lin 12 51e9 62e9
 setplot noise1
 wrdata noise_lna.dat inoise_spectrum
 setplot const
