@@ -7,10 +7,12 @@ The system model (cloak/model.py) cascades three stages at 61 GHz: the LNA as a 
 Every level is referred to 100 ohm differential at the node where it is taken, as in the gain plan, so the stage gains add up to the conversion gain into both 50 ohm loads.
 
 - LNA. The four-port from the RF board pins to the mixer input is reduced to its differential two-port (reference 100 ohm). The mixer stays connected inside it, so the model terminates port 2 in an open circuit. The voltage gain from the source's open-circuit voltage is A = (1 + ΓL) S21 (1 - ΓS) / (2 (1 - S22 ΓL)(1 - ΓS Γin)) with ΓS = 0 and ΓL = 1, and the stage gain is 4|A|².
-- Mixer. The voltage conversion gain from the differential RF at its input to the 5 GHz IF at the buffer's input, at each band frequency.
+- Mixer. The voltage conversion gain from the differential RF at its input to the 5 GHz IF at the buffer's input, at each band frequency with the LO 5 GHz below it, and at 51 GHz with the LO at 56 GHz (the image of 61 GHz).
 - IF buffer. The voltage gain at 5 GHz from the mixer's IF nodes to the loads.
 - Trim. The LNA gain moves with the stage-1 tail current error e as G(e) = G(e_sim) + s (e - e_sim), where s comes from the S-parameters at the found code and one LSB away. trim_gain_db is what the error after trim costs against an exact trim.
-- Noise. F = F1 + (F2 - 1)/G1 + (F3 - 1)/(G1 G2), where a stage whose input-referred noise density is e² has F = 1 + e²/(100 ohm k T0).
+- Noise, signal band (nf_db). F = F1 + (F2 - 1)/G1 + (F3 - 1)/(G1 G2) at 61 GHz, where a stage whose input-referred noise density is e² has F = 1 + e²/(100 ohm k T0).
+- Noise, single sideband (nf_ssb_db). F_SSB = F + F1' G1' G2' / (G1 G2), where F1' and G1' are the LNA's noise factor and gain at the image (51 GHz) and G2' is the mixer's conversion of the image with the LO at 56 GHz. F1' holds the source's own noise at the image. The mixer's and buffer's noise lies at the IF and is counted once. With the image converted at the signal's gain and noiseless later stages, F_SSB is twice F.
+- Image rejection (image_rejection_db). G1 G2 over G1' G2' at 61 GHz.
 - Compression. Each block's own input 1 dB point is referred to the receiver input and the points are added as powers, 1/P = 1/P1 + G1/P2 + G1 G2/P3.
 - Ripple. The largest less the smallest of G_LNA(f) + G_mixer(f) + G_IF at 57, 59, 61, 63 and 66 GHz.
 
@@ -18,7 +20,7 @@ Every level is referred to 100 ohm differential at the node where it is taken, a
 
 - The mixer's gain depends only on the voltage at its input. Its block run drives the line and mixer from 50 ohm a side in place of the LNA's output.
 - The IF buffer's gain with the quad at its balanced DC point equals its gain while the quad switches. The in-place transient of the linearity bench gives the same -1.76 dB at tt.
-- The noise of the mixer and the IF buffer is an estimate. ngspice has no periodic noise analysis, so it comes from .noise at 5 GHz with the LO stopped and the quad at its balanced point, where both sides conduct, and is referred to the mixer input through the transient conversion gain. The estimate leaves out the noise that the LNA delivers in the image band, and the balanced quad is noisier than a switching one, so the estimate is on the high side. The LNA's own noise figure is .noise at 61 GHz with the source at 290 K.
+- The noise of the mixer and the IF buffer is an estimate. ngspice has no periodic noise analysis, so it comes from .noise at 5 GHz with the LO stopped and the quad at its balanced point, where both sides conduct, and is referred to the mixer input through the transient conversion gain. The balanced quad is noisier than a switching one, so the estimate is on the high side. The estimate is the same in both noise figures. nf_db leaves out the noise that the LNA delivers in the image band, and nf_ssb_db adds it. The LNA's own noise figure is .noise at 61 GHz and at 51 GHz with the source at 290 K.
 - Block compression points add as uncorrelated powers, with no phase between the blocks' compression.
 - A block that the level sweep never compresses by 1 dB is given its largest input level as its point, which is a lower bound and makes the cascade pessimistic.
 
@@ -26,13 +28,13 @@ Every level is referred to 100 ohm differential at the node where it is taken, a
 
 | Deck | Analysis | Gives |
 |---|---|---|
-| lna.sp | search over operating points (benches/opsearch.sp), then .op and .sp from 57 to 66 GHz, at the found code and with the LSB set low and high | trim code, tail currents against 50 and 60 times the iref pin current, the LNA two-port written as lna.s2p, the trim slope |
-| noise.sp | the same search, .noise at 61 GHz from the 290 K source to the mixer input, .noise at 5 GHz at the mixer's IF nodes and at the loads, AC at 5 GHz from a current pair on the IF nodes | LNA noise figure, mixer and buffer noise estimates, IF buffer gain |
-| mixer.sp | bias block at the found code (benches/blocks/rig.sp), 100 ohm source into the line, shunts and mixer, LO 0 dBm through bumps and pads, buffer, pads, bumps and loads; one transient of five 0.9 ns segments at -30 dBm | mixer gain at the five band frequencies |
+| lna.sp | search over operating points (benches/opsearch.sp), then .op and .sp, from 47 to 66 GHz at the found code and from 57 to 66 GHz with the LSB set low and high | trim code, tail currents against 50 and 60 times the iref pin current, the LNA two-port written as lna.s2p, the trim slope |
+| noise.sp | the same search, .noise from 51 to 62 GHz from the 290 K source to the mixer input, .noise at 5 GHz at the mixer's IF nodes and at the loads, AC at 5 GHz from a current pair on the IF nodes | LNA noise figure at 61 GHz and at the image, mixer and buffer noise estimates, IF buffer gain |
+| mixer.sp | bias block at the found code (benches/blocks/rig.sp), 100 ohm source into the line, shunts and mixer, LO 0 dBm through bumps and pads, buffer, pads, bumps and loads; one transient of six 0.9 ns segments at -30 dBm, the sixth at 51 GHz with the LO at 56 GHz | mixer gain at the five band frequencies and at the image of 61 GHz |
 | chain.sp | the whole receiver in benches/fixture.sp at the found code, 61 GHz at -40 dBm, LO at 0 dBm, from the operating point, step held by vpace at 280 GHz | the transistor conversion gain, measured with the chain bench's tone and gain code |
 | levels.sp (linearity bench) | the same search, AC at 61 GHz, then one transient of the receiver with the RF stepping from -40 to -13 dBm in 0.9 ns segments | each block's gain against its own input level, its 1 dB point, the receiver's own 1 dB point |
 
-The decks are written into the run folder with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` ahead of them, so the LNA core is the extracted one and the other blocks are schematics. The model bench runs lna.sp and noise.sp side by side, then mixer.sp and chain.sp, never more than two ngspice runs at once. Any ngspice error, missing output or unreadable figure ends the bench with a non-zero exit. The mixer deck measures each segment's IF over three IF periods after 0.3 ns of settling, and the RF at the mixer input by a least-squares fit beside the LO and IF over the same 0.6 ns, which holds no whole number of RF periods. Windows of 1 ns would have needed 6.5 ns of simulated time in place of 4.5 ns.
+The decks are written into the run folder with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` ahead of them, so the LNA core is the extracted one and the other blocks are schematics. The model bench runs lna.sp and noise.sp side by side, then mixer.sp and chain.sp, never more than two ngspice runs at once. Any ngspice error, missing output or unreadable figure ends the bench with a non-zero exit. The mixer deck measures each segment's IF over three IF periods after 0.3 ns of settling, and the RF at the mixer input by a least-squares fit beside the LO and IF over the same 0.6 ns, which holds no whole number of RF periods. Windows of 1 ns would have needed 6.5 ns of simulated time for the five band segments in place of 4.5 ns.
 
 ## Figures at tt
 
@@ -62,6 +64,8 @@ From `signoff sim signoff/cloak.toml model --corner C --samples 0` for each corn
 The model reads 0.10 to 0.19 dB high at every corner. The CPU time is that of every ngspice run the bench started, as it prints it (cpu_s), on a machine shared with other runs. The mixer deck takes about half of it and the chain deck a fifth.
 
 At ss_hot the model's noise figure is 8.19 dB, of which the LNA gives 6.09 dB and the estimated mixer and buffer noise the rest. No row judges it. The LNA's own noise figure (row noise_figure) comes from the noise bench.
+
+The table above predates the image term. The single-sideband figure, which adds the image band's noise, is 1.70 to 1.88 dB above nf_db at the four corners (design note on the image response, which gives both figures at each corner). At commit 57f2809 the model bench with the image decks gives the codes and figures of the table to its printed digits, apart from the CPU time.
 
 ## Compression at the corners
 
