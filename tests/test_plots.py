@@ -21,6 +21,13 @@ def test_ripple_gains_follow_the_tones():
     assert list(gains) == [26.1767, 26.363, 26.3219, 26.0984, 25.47]
 
 
+def test_ripple_gains_leave_out_the_images():
+    # a ripple run with its image segments: the plot keeps the five band tones
+    tones, gains = plotdata.ripple_gains(CASES / "ripple_image")
+    assert list(tones) == [57e9, 59e9, 61e9, 63e9, 66e9]
+    assert list(gains) == [26.1767, 26.363, 26.3219, 26.0984, 25.47]
+
+
 def test_ripple_garbled_or_short_fails(tmp_path):
     with pytest.raises(MeasureError, match="gain_63g_db"):
         plotdata.ripple_gains(CASES / "ripple_garbled")
@@ -171,6 +178,18 @@ def test_script_draws_every_plot_and_names_its_runs(tmp_path, capsys):
     assert len(lines) == 7
     assert any("tt_sample_1 to tt_sample_2" in line for line in lines)
     assert any("lgnd = 1f, 250p" in line for line in lines)
+
+
+def test_match_plot_covers_the_band_and_limits_the_span():
+    script = load_script()
+    frequency = np.arange(57, 67) * 1e9
+    figure = script.plot_match({"tt": (frequency, -10 - 0.35 * (frequency / 1e9 - 57))})
+    axis = figure.axes[0]
+    assert axis.get_xlim() == script.BAND
+    assert np.allclose(axis.lines[0].get_xdata(), np.arange(57, 67))
+    # the limit is drawn from 58 to 64 GHz only
+    (segment,) = axis.collections[0].get_segments()
+    assert segment[:, 0].tolist() == [58, 64] and segment[:, 1].tolist() == [-7, -7]
 
 
 def test_script_draws_nothing_when_a_run_is_missing(tmp_path, capsys):
