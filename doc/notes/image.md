@@ -14,7 +14,7 @@ The ripple bench runs three image segments after its five band tones, so that th
 
 The image segments have the band segments' length (0.9 ns), settling time, window and step (vpace at 280 GHz), and the RF and LO phases run on unbroken across every change. The rejection is the conversion gain of the signal over that of its image, so a negative figure means that the image converts more strongly than the signal. The row image_rejection prints the smallest of the three rejections and has no limit.
 
-The five band gains, the ripple and the search margin are the same to the last printed digit as before the image segments were added.
+At tt the five band gains, the ripple and the search margin are the same to the last printed digit as at commit bd370e6, before the image segments (same command). At the other corners the ripple and the search margin match the results table of the last CI run to its three digits.
 
 ## Results
 
