@@ -1,4 +1,4 @@
-.subckt lna_core in1p in1n e1p e1n tail1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep vcc gnd
+.subckt lna_core in1p in1n e1p e1n tail1 sense1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep vcc gnd
 
 * STAGE 1 PAIR
 * Nx=5 at 2.5 mA and Nx=6 at 3.0 mA keep both stages at 0.5 mA per Nx, where fT is
@@ -57,6 +57,17 @@ xrt2c tail2 gnd gnd rppd w=4u l=5.13u
 xrt2d tail2 gnd gnd rppd w=4u l=5.13u
 xrt2e tail2 gnd gnd rppd w=4u l=5.13u
 xrt2f tail2 gnd gnd rppd w=4u l=5.13u
+
+* STAGE-1 TAIL SENSE
+* An equal tap from each stage-1 unit's own head to sense1. The comparator draws no
+* current, so sense1 is the mean of the units' tops and misses the drop in the force
+* wiring that brings the coils' current to tail1. At 165 ohm a tap they add 33 ohm to
+* the comparator's 1 kohm input filter.
+xrs1a tail1 sense1 gnd rppd w=2u l=1u
+xrs1b tail1 sense1 gnd rppd w=2u l=1u
+xrs1c tail1 sense1 gnd rppd w=2u l=1u
+xrs1d tail1 sense1 gnd rppd w=2u l=1u
+xrs1e tail1 sense1 gnd rppd w=2u l=1u
 
 * REPLICA OF STAGE-1 TAIL
 * Ten units in series give 50 times the stage-1 tail. The 13 parallel units at the bottom add
