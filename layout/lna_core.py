@@ -2,9 +2,12 @@ import json
 import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
+
+import wiring
 
 # SIZES
 # Every size below is the one in circuits/lna_core.sp. A size change there is an
@@ -22,6 +25,7 @@ DEVICES = {
     "rbase": ("rppd", {"w": "2u", "l": "2.31u"}),  # divider and cascode-base unit
     "rstring": ("rppd", {"w": "2u", "l": "1.54u"}),  # base string unit
     "rtail": ("rppd", {"w": "4u", "l": "5.13u"}),  # tail and replica unit
+    "rtap": ("rppd", {"w": "2u", "l": "1u"}),      # stage-1 sense tap
     "rp1": ("rppd", {"w": "8u", "l": "7.45u"}),
     "rp2": ("rppd", {"w": "8u", "l": "4.67u"}),
     "rvcc": ("rsil", {"w": "10u", "l": "3u"}),
@@ -57,7 +61,7 @@ PAD = 1.64          # stack pad, the least TopMetal1 width
 GAP = 0.6           # Metal5 to a MIM bottom plate of another net
 WIRE = 0.6          # signal wire on Metal1 to Metal3
 BUS = 1.0           # supply and ground wire on Metal3 and Metal4
-TRACK = 1.2         # track pitch above and below a resistor row
+TRACK = 1.2         # substrate tie below the ground track
 PITCH_SMALL = 3.0   # row pitch of the 2 um units
 PITCH_LARGE = 5.0   # row pitch of the 4 um units
 STACK = 8.0         # cascode above its pair
@@ -88,19 +92,21 @@ def vias(cell, lower, box):
         raise ValueError(f"no room for a via above {lower} in {box}")
     starts = [grid(lo + (span - n * size - (n - 1) * space) / 2)
               for lo, span, n in ((x0, x1 - x0, counts[0]), (y0, y1 - y0, counts[1]))]
+    centres = []
     for i in range(counts[0]):
         for j in range(counts[1]):
             x = starts[0] + i * (size + space)
             y = starts[1] + j * (size + space)
             rect(cell, layer, x, y, x + size, y + size)
+            centres.append((x + size / 2, y + size / 2))
+    return centres
 
 
 def stack(cell, box, lower, upper):
     names = METALS[METALS.index(lower):METALS.index(upper) + 1]
     for name in names:
         metal(cell, name, box)
-    for name in names[:-1]:
-        vias(cell, name, box)
+    return {name: vias(cell, name, box) for name in names[:-1]}
 
 
 def pad(x, y, width=PAD, height=PAD):
@@ -180,13 +186,18 @@ class Kit:
             pins["lo"], pins["hi"] = boxes(8, PIN)
         return pins
 
-    def place(self, cell, key, x, y):
-        """Place a device with its outline centred on x and its bottom edge at y."""
+    def place(self, cell, key, x, y, flip=False):
+        """Place a device with its outline centred on x and its bottom edge at y, upside down if flip."""
         bbox = self.pins[key]["bbox"]
         dx = grid(x - (bbox[0] + bbox[2]) / 2)
-        dy = grid(y - bbox[1])
-        cell.add(gdstk.Reference(self.cells[key], (dx, dy)))
-        return {name: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
+        if not flip:
+            dy = grid(y - bbox[1])
+            cell.add(gdstk.Reference(self.cells[key], (dx, dy)))
+            return {name: (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
+                    for name, b in self.pins[key].items()}
+        dy = grid(y + bbox[3])
+        cell.add(gdstk.Reference(self.cells[key], (dx, dy), x_reflection=True))
+        return {name: (b[0] + dx, dy - b[3], b[2] + dx, dy - b[1])
                 for name, b in self.pins[key].items()}
 
     def size(self, key):
@@ -229,27 +240,381 @@ def ptap(cell, x0, y0, x1, y1):
                            (x0 + x1) / 2 + 0.13, y1 - start + 0.05))
 
 
-def spread(count, slots):
-    """Indices of count units spread evenly over slots places."""
-    return [math.floor((k + 0.5) * slots / count) for k in range(count)]
+# TAIL AND REPLICA ARRAYS
+HEAD_PAD = 4.5      # force pads and the joins below a row, beyond the head
+PLATE = 4.5         # ground plates and the joins above a row, beyond the head
+SLIT = 3.0          # between the two ground plates, where the star sits
+STAR = 8.0          # width of the star pad
+RETURN = 1.8        # replica returns on Metal2, in the slit
+CROSSING = 3.0      # replica string across the stage-1 tail, Metal3
+FEED = 2.5          # rr10 to the left shunts, Metal3
+FINGER = 0.3        # sense finger on Metal1
+SPACE = 0.6         # between pieces of different nets
+TAIL_CURRENT = {1: 5e-3, 2: 6e-3}
+IREF = 100e-6
 
 
-def stub(cell, bar, level):
-    """Metal2 drop from a resistor bar to a Metal3 track at height level."""
-    x, _ = centre(bar)
-    half_width = 0.4
-    metal(cell, "m2", (x - half_width, min(bar[1], level - half_width),
-                       x + half_width, max(bar[3], level + half_width)))
-    vias(cell, "m1", (x - half_width, bar[1], x + half_width, bar[3]))
-    vias(cell, "m2", (x - half_width, level - half_width, x + half_width, level + half_width))
-    return x
+def microns(text):
+    return float(text.rstrip("u"))
 
 
-def track(cell, xs, level, extend=0.0):
-    metal(cell, "m3", (min(xs) - 0.4 - extend, level - 0.4, max(xs) + 0.4, level + 0.4))
+def device_ohms(key):
+    params = DEVICES[key][1]
+    return wiring.rppd_ohms(microns(params["w"]), microns(params["l"]))
 
 
-def main():
+def beyond(unit, end, by):
+    """A head grown away from its bar."""
+    head, other = unit[end], unit["lo" if end == "hi" else "hi"]
+    if head[1] > other[1]:
+        return (head[0], head[1], head[2], head[3] + by)
+    return (head[0], head[1] - by, head[2], head[3])
+
+
+def height(box):
+    return box[3] - box[1]
+
+
+def span(first, last):
+    return (min(first[0], last[0]), min(first[1], last[1]), max(first[2], last[2]), max(first[3], last[3]))
+
+
+def force_plate(cell, network, name, units, nodes):
+    """A Metal1 pad beyond each unit's hi head, Metal2 and Metal3 over all of them; returns the port node and box."""
+    xs = [grid(centre(unit["hi"])[0]) for unit in units]
+    positions = sorted(set(xs) | {0.0})
+    pads = [beyond(unit, "hi", HEAD_PAD) for unit in units]
+    plate = span(pads[0], pads[-1])
+    for k, (unit, box) in enumerate(zip(units, pads)):
+        metal(cell, "m1", box)
+        count = len(vias(cell, "m1", box))
+        network.vias(wiring.node(name, "m2", positions.index(xs[k])), f"{name}:pad{k}", "m1", count,
+                     f"{name} pad {k}, Via1")
+        network.metal(f"{name}:pad{k}", nodes[k], "m1", height(box) / 2, box[2] - box[0], f"{name} pad {k}")
+    metal(cell, "m2", plate)
+    metal(cell, "m3", plate)
+    joints = wiring.share(vias(cell, "m2", plate), positions, PITCH_LARGE / 2)
+    wiring.ladder(network, name, ["m2", "m3"], positions, height(plate), [joints], f"{name} plate")
+    return wiring.node(name, "m3", positions.index(0.0)), plate
+
+
+def ground_plate(cell, network, name, units, nodes, box, upper):
+    """Stacked metals from Metal1 up over the units' lo heads, joined to the star at x = 0."""
+    xs = [grid(centre(unit["lo"])[0]) for unit in units]
+    positions = sorted(set(xs) | {0.0})
+    arrays = stack(cell, box, "m1", upper)
+    layers = METALS[:METALS.index(upper) + 1]
+    joints = [wiring.share(arrays[layer], positions, PITCH_LARGE / 2) for layer in layers[:-1]]
+    wiring.ladder(network, name, layers, positions, height(box), joints, f"{name} plate")
+    for k, unit in enumerate(units):
+        network.metal(nodes[k], wiring.node(name, "m1", positions.index(xs[k])), "m1", height(box) / 2,
+                      unit["lo"][2] - unit["lo"][0], f"{name} head {k}")
+    middle = positions.index(0.0)
+    for layer in layers:
+        network.metal(wiring.node(name, layer, middle), "star", layer, height(box) / 2 + SLIT / 2, STAR,
+                      f"{name} neck, {layer}")
+
+
+def join(cell, network, name, first, second, end, by, first_node, second_node):
+    """Two heads of a series string on one Metal1 and Metal2 plate."""
+    plate = span(beyond(first, end, by), beyond(second, end, by))
+    positions = [grid(centre(first[end])[0]), grid(centre(second[end])[0])]
+    joints = wiring.share(stack(cell, plate, "m1", "m2")["m1"], positions, PITCH_LARGE / 2)
+    wiring.ladder(network, name, ["m1", "m2"], positions, height(plate), [joints], name)
+    width = first[end][2] - first[end][0]
+    network.metal(first_node, wiring.node(name, "m1", 0), "m1", height(plate) / 2, width, f"{name} head")
+    network.metal(wiring.node(name, "m1", 1), second_node, "m1", height(plate) / 2, width, f"{name} head")
+
+
+def riser(cell, network, name, box, bottom, upper, what):
+    """Via stack from a Metal1 node up a box; returns the node at its top."""
+    arrays = stack(cell, box, "m1", upper)
+    below = bottom
+    for lower, centres in arrays.items():
+        above = f"{name}:{METALS[METALS.index(lower) + 1]}"
+        network.vias(below, above, lower, len(centres), f"{what}, via above {lower}")
+        below = above
+    return below
+
+
+def shunt_plate(cell, network, name, units, nodes, end, by, extra=()):
+    """Metal1 plate over one end of a group of parallel units; returns its ladder nodes by x."""
+    xs = [grid(centre(unit[end])[0]) for unit in units]
+    boxes = [beyond(unit, end, by) for unit in list(units) + list(extra)]
+    plate = (min(b[0] for b in boxes), boxes[0][1], max(b[2] for b in boxes), boxes[0][3])
+    metal(cell, "m1", plate)
+    positions = sorted(xs)
+    wiring.ladder(network, name, ["m1"], positions, height(plate), [], f"{name} plate")
+    for k, unit in enumerate(units):
+        network.metal(nodes[k], wiring.node(name, "m1", positions.index(xs[k])), "m1", height(plate) / 2,
+                      unit[end][2] - unit[end][0], f"{name} head {k}")
+    return {x: wiring.node(name, "m1", i) for i, x in enumerate(positions)}, plate
+
+
+def tails(kit, cell, y_top, port):
+    """Draw the stage-1 and stage-2 tails and the replica below y_top, and their wiring as a network.
+
+    Returns the network, the nodes that the figures read, the star pad and the lowest y drawn.
+    """
+    network = wiring.Network()
+    pitch = PITCH_LARGE
+    unit_ohms = device_ohms("rtail")
+    bbox = kit.pins["rtail"]["bbox"]
+    width = kit.pins["rtail"]["hi"][2] - kit.pins["rtail"]["hi"][0]
+
+    def dummy(unit, outer):
+        x = unit["lo"][0] if outer < 0 else unit["lo"][2] - 0.6
+        metal(cell, "m1", (x, min(unit["lo"][1], unit["hi"][1]), x + 0.6, max(unit["lo"][3], unit["hi"][3])))
+
+    # STAGE-2 TAIL
+    # Forced through a pad and a Via1 array beyond each unit's hi head, and returned
+    # on a plate of its own below. No via array carries the whole tail current.
+    count = UNITS["rt2"]
+    xs = [pitch * (k - (count - 1) / 2) for k in range(count)]
+    y_unit = y_top - HEAD_PAD - (kit.pins["rtail"]["hi"][3] - bbox[1])
+    stage2 = [kit.place(cell, "rtail", x, y_unit) for x in xs]
+    ends2 = [kit.place(cell, "rtail", x, y_unit) for x in (xs[0] - pitch, xs[-1] + pitch)]
+    for unit, outer in zip(ends2, (-1, 1)):
+        dummy(unit, outer)
+    for k in range(count):
+        network.device(f"t2_{k}:hi", f"t2_{k}:lo", unit_ohms, f"stage-2 unit {k}")
+    tail2, plate = force_plate(cell, network, "force2", stage2, [f"t2_{k}:hi" for k in range(count)])
+    label = (-1.0, centre(plate)[1] - 0.4, 1.0, centre(plate)[1] + 0.4)
+    port("tail2", LAYER["m3"], label)
+    ground2 = beyond(ends2[0], "lo", PLATE)[:2] + beyond(ends2[1], "lo", PLATE)[2:]
+    ground_plate(cell, network, "ground2", stage2, [f"t2_{k}:lo" for k in range(count)], ground2, "m3")
+
+    # STAR
+    star = (-STAR / 2, ground2[1] - SLIT, STAR / 2, ground2[1])
+    stack(cell, star, "m1", "m4")
+
+    # ROW OF STAGE-1 TAIL AND REPLICA, UPSIDE DOWN
+    # The stage-1 units sit together in the middle, half the series string of the
+    # replica on either side and its shunts beyond, so that the tail and the replica
+    # share a centroid. Their lo heads face the star.
+    tail_count, series, shunts = UNITS["rt1"], UNITS["replica_series"], UNITS["replica_shunt"]
+    left_shunts, right_shunts = shunts // 2, shunts - shunts // 2
+    roles = (["dummy"] * (1 + right_shunts - left_shunts) + ["shunt"] * left_shunts
+             + ["series"] * (series // 2) + ["tail"] * tail_count + ["series"] * (series - series // 2)
+             + ["shunt"] * right_shunts + ["dummy"])
+    middle = roles.index("tail") + tail_count // 2
+    lo_top = star[1] - PLATE
+    y_row = lo_top - (bbox[3] - kit.pins["rtail"]["lo"][1])
+    units = [kit.place(cell, "rtail", pitch * (slot - middle), y_row, flip=True) for slot in range(len(roles))]
+    slots = {role: [slot for slot, name in enumerate(roles) if name == role] for role in set(roles)}
+    for slot in slots["dummy"]:
+        dummy(units[slot], -1 if slot < middle else 1)
+    for slot in slots["tail"] + slots["series"] + slots["shunt"]:
+        network.device(f"u{slot}:hi", f"u{slot}:lo", unit_ohms, f"{roles[slot]} unit in slot {slot}")
+
+    # stage-1 ground, force and sense
+    stage1 = [units[slot] for slot in slots["tail"]]
+    ground1 = span(beyond(stage1[0], "lo", PLATE), beyond(stage1[-1], "lo", PLATE))
+    ground_plate(cell, network, "ground1", stage1, [f"u{slot}:lo" for slot in slots["tail"]], ground1, "m2")
+    tail1, plate = force_plate(cell, network, "force1", stage1, [f"u{slot}:hi" for slot in slots["tail"]])
+    label = (-1.0, centre(plate)[1] - 0.4, 1.0, centre(plate)[1] + 0.4)
+    port("tail1", LAYER["m3"], label)
+
+    # Each unit's hi head is sensed from its corner on a Metal1 finger that runs down the
+    # gap between the force pads, so that no force current flows in the sense path.
+    tap_ohms = device_ohms("rtap")
+    tap_top = plate[1] - SPACE
+    tap_y = tap_top - (kit.pins["rtap"]["hi"][3] - kit.pins["rtap"]["bbox"][1])
+    taps = []
+    for k, (slot, unit) in enumerate(zip(slots["tail"], stage1)):
+        head = unit["hi"]
+        x = centre(head)[0] + pitch / 2
+        tap = kit.place(cell, "rtap", x, tap_y)
+        metal(cell, "m1", (head[2], head[1], x + FINGER / 2, head[3]))
+        metal(cell, "m1", (x - FINGER / 2, tap["hi"][1], x + FINGER / 2, head[3]))
+        network.metal(f"u{slot}:hi", f"tap{k}:hi", "m1", head[3] - tap["hi"][1] + x - head[2], FINGER,
+                      f"sense finger {k}")
+        network.device(f"tap{k}:hi", f"tap{k}:lo", tap_ohms, f"sense tap {k}")
+        taps.append(tap)
+    strip = (taps[0]["lo"][0], taps[0]["lo"][1] - 1.0, taps[-1]["lo"][2], taps[0]["lo"][3])
+    nodes, _ = shunt_plate(cell, network, "sense", taps, [f"tap{k}:lo" for k in range(len(taps))], "lo", 1.0)
+    sense_pad = (strip[0], strip[1], strip[0] + 2.0, strip[3])
+    metal(cell, "m2", sense_pad)
+    network.vias(nodes[min(nodes)], "sense1", "m1", len(vias(cell, "m1", sense_pad)), "sense port, Via1")
+    port("sense1", LAYER["m2"], sense_pad)
+
+    # replica string: odd units enter at their hi head, even units at their lo head
+    chain = slots["series"]
+    names = ["rep"] + [f"rr{k:02d}" for k in range(1, series + 1)]
+    for k, slot in enumerate(chain):
+        enter, leave = ("hi", "lo") if k % 2 == 0 else ("lo", "hi")
+        if k == 0:
+            box = beyond(units[slot], enter, HEAD_PAD)
+            metal(cell, "m1", box)
+            metal(cell, "m2", box)
+            network.vias("rep", "rep:m1", "m1", len(vias(cell, "m1", box)), "replica port, Via1")
+            network.metal("rep:m1", f"u{slot}:{enter}", "m1", height(box) / 2, width, "replica port pad")
+            port("rep", LAYER["m2"], box)
+        if k == len(chain) - 1:
+            break
+        following = chain[k + 1]
+        if following == slot + 1:
+            by = PLATE if leave == "lo" else HEAD_PAD
+            join(cell, network, names[k + 1], units[slot], units[following], leave, by,
+                 f"u{slot}:{leave}", f"u{following}:{leave}")
+            continue
+
+        # across the stage-1 tail on Metal3, above its ground plate
+        ends = []
+        for end_slot in (slot, following):
+            box = beyond(units[end_slot], leave, PLATE)
+            top_node = riser(cell, network, f"{names[k + 1]}:{end_slot}", box, f"{names[k + 1]}:{end_slot}:m1",
+                             "m3", f"{names[k + 1]} riser")
+            network.metal(f"u{end_slot}:{leave}", f"{names[k + 1]}:{end_slot}:m1", "m1", height(box) / 2,
+                          width, f"{names[k + 1]} head")
+            ends.append((centre(box), top_node))
+        ((xa, y), node_a), ((xb, _), node_b) = ends
+        metal(cell, "m3", (xa, y - CROSSING / 2, xb, y + CROSSING / 2))
+        network.metal(node_a, node_b, "m3", xb - xa, CROSSING, f"{names[k + 1]} crossing")
+
+    # shunts: hi heads on rr10 below the row, lo heads on the replica's own ground above it
+    last = chain[-1]
+    groups = {"left": [slot for slot in slots["shunt"] if slot < middle],
+              "right": [slot for slot in slots["shunt"] if slot > middle]}
+    feeds, bottoms = {}, [strip[1], beyond(units[chain[0]], "hi", HEAD_PAD)[1]]
+    for side, group in groups.items():
+        inner = max(group) if side == "left" else min(group)
+        members = [units[slot] for slot in group]
+        extra = [units[last]] if side == "right" else []
+        plate_nodes, plate = shunt_plate(cell, network, f"rr10{side}", members, [f"u{slot}:hi" for slot in group],
+                                         "hi", HEAD_PAD, extra)
+        bottoms.append(plate[1])
+        if extra:
+            x_last = centre(units[last]["hi"])[0]
+            network.metal(f"u{last}:hi", "rr10:last", "m1", height(plate) / 2, width, "rr10 head")
+            network.metal("rr10:last", plate_nodes[min(plate_nodes)], "m1", abs(min(plate_nodes) - x_last),
+                          height(plate), "rr10 plate")
+        box = beyond(units[inner], "hi", HEAD_PAD)
+        feeds[side] = (centre(box), riser(cell, network, f"feed{side}", box, plate_nodes[grid(centre(box)[0])], "m3",
+                                          f"rr10 {side} riser"))
+
+        dead = [units[slot] for slot in slots["dummy"] if (slot < middle) == (side == "left")]
+        ground_nodes, ground = shunt_plate(cell, network, f"return{side}", members,
+                                           [f"u{slot}:lo" for slot in group], "lo", PLATE, dead)
+        strap_y = (ground[3] + SLIT / 2 - RETURN / 2, ground[3] + SLIT / 2 + RETURN / 2)
+        head = units[inner]["lo"]
+        tab = (head[0], ground[1], head[2], strap_y[1])
+        metal(cell, "m2", tab)
+        count = len(vias(cell, "m1", (head[0], ground[1], head[2], ground[3])))
+        x_inner = grid(centre(head)[0])
+        network.vias(ground_nodes[x_inner], f"return{side}:tab", "m1", count, f"replica return {side}, Via1")
+        network.metal(f"return{side}:tab", f"return{side}:strap", "m2", sum(strap_y) / 2 - centre(ground)[1],
+                      head[2] - head[0], f"replica return {side}, tab")
+        edge = -STAR / 2 if side == "left" else STAR / 2
+        metal(cell, "m2", (min(head[0], edge), strap_y[0], max(head[2], edge), strap_y[1]))
+        network.metal(f"return{side}:strap", "star", "m2", abs(x_inner - edge), RETURN,
+                      f"replica return {side}, strap")
+
+    # rr10 to the left shunts, under everything else
+    y_feed = min(bottoms) - SPACE - FEED / 2
+    for side, ((x, y), node_name) in feeds.items():
+        metal(cell, "m3", (x - FEED / 2, y_feed - FEED / 2, x + FEED / 2, y))
+        network.metal(node_name, f"feed:{side}", "m3", y - y_feed, FEED, f"rr10 feed {side}, leg")
+    (x_left, _), _ = feeds["left"]
+    (x_right, _), _ = feeds["right"]
+    metal(cell, "m3", (x_left - FEED / 2, y_feed - FEED / 2, x_right + FEED / 2, y_feed + FEED / 2))
+    network.metal("feed:left", "feed:right", "m3", x_right - x_left, FEED, "rr10 feed")
+
+    row_half = max(abs(pitch * (slot - middle)) for slot in range(len(roles))) + pitch / 2
+    return dict(network=network, tail1=tail1, tail2=tail2, sense="sense1", rep="rep", star=star,
+                bottom=y_feed - FEED / 2, row_half=row_half)
+
+
+def wiring_errors(network, nodes):
+    """Wiring error of each tail and of the replica, in percent of its target.
+
+    Each is 100 (V - I R) / (I R), where V is the voltage that a node shows against the
+    star with every tail current and iref flowing, and I R the same current through the
+    nominal units alone (the network with every wire shorted):
+    - tail1_sense_pct: stage-1 tail as the comparator sees it at sense1,
+    - tail1_port_pct: stage-1 tail at its force port, where stage 2 takes its bias from,
+    - tail2_port_pct: stage-2 tail at its port,
+    - replica_port_pct: replica at rep, where the comparator and the bias block see it.
+    """
+    currents = {nodes["tail1"]: TAIL_CURRENT[1], nodes["tail2"]: TAIL_CURRENT[2], nodes["rep"]: IREF}
+    volts = network.solve(currents, "star")
+    ideal = network.solve_ideal(currents, "star")
+
+    # the units alone must come out as the schematic's arrangement
+    unit = device_ohms("rtail")
+    expected = {nodes["sense"]: TAIL_CURRENT[1] * unit / UNITS["rt1"],
+                nodes["tail1"]: TAIL_CURRENT[1] * unit / UNITS["rt1"],
+                nodes["tail2"]: TAIL_CURRENT[2] * unit / UNITS["rt2"],
+                nodes["rep"]: IREF * unit * (UNITS["replica_series"] + 1 / UNITS["replica_shunt"])}
+    for name, value in expected.items():
+        if not math.isclose(ideal[name], value, rel_tol=1e-9):
+            raise ValueError(f"the drawn units give {ideal[name]} V at {name}, the schematic {value} V")
+
+    return {"tail1_sense_pct": wiring.error_pct(volts[nodes["sense"]], ideal[nodes["sense"]]),
+            "tail1_port_pct": wiring.error_pct(volts[nodes["tail1"]], ideal[nodes["tail1"]]),
+            "tail2_port_pct": wiring.error_pct(volts[nodes["tail2"]], ideal[nodes["tail2"]]),
+            "replica_port_pct": wiring.error_pct(volts[nodes["rep"]], ideal[nodes["rep"]])}
+
+
+def extracted_units(path):
+    """rppd devices of the extracted lna_core, as {(net, net, w, l): count}, shorted dummies left out."""
+    text = Path(path).read_text()
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lna_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    if not inside:
+        raise ValueError(f"{path} holds no subcircuit lna_core")
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 5 or words[4] != "rppd" or words[1] == words[2]:
+            continue
+        params = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+        if not {"w", "l"} <= set(params):
+            raise ValueError(f"{path}: rppd without its size: {line}")
+        key = (*sorted(words[1:3]), params["w"], params["l"])
+        found[key] = found.get(key, 0) + int(params.get("m", "1"))
+    return found
+
+
+def check_extracted(path):
+    """The extracted core must hold the units and taps that the network is built from."""
+    found = extracted_units(path)
+    tail = tuple(DEVICES["rtail"][1][key] for key in ("w", "l"))
+    tap = tuple(DEVICES["rtap"][1][key] for key in ("w", "l"))
+    expected = {("gnd", "tail1", *tail): UNITS["rt1"], ("sense1", "tail1", *tap): UNITS["rt1"],
+                ("gnd", "tail2", *tail): UNITS["rt2"]}
+    for key, count in expected.items():
+        if found.get(key) != count:
+            raise ValueError(f"the extracted core has {found.get(key, 0)} rppd {key[2]} by {key[3]} "
+                             f"between {key[0]} and {key[1]}, the drawing {count}")
+
+    # replica: a string of single units from rep down to the node that the shunts hang from
+    units = {key: count for key, count in found.items() if key[2:] == tail}
+    node, steps, used = "rep", 0, set()
+    while True:
+        shunts = units.get(tuple(sorted((node, "gnd"))) + tail, 0)
+        if shunts:
+            break
+        onward = [key for key in units if node in key[:2] and key not in used]
+        if len(onward) != 1 or units[onward[0]] != 1:
+            raise ValueError(f"the extracted replica branches or ends at {node}")
+        used.add(onward[0])
+        node = [net for net in onward[0][:2] if net != node][0]
+        steps += 1
+    if (steps, shunts) != (UNITS["replica_series"], UNITS["replica_shunt"]):
+        raise ValueError(f"the extracted replica has {steps} units in series and {shunts} shunts")
+
+
+def main(write=True):
     BUILD.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("lna_core")
     kit = Kit(library)
@@ -429,74 +794,19 @@ def main():
     wire(top, "m4", [centre(last), (centre(last)[0], lo_y), (0.0, lo_y)], width=BUS)
     y_spine_top = lo_y
 
-    # BOTTOM: STAGE-2 TAIL ARRAY
-    y_tail2 = y_bias - TRACK
-    hi_y = y_tail2 - TRACK
-    slots = UNITS["rt2"] + 2
-    x0 = -slots * PITCH_LARGE / 2
-    xs_tail2, xs_ground2 = [], []
-    for slot in range(slots):
-        unit = kit.place(top, "rtail", x0 + (slot + 0.5) * PITCH_LARGE, hi_y - bar_offset("rtail", "hi"))
-        ground_y = centre(unit["lo"])[1] - TRACK
-        if slot in (0, slots - 1):
-            metal(top, "m1", (unit["lo"][0], unit["lo"][1], unit["lo"][0] + 0.6, unit["hi"][3]))
-        else:
-            xs_tail2.append(stub(top, unit["hi"], y_tail2))
-        xs_ground2.append(stub(top, unit["lo"], ground_y))
-    track(top, xs_tail2, y_tail2)
-    track(top, xs_ground2, ground_y)
-    port("tail2", LAYER["m3"], (-1.0, y_tail2 - 0.4, 1.0, y_tail2 + 0.4))
-    vias(top, "m3", (-PAD / 2, ground_y - 0.4, PAD / 2, ground_y + 0.4))
-
-    # BOTTOM: STAGE-1 TAIL AND REPLICA ARRAY
-    # One row: the tail units spread among the replica units, a dummy at each end.
-    # Nodes of the series string alternate between the tracks above and below.
-    tail_count, series, shunts = UNITS["rt1"], UNITS["replica_series"], UNITS["replica_shunt"]
-    total = tail_count + series + shunts
-    tails = [1 + index for index in spread(tail_count, total)]
-    rest = [slot for slot in range(1, total + 1) if slot not in tails]
-    strings = [rest[index] for index in spread(series, len(rest))]
-    role = {slot: ("shunt", "gnd") for slot in rest}
-    role.update({slot: ("tail1", "gnd") for slot in tails})
-    role.update({0: ("gnd", "gnd"), total + 1: ("gnd", "gnd")})
-    nodes = ["rep"] + [f"rr{k:02d}" for k in range(1, series)] + ["shunt"]
-    for k, slot in enumerate(strings, start=1):
-        ends = {("hi" if (series - j) % 2 == 0 else "lo"): nodes[j] for j in (k - 1, k)}
-        role[slot] = (ends["hi"], ends["lo"])
-
-    hi_y = ground_y - 4 * TRACK
-    level = {("hi", "tail1"): hi_y + 3 * TRACK, ("hi", "shunt"): hi_y + 2 * TRACK}
-    x0 = -(total + 2) * PITCH_LARGE / 2
-    taps = {}
-    for slot in range(total + 2):
-        unit = kit.place(top, "rtail", x0 + (slot + 0.5) * PITCH_LARGE, hi_y - bar_offset("rtail", "hi"))
-        lo_y = centre(unit["lo"])[1]
-        level[("lo", "gnd")] = lo_y - 2 * TRACK
-        if slot in (0, total + 1):
-            metal(top, "m1", (unit["lo"][0], unit["lo"][1], unit["lo"][0] + 0.6, unit["hi"][3]))
-            taps.setdefault(("lo", "gnd"), []).append(stub(top, unit["lo"], level[("lo", "gnd")]))
-            continue
-        for end, net in zip(("hi", "lo"), role[slot]):
-            chain = hi_y + TRACK if end == "hi" else lo_y - TRACK
-            y_level = level.get((end, net), chain)
-            taps.setdefault((end, net), []).append(stub(top, unit[end], y_level))
-    for (end, net), xs in taps.items():
-        chain = hi_y + TRACK if end == "hi" else lo_y - TRACK
-        y_level = level.get((end, net), chain)
-        track(top, xs, y_level, extend=2.0 if net == "rep" else 0.0)
-        if net in ("tail1", "rep"):
-            x = min(xs) - (2.0 if net == "rep" else 0.0)
-            port(net, LAYER["m3"], (x - 0.4, y_level - 0.4, x + 0.6, y_level + 0.4))
-    y_ground = level[("lo", "gnd")]
+    # BOTTOM: TAILS, REPLICA AND STAR
+    arrays = tails(kit, top, y_bias - 1.0, port)
+    y_ground = arrays["bottom"] - SPACE - 0.4
+    metal(top, "m3", (-arrays["row_half"], y_ground - 0.4, arrays["row_half"], y_ground + 0.4))
     for x in (0.0, x_rail, -x_rail):
         vias(top, "m3", (x - PAD / 2, y_ground - 0.4, x + PAD / 2, y_ground + 0.4))
 
     # bottom substrate tie under the ground track
     tie_y = y_ground - TRACK
-    array_x = -x0 - 0.5
+    array_x = arrays["row_half"] - 0.5
     ptap(top, -array_x, tie_y - 0.25, array_x, tie_y + 0.25)
-    for slot in range(0, total + 3, 4):
-        x = x0 + slot * PITCH_LARGE
+    for k in range(-int(array_x // (4 * PITCH_LARGE)), int(array_x // (4 * PITCH_LARGE)) + 1):
+        x = 4 * PITCH_LARGE * k + PITCH_LARGE / 2
         if abs(x) < array_x:
             stack(top, (x - 0.5, tie_y - 0.13, x + 0.5, y_ground + 0.4), "m1", "m3")
 
@@ -504,7 +814,8 @@ def main():
     metal(top, "m3", (x_bias - 0.4, y_bias - 0.4, -x_bias + 0.4, y_bias + 0.4))
     port("bias", LAYER["m3"], (-1.0, y_bias - 0.4, 1.0, y_bias + 0.4))
     metal(top, "m4", (-PAD / 2, y_ground - 0.4, PAD / 2, y_spine_top + BUS / 2))
-    port("gnd", LAYER["m4"], (-PAD / 2, y_ground + 2.0, PAD / 2, y_ground + 4.0))
+    star = arrays["star"]
+    port("gnd", LAYER["m4"], (-PAD / 2, star[1], PAD / 2, star[3]))
     for side in (1, -1):
         rail = (x_rail - PAD / 2, y_ground - 0.4, x_rail + PAD / 2, y_column)
         metal(top, "m4", rail if side == 1 else mirror(rail))
@@ -519,10 +830,21 @@ def main():
         rect(top, layer, *box, datatype=PIN)
         top.add(gdstk.Label(name, centre(box), layer=layer, texttype=PIN))
 
-    library.write_gds(str(BUILD / "lna_core.gds"))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"lna_core: {x1 - x0:.1f} um by {y1 - y0:.1f} um, written to {BUILD / 'lna_core.gds'}")
+    for name, value in wiring_errors(arrays["network"], arrays).items():
+        print(f"{name} = {value:.4f}")
+    if write:
+        library.write_gds(str(BUILD / "lna_core.gds"))
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print(f"lna_core: {x1 - x0:.1f} um by {y1 - y0:.1f} um, written to {BUILD / 'lna_core.gds'}")
 
 
 if __name__ == "__main__":
-    main()
+    # --wiring NETLIST checks the tails and the replica of the extracted core against the
+    # drawing, prints their wiring errors and writes no GDS
+    if sys.argv[1:2] == ["--wiring"]:
+        if len(sys.argv) != 3:
+            sys.exit("usage: lna_core.py --wiring EXTRACTED_NETLIST")
+        check_extracted(sys.argv[2])
+        main(write=False)
+    else:
+        main()
