@@ -59,7 +59,7 @@ The first drawing of the new arrangement had 2.5 um force pads, 3 um ground plat
 
 "Now" is from `signoff sim signoff/cloak.toml trim noise match chain --corner tt --samples 0 -j 2` and the same at ss_cold (transistors, LNA core extracted). "Before" is the README's CI run of 49ea171.
 
-The 30 samples of the trim bench at tt (`signoff sim signoff/cloak.toml trim --corner tt -j 2`) give tail_current_mismatch 2.60% in the worst sample (sample 5), against 3.33% before, and an untrimmed spread of -1.20 to 5.12% (3 sigma) against -1.56 to 5.26%. Final codes run from 0110 to 1011. The redrawn core's devices come out of the extraction in another order, and the fixed seeds then give them other draws, so these are not the same 30 samples as before.
+The 30 samples of the trim bench at tt (`signoff sim signoff/cloak.toml trim --corner tt -j 2`) give tail_current_mismatch 2.60% in the worst sample (sample 5), against 3.33% before, and an untrimmed spread of -1.20 to 5.12% (3 sigma) against -1.56 to 5.26%. Final codes run from 0110 to 1011. The redrawn core has five more devices and comes out of the extraction in another order, so the fixed seeds give its devices other draws and these are not the same 30 samples as before.
 
 In `signoff run signoff/lna_core.toml -j 2` DRC finds no violation, LVS matches 54 devices and 32 nets after merging (sense1 is the new net), extraction gives 551 fF of wiring capacitance over 28 412 um2, and the noise figure on the extracted core is 3.29 to 6.09 dB.
 
