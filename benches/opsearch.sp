@@ -19,7 +19,7 @@ iforce 0 xdut.xcomparator.d2 pwl(0 {hold} 1n {hold} 3n 0)
 * loop at a fold, where ngspice found no operating point (ss_cold, mismatch sample
 * 1). Only there does ilatch put 10 uA into the gain stage's output o2, on the side
 * that o2 has reached, which opens the loop and leaves the preamp, which loads
-* tail1 and rep, as it was. Everywhere else it stays at zero.
+* sense1 and rep, as it was. Everywhere else it stays at zero.
 .param latch=0
 ilatch 0 xdut.xcomparator.o2 dc {latch} pwl(0 0 1 0)
 

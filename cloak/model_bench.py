@@ -63,9 +63,12 @@ def run_decks(names, folder, root, code=None):
     running = []
     for name in names:
         deck = write_deck(name, folder, root, code)
+        # stderr has a file of its own, because its notes, written at once, can
+        # land inside a line that stdout still holds in its buffer
         log = (folder / f"{name}.log").open("w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        running.append((name, process, log))
+        errors = (folder / f"{name}.err").open("w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=errors)
+        running.append((name, process, (log, errors)))
         if len(running) == PARALLEL:
             wait_for(running.pop(0), folder)
     for job in running:
@@ -73,12 +76,13 @@ def run_decks(names, folder, root, code=None):
 
 
 def wait_for(job, folder):
-    name, process, log = job
+    name, process, files = job
     code = process.wait()
-    log.close()
-    text = (folder / f"{name}.log").read_text(errors="replace")
+    for file in files:
+        file.close()
+    text = "\n".join((folder / f"{name}{suffix}").read_text(errors="replace") for suffix in (".log", ".err"))
     if code != 0:
-        raise BenchError(f"ngspice ended with {code} on {name}.sp, see {folder / name}.log")
+        raise BenchError(f"ngspice ended with {code} on {name}.sp, see {folder / name}.log and .err")
     error = ERROR_LINE.search(text)
     if error:
         line = text[error.start():].splitlines()[0].strip()

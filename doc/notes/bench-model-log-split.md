@@ -8,4 +8,4 @@ The bench writes ngspice's stdout and stderr into one log. stdout goes to the fi
 
 ## Fix
 
-ngspice's stdout must be line-buffered, for example by starting it as `stdbuf -oL ngspice -b DECK` in run_decks of cloak/model_bench.py, or stderr must go to a file of its own. With the first change in a scratch copy of this tree, the same command at tt gives model_agreement 0.147 dB and model_tail_current 0.328%, against 0.146 dB and 0.328% in the README's CI run, and the three lines of tail currents come out whole. The change to cloak/model_bench.py is not part of this tree.
+run_decks in cloak/model_bench.py now gives ngspice's stderr a file of its own (NAME.err beside NAME.log), and looks for error lines in both. With the change, `signoff sim signoff/cloak.toml model --corner tt --samples 0 -j 1` gives model_agreement 0.147 dB and model_tail_current 0.328% at tt (transistors, LNA core extracted), against 0.146 dB and 0.328% in the README's CI run, and the three lines of tail currents come out whole.
