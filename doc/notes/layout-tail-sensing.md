@@ -67,4 +67,4 @@ In `signoff run signoff/lna_core.toml -j 2` DRC finds no violation, LVS matches 
 
 - The figures hold at typical sheet and via resistance only.
 - The coils reach tail1 and tail2 from outside the core. Their own vias down to Metal3 add to tail1_port_pct and tail2_port_pct and are not drawn here.
-- The model bench gives no value at tt with this core, because of how it logs ngspice (design note "Model bench: a tail-current line split by ngspice's notes"). At ss_hot, ss_cold and ff_cold it gives model_agreement 0.152, 0.192 and 0.105 dB and model_tail_current 0.374, 0.616 and 0.778%, and the linearity bench at tt gives -26.7 dBm (`signoff sim signoff/cloak.toml model --corner C --samples 0 -j 2` and the same for linearity).
+- With this core the model bench gave no value at tt until the bench driver gave ngspice's stderr a file of its own (design note "Model bench: a tail-current line split by ngspice's notes"). Before that fix it gave model_agreement 0.152, 0.192 and 0.105 dB and model_tail_current 0.374, 0.616 and 0.778% at ss_hot, ss_cold and ff_cold, and the linearity bench at tt gave -26.7 dBm (`signoff sim signoff/cloak.toml model --corner C --samples 0 -j 2` and the same for linearity). With it, tt gives 0.147 dB and 0.328%.
