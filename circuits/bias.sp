@@ -26,14 +26,26 @@ xqa top top vmc gnd npn13G2 Nx=1
 xrline top tb gnd rppd w=2u l=8.6u
 xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
-* about 0.13 V below vcc, which keeps every follower under vce_max at ff and 85 C
-xrcol vcc vcch gnd rppd w=8u l=15u
+* about 0.14 V below vcc, which keeps every follower under vce_max at ff and 85 C
+xrcol vcc vcch gnd rppd w=8u l=22u
 
-* MIXER AND BUFFER LINES
-xqm2 vcch top vbm gnd npn13G2 Nx=1
-xqm3 vcch top vbb gnd npn13G2 Nx=1
-xmsm vbm vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
-xmsv vbb vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
+* MIXER LINE
+* xqm2 runs at about the master's current density times Qa's over the RF pair's,
+* so the VBE steps from the line to the pair cancel at every temperature and the
+* mixer tail follows the replica's drop. xrshift takes 0.13 V off the pair's
+* bases for the mixer's headroom at ss_cold, and the mixer tail resistor makes up
+* for it.
+xqm2 vcch top vbme gnd npn13G2 Nx=10
+xrshift vbme vbm gnd rppd w=1u l=4.3u
+* 1 um fingers as in xmnd. With 2 um fingers the ratio fell from 3.3 at ss_hot to
+* 2.7 at ss_cold.
+xmsm vbm vn gnd gnd sg13_hv_nmos w=18u l=1u ng=18 as=3.7e-12 ad=3.4e-12 ps=27u pd=25u
+
+* IF SINK GATE
+* Six times the slave's PMOS current into a diode-connected thick-oxide NMOS of
+* one 2.5 um finger, against 48 such fingers in each IF sink
+xmpb vbb vp vcc vcc sg13_hv_pmos w=120u l=0.5u ng=24 as=24.6e-12 ad=22.8e-12 ps=142u pd=129u
+xmnb vbb vbb gnd gnd sg13_hv_nmos w=2.5u l=0.5u as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u
 
 * TRIM DAC
 * Each bit steers its sink between the line resistor's far end (bit low) and the top

@@ -28,18 +28,16 @@ cwefp efp gnd 3f
 cwefn efn gnd 3f
 
 * CURRENT SINKS
-* 6.6 mA a side at tt for 2.3 dB more output swing into 50 ohm. Nx=3 rather
-* than more keeps the sink's VBE up, so its VCE gains a little at ss_cold, and
-* puts less collector capacitance on the output.
-* At ss_cold the sink's base sits 0.43 V above its collector at DC. A lower vbb
-* cannot mend that, because the follower's emitter is 0.21 V below the VBE that an
-* Nx=3 sink needs for this current even with no emitter resistor.
-xqsp efp bsp esp gnd npn13G2 Nx=3
-xqsn efn bsn esn gnd npn13G2 Nx=3
-xrbsp vbb bsp gnd rppd w=0.5u l=1.8u
-xrbsn vbb bsn gnd rppd w=0.5u l=1.8u
-xresp esp gnd gnd rppd w=15u l=1.4u
-xresn esn gnd gnd rppd w=15u l=1.4u
+* Thick-oxide NMOS, 7.2 to 8.0 mA a side over the corners. The follower's emitter
+* needs only the sink's saturation voltage, where an npn sink needed a VBE and its
+* emitter drop and saturated at ss_cold. The drain capacitance on the output costs
+* IF gain and compression against an npn sink of the same current, so the sinks
+* run about 1 mA above the npn sinks' current at tt. The gate resistors keep the
+* two sides apart at IF.
+xmsp efp gsp gnd gnd sg13_hv_nmos w=120u l=0.5u ng=48 as=23.6e-12 ad=22.8e-12 ps=144u pd=138u
+xmsn efn gsn gnd gnd sg13_hv_nmos w=120u l=0.5u ng=48 as=23.6e-12 ad=22.8e-12 ps=144u pd=138u
+xrgsp vbb gsp gnd rppd w=0.5u l=1.8u
+xrgsn vbb gsn gnd rppd w=0.5u l=1.8u
 
 * OUTPUT COUPLING
 * 10 pF a side, split in two because one cmim cell stops at 8 pF. Less

@@ -27,33 +27,44 @@ let lna_ma = 1000*i(vmeter_lna)
 let mixer_ma = 1000*i(vmeter_mixer)
 let ifbuf_ma = 1000*i(vmeter_ifbuf)
 let total_ma = -1000*i(vsupply_source)
+let ground = v(chipgnd)
+
+* MIXER
 let mixer_drop_v = v(vcc) - v(mixifp)
+let lobias_v = v(xmixer.lobias) - ground
 let quad_vbc_v = v(xmixer.blop) - v(mixifp)
 let quad_vce_v = v(mixifp) - v(xmixer.cmp)
+let rfpair_base_v = v(xmixer.brfp) - ground
+let rfpair_collector_v = v(xmixer.cmp) - ground
+let rfpair_vbc_v = v(xmixer.brfp) - v(xmixer.cmp)
 let rfpair_vce_v = v(xmixer.cmp) - v(xmixer.ep)
-let follower_vce_v = v(xifbuf.cf) - v(xifbuf.efp)
-let sink_vce_v = v(xifbuf.efp) - v(xifbuf.esp)
-let sink_vbc_v = v(xifbuf.bsp) - v(xifbuf.efp)
-let sink_vbe_v = v(xifbuf.bsp) - v(xifbuf.esp)
-let sink_emitter_v = v(xifbuf.esp)
-let follower_vbe_v = v(mixifp) - v(xifbuf.efp)
-let follower_vbc_v = v(mixifp) - v(xifbuf.cf)
-let collector_drop_v = v(vcc) - v(xifbuf.cf)
+let tail_v = v(xmixer.tail) - ground
 echo "lna_ma = $&lna_ma"
 echo "mixer_ma = $&mixer_ma"
 echo "ifbuf_ma = $&ifbuf_ma"
 echo "total_ma = $&total_ma"
 echo "mixer_drop_v = $&mixer_drop_v"
+echo "lobias_v = $&lobias_v"
 echo "quad_vbc_v = $&quad_vbc_v"
 echo "quad_vce_v = $&quad_vce_v"
+echo "rfpair_base_v = $&rfpair_base_v"
+echo "rfpair_collector_v = $&rfpair_collector_v"
+echo "rfpair_vbc_v = $&rfpair_vbc_v"
 echo "rfpair_vce_v = $&rfpair_vce_v"
+echo "tail_v = $&tail_v"
+
+* IF BUFFER
+let follower_vce_v = v(xifbuf.cf) - v(xifbuf.efp)
+let follower_vbe_v = v(mixifp) - v(xifbuf.efp)
+let follower_vbc_v = v(mixifp) - v(xifbuf.cf)
+let collector_drop_v = v(vcc) - v(xifbuf.cf)
+let sink_vds_v = v(xifbuf.efp) - ground
+let sink_vgs_v = v(xifbuf.gsp) - ground
 echo "follower_vce_v = $&follower_vce_v"
-echo "sink_vce_v = $&sink_vce_v"
-echo "sink_vbc_v = $&sink_vbc_v"
-echo "sink_vbe_v = $&sink_vbe_v"
-echo "sink_emitter_v = $&sink_emitter_v"
 echo "follower_vbe_v = $&follower_vbe_v"
 echo "follower_vbc_v = $&follower_vbc_v"
 echo "collector_drop_v = $&collector_drop_v"
+echo "sink_vds_v = $&sink_vds_v"
+echo "sink_vgs_v = $&sink_vgs_v"
 .endc
 .end

@@ -32,7 +32,7 @@ rlo_n lo_source_n lon_board 50
 
 .save v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load)
 .save v(xdut.xmixer.cmp) v(xdut.xmixer.cmn) v(xdut.xmixer.ep) v(xdut.xmixer.en)
-.save v(xdut.xifbuf.cf) v(xdut.xifbuf.efp) v(xdut.xifbuf.efn) v(xdut.xifbuf.esp) v(xdut.xifbuf.esn)
+.save v(xdut.xifbuf.cf) v(xdut.xifbuf.efp) v(xdut.xifbuf.efn) v(chipgnd)
 
 .control
 * LEVELS
@@ -48,7 +48,7 @@ let chain = vector(count)
 let quad_vce = vector(count)
 let rfpair_vce = vector(count)
 let follower_vce = vector(count)
-let sink_vce = vector(count)
+let sink_vds = vector(count)
 let stop_value = settle_value + window_value
 
 * SWEEP
@@ -60,7 +60,7 @@ while index lt count
   alterparam pin_dbm = $&level
   reset
   tran $&step_value $&stop_value $&settle_value $&step_value
-  linearize v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load) v(xdut.xmixer.cmp) v(xdut.xmixer.cmn) v(xdut.xmixer.ep) v(xdut.xmixer.en) v(xdut.xifbuf.cf) v(xdut.xifbuf.efp) v(xdut.xifbuf.efn) v(xdut.xifbuf.esp) v(xdut.xifbuf.esn)
+  linearize v(xdut.xlna.d1p) v(xdut.xlna.d1n) v(xdut.mixrfp) v(xdut.mixrfn) v(xdut.mixifp) v(xdut.mixifn) v(ifp_load) v(ifn_load) v(xdut.xmixer.cmp) v(xdut.xmixer.cmn) v(xdut.xmixer.ep) v(xdut.xmixer.en) v(xdut.xifbuf.cf) v(xdut.xifbuf.efp) v(xdut.xifbuf.efn) v(chipgnd)
   let last = length(time) - 2
   let t = time[0,last]
   let rf_phase = 2*pi*const.rf_value*t
@@ -84,8 +84,8 @@ while index lt count
   let const.chain[const.index] = at_load - level
 
   * HEADROOM
-  * Smallest VCE over the window of any quad, RF pair and sink device, and the
-  * largest VCE of either follower.
+  * Smallest VCE over the window of any quad and RF pair device, smallest drain
+  * voltage of either sink, and the largest VCE of either follower.
   let vce = v(xdut.mixifp) - v(xdut.xmixer.cmp)
   let lowest = vecmin(vce)
   let vce = v(xdut.mixifn) - v(xdut.xmixer.cmp)
@@ -98,10 +98,10 @@ while index lt count
   let lowest = vecmin(vce)
   let vce = v(xdut.xmixer.cmn) - v(xdut.xmixer.en)
   let const.rfpair_vce[const.index] = min(lowest, vecmin(vce))
-  let vce = v(xdut.xifbuf.efp) - v(xdut.xifbuf.esp)
-  let lowest = vecmin(vce)
-  let vce = v(xdut.xifbuf.efn) - v(xdut.xifbuf.esn)
-  let const.sink_vce[const.index] = min(lowest, vecmin(vce))
+  let vds = v(xdut.xifbuf.efp) - v(chipgnd)
+  let lowest = vecmin(vds)
+  let vds = v(xdut.xifbuf.efn) - v(chipgnd)
+  let const.sink_vds[const.index] = min(lowest, vecmin(vds))
   let vce = v(xdut.xifbuf.cf) - v(xdut.xifbuf.efp)
   let highest = vecmax(vce)
   let vce = v(xdut.xifbuf.cf) - v(xdut.xifbuf.efn)
@@ -112,7 +112,7 @@ while index lt count
 end
 
 * TABLE
-echo "levels (dBm), gains (dB) and VCE (V): input, lna, mixer, ifbuf, chain, lna stage 1, quad min, rf pair min, sink min, follower max"
+echo "levels (dBm), gains (dB) and VCE or VDS (V): input, lna, mixer, ifbuf, chain, lna stage 1, quad min, rf pair min, sink VDS min, follower max"
 let index = 0
 while index lt count
   let row = vector(10)
@@ -124,7 +124,7 @@ while index lt count
   let row[5] = stage1[index]
   let row[6] = quad_vce[index]
   let row[7] = rfpair_vce[index]
-  let row[8] = sink_vce[index]
+  let row[8] = sink_vds[index]
   let row[9] = follower_vce[index]
   echo "level: $&row"
   let index = index + 1
