@@ -1,4 +1,4 @@
-soa: every bipolar device's VBE, VBC and VCE against the model's limits
+soa: every bipolar device's VBE, VBC and VCE at its terminals against the model's limits, and the largest forward VBC
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
@@ -6,9 +6,13 @@ soa: every bipolar device's VBE, VBC and VCE against the model's limits
 rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 
+* The model's own vbe and vbc (show) are taken inside its emitter and collector
+* resistances. The post takes each device's nodes from the expanded listing and
+* their voltages from the operating point instead.
 .control
 op
-echo "setup: soa_temp corner"
-show q : vbe vbc
+listing e > soa_listing.txt
+print all > soa_nodes.txt
+rusage time
 .endc
 .end

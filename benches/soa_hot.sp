@@ -1,4 +1,4 @@
-soa_hot: every bipolar device's VBE, VBC and VCE against the model's limits at 85 C
+soa_hot: every bipolar device's VBE, VBC and VCE at its terminals against the model's limits at 85 C
 .include benches/fixture.sp
 .include benches/opsearch.sp
 
@@ -14,7 +14,8 @@ rrf_n rfn_board 0 50
 reset
 option temp = 85
 op
-echo "setup: soa_temp 85"
-show q : vbe vbc
+listing e > soa_listing.txt
+print all > soa_nodes.txt
+rusage time
 .endc
 .end

@@ -152,42 +152,77 @@ def noise_figure_db(input_noise_v2, source_ohm, temperature=T0):
 
 # DEVICE LIMITS
 
-SHOW_ROW = re.compile(r"^\s*(device|vbe|vbc)\s+(.*)$")
+LISTING_ROW = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
+NODE_ROW = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
-def read_show(text):
-    """Each bipolar device's (vbe, vbc) from ngspice 'show q : vbe vbc' output."""
+def read_bipolar_terminals(text):
+    """Collector, base and emitter node of each bipolar device in ngspice's expanded listing."""
     devices = {}
-    names = []
     for line in text.splitlines():
-        match = SHOW_ROW.match(line)
+        match = LISTING_ROW.match(line)
+        if match:
+            name, collector, base, emitter = (field.lower() for field in match.groups())
+            devices[name] = (collector, base, emitter)
+    if not devices:
+        raise MeasureError("the listing holds no bipolar device")
+    return devices
+
+
+def read_node_voltages(text):
+    """Node voltages from ngspice 'print all' after an operating point; branch currents are left out."""
+    nodes = {}
+    for line in text.splitlines():
+        match = NODE_ROW.match(line)
         if not match:
+            if line.strip():
+                raise MeasureError(f"node line '{line.strip()}' is not 'name = value'")
             continue
-        key, values = match.group(1), match.group(2).split()
-        if key == "device":
-            names = values
+        name, value = match.group(1).lower(), match.group(2)
+        if "#" in name:
             continue
-        if len(values) != len(names):
-            raise MeasureError(f"show row '{line.strip()}' does not match its devices")
-        for name, value in zip(names, values):
-            try:
-                devices.setdefault(name, {})[key] = float(value)
-            except ValueError:
-                raise MeasureError(f"device {name}: {key} is '{value}'") from None
-    for name, values in devices.items():
-        if set(values) != {"vbe", "vbc"}:
-            raise MeasureError(f"device {name} lacks vbe or vbc")
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"node {name} is '{value}'") from None
+        if not math.isfinite(nodes[name]):
+            raise MeasureError(f"node {name} is {value}")
+    if not nodes:
+        raise MeasureError("no node voltages")
+    return nodes
+
+
+def terminal_junctions(terminals, nodes):
+    """Each device's VBE, VBC and VCE from the voltages at its own terminals."""
+    def voltage(device, node):
+        if node == "0":
+            return 0.0
+        if node not in nodes:
+            raise MeasureError(f"device {device}: no voltage for node {node}")
+        return nodes[node]
+
+    devices = {}
+    for name, (collector, base, emitter) in terminals.items():
+        vc, vb, ve = (voltage(name, node) for node in (collector, base, emitter))
+        devices[name] = {"vbe": vb - ve, "vbc": vb - vc, "vce": vc - ve}
     return devices
 
 
 def limit_excess(devices, vbe_max, vbc_max, vce_max):
-    """Devices beyond any limit, and the largest VCE."""
+    """Devices beyond any limit, either polarity, and the largest VCE."""
     over = []
     largest_vce = -math.inf
     for name, values in devices.items():
-        vbe, vbc = values["vbe"], values["vbc"]
-        vce = vbe - vbc
-        largest_vce = max(largest_vce, vce)
-        if abs(vbe) > vbe_max or abs(vbc) > vbc_max or abs(vce) > vce_max:
+        largest_vce = max(largest_vce, values["vce"])
+        if abs(values["vbe"]) > vbe_max or abs(values["vbc"]) > vbc_max or abs(values["vce"]) > vce_max:
             over.append(name)
     return over, largest_vce
+
+
+def largest_forward_vbc(devices, prefixes):
+    """The largest base-collector voltage among devices whose names start with one of prefixes, and its device."""
+    chosen = {name: values["vbc"] for name, values in devices.items() if name.startswith(tuple(prefixes))}
+    if not chosen:
+        raise MeasureError(f"no device under {', '.join(prefixes)}")
+    worst = max(chosen, key=chosen.get)
+    return chosen[worst], worst

@@ -14,6 +14,9 @@ from cloak.measure import MeasureError
 SOURCE_OHM = 100.0    # differential RF source
 LOAD_OHM = 100.0      # both IF loads in series
 HBT_LIMITS = {"vbe_max": 1.6, "vbc_max": 5.1, "vce_max": 1.6}
+SIGNAL_HBTS = ("q.xdut.xlna.", "q.xdut.xmixer.", "q.xdut.xifbuf.")   # LNA core, mixer, IF buffer
+SOA_LISTING = "soa_listing.txt"   # ngspice 'listing e'
+SOA_NODES = "soa_nodes.txt"       # ngspice 'print all' after op
 
 
 # SETUP LINES
@@ -276,19 +279,19 @@ def bench_noise(folder):
 
 
 def bench_soa(folder):
-    log = (folder / "run.log").read_text(errors="replace")
-    blocks = log.split("setup: soa_temp")[1:]
-    if not blocks:
-        raise MeasureError("the deck printed no device table")
-    over_all, largest = set(), -math.inf
-    for block in blocks:
-        devices = measure.read_show(block)
-        if not devices:
-            raise MeasureError("a device table is empty")
-        over, vce = measure.limit_excess(devices, **HBT_LIMITS)
-        over_all.update(over)
-        largest = max(largest, vce)
-    return {"over_count": float(len(over_all)), "vce_max_v": largest}
+    for name in (SOA_LISTING, SOA_NODES):
+        if not (folder / name).is_file():
+            raise MeasureError(f"the deck wrote no {name}")
+    terminals = measure.read_bipolar_terminals((folder / SOA_LISTING).read_text(errors="replace"))
+    nodes = measure.read_node_voltages((folder / SOA_NODES).read_text(errors="replace"))
+    devices = measure.terminal_junctions(terminals, nodes)
+    over, vce = measure.limit_excess(devices, **HBT_LIMITS)
+    vbc, worst = measure.largest_forward_vbc(devices, SIGNAL_HBTS)
+    for name in sorted(over):
+        print(f"note: {name} is beyond a limit of the model")
+    print(f"note: the largest forward VBC is on {worst}")
+    print(f"note: the largest VCE is on {max(devices, key=lambda name: devices[name]['vce'])}")
+    return {"over_count": float(len(over)), "vce_max_v": vce, "vbc_forward_max_v": vbc}
 
 
 BENCHES = {"chain": bench_chain, "ripple": bench_ripple, "trim": bench_trim, "slowramp": bench_slowramp,

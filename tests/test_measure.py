@@ -1,10 +1,14 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from cloak import measure, post
 from cloak.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
 
 
 def uneven_time(start, stop, count, seed=7):
@@ -102,30 +106,66 @@ def test_noise_figure():
 
 # DEVICE LIMITS
 
-SHOW = """ VBIC: Vertical Bipolar Inter-Company Model
-     device        q.xq2.qnpn13g2         q.xq.qnpn13g2
-      model   xq2:npn13g2_nx_vbic    xq:npn13g2_nx_vbic
-        vbe              0.833205              0.831872
-        vbc             -0.288503             -0.882585
-"""
+SOA = CASES / "soa"
 
 
-def test_show_table_and_limits():
-    devices = measure.read_show(SHOW)
-    assert set(devices) == {"q.xq2.qnpn13g2", "q.xq.qnpn13g2"}
+def soa_devices():
+    terminals = measure.read_bipolar_terminals((SOA / "soa_listing.txt").read_text())
+    nodes = measure.read_node_voltages((SOA / "soa_nodes.txt").read_text())
+    return measure.terminal_junctions(terminals, nodes)
+
+
+def test_terminal_junctions():
+    devices = soa_devices()
+    assert len(devices) == 6
+    pair = devices["q.xdut.xmixer.xq1.qnpn13g2"]
+    assert pair["vbe"] == pytest.approx(0.85) and pair["vbc"] == pytest.approx(-0.05) and pair["vce"] == pytest.approx(0.9)
+    quad = devices["q.xdut.xmixer.xq3.qnpn13g2"]
+    assert quad["vbc"] == pytest.approx(0.1) and quad["vce"] == pytest.approx(0.8)
+    # an emitter on node 0
+    assert devices["q.xdut.xbias.xqd2.qnpn13g2"]["vbe"] == pytest.approx(0.8)
+
+
+def test_limits_and_forward_junction():
+    devices = soa_devices()
     over, vce = measure.limit_excess(devices, vbe_max=1.6, vbc_max=5.1, vce_max=1.6)
-    assert over == ["q.xq.qnpn13g2"]
-    assert abs(vce - (0.831872 + 0.882585)) < 1e-9
+    assert over == ["q.xdut.xbias.xqs.qnpn13g2"]
+    assert vce == pytest.approx(1.65)
+    # xqr in the bias block is further forward, but outside the signal path
+    vbc, worst = measure.largest_forward_vbc(devices, post.SIGNAL_HBTS)
+    assert vbc == pytest.approx(0.1) and worst == "q.xdut.xmixer.xq3.qnpn13g2"
+    assert measure.largest_forward_vbc(devices, ["q.xdut.xbias."])[0] == pytest.approx(0.3)
     # the same devices listed the other way round give the same worst
     reordered = dict(reversed(list(devices.items())))
     assert measure.limit_excess(reordered, 1.6, 5.1, 1.6) == (over, vce)
+    assert measure.largest_forward_vbc(reordered, post.SIGNAL_HBTS) == (vbc, worst)
 
 
-def test_show_table_garbled():
+def test_soa_bench(tmp_path):
+    for name in ("soa_listing.txt", "soa_nodes.txt"):
+        shutil.copy(SOA / name, tmp_path / name)
+    figures = post.bench_soa(tmp_path)
+    assert figures == {"over_count": 1.0, "vce_max_v": pytest.approx(1.65), "vbc_forward_max_v": pytest.approx(0.1)}
+    (tmp_path / "soa_nodes.txt").unlink()
     with pytest.raises(MeasureError):
-        measure.read_show(SHOW.replace("-0.882585", "?????????"))
+        post.bench_soa(tmp_path)
+
+
+def test_soa_input_garbled():
+    listing = (SOA / "soa_listing.txt").read_text()
+    nodes = (SOA / "soa_nodes.txt").read_text()
+    terminals = measure.read_bipolar_terminals(listing)
     with pytest.raises(MeasureError):
-        measure.read_show(SHOW.replace("        vbc             -0.288503             -0.882585\n", ""))
+        measure.read_bipolar_terminals("\n".join(line for line in listing.splitlines() if " : q." not in line))
+    with pytest.raises(MeasureError):
+        measure.read_node_voltages(nodes.replace("1.1000000000e+00", "?????"))
+    with pytest.raises(MeasureError):
+        measure.read_node_voltages(nodes + "Error: no such vector\n")
+    with pytest.raises(MeasureError):
+        measure.read_node_voltages("")
+    missing = nodes.replace("xdut.xmixer.cmp = 1.1000000000e+00\n", "")
+    with pytest.raises(MeasureError):
+        measure.terminal_junctions(terminals, measure.read_node_voltages(missing))
 
 
 # BENCH FILES
