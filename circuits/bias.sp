@@ -26,26 +26,31 @@ xqa top top vmc gnd npn13G2 Nx=1
 xrline top tb gnd rppd w=2u l=8.6u
 xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
-* about 0.14 V below vcc, which keeps every follower under vce_max at ff and 85 C
-xrcol vcc vcch gnd rppd w=8u l=22u
+* about 0.11 V below vcc, which keeps every follower under vce_max at ff and 85 C
+xrcol vcc vcch gnd rppd w=8u l=6.4u
 
 * MIXER LINE
-* xqm2 runs at about the master's current density times Qa's over the RF pair's,
-* so the VBE steps from the line to the pair cancel at every temperature and the
-* mixer tail follows the replica's drop. xrshift takes 0.13 V off the pair's
-* bases for the mixer's headroom at ss_cold, and the mixer tail resistor makes up
-* for it.
+* xrshift drops 0.13 V of xmsm's 0.42 mA, so the RF pair's bases sit that much
+* below a plain follower for the mixer's headroom at ss_cold. The current is
+* large so that vbm stays near 0.3 kohm. At 83 uA through 1.3 kohm the pair's
+* bases recovered too slowly from kicks on the mixer. xqm2 is Nx=10 so that its
+* VBE step against the pair offsets the master's, and the mixer current moves
+* by under 4% between ss_hot and ss_cold.
 xqm2 vcch top vbme gnd npn13G2 Nx=10
-xrshift vbme vbm gnd rppd w=1u l=4.3u
+xrshift vbme vbm gnd rppd w=4u l=4.3u
 * 1 um fingers as in xmnd. With 2 um fingers the ratio fell from 3.3 at ss_hot to
 * 2.7 at ss_cold.
-xmsm vbm vn gnd gnd sg13_hv_nmos w=18u l=1u ng=18 as=3.7e-12 ad=3.4e-12 ps=27u pd=25u
+xmsm vbm vn gnd gnd sg13_hv_nmos w=76u l=1u ng=76 as=14.7e-12 ad=14.4e-12 ps=108u pd=105u
 
 * IF SINK GATE
-* Six times the slave's PMOS current into a diode-connected thick-oxide NMOS of
-* one 2.5 um finger, against 48 such fingers in each IF sink
-xmpb vbb vp vcc vcc sg13_hv_pmos w=120u l=0.5u ng=24 as=24.6e-12 ad=22.8e-12 ps=142u pd=129u
-xmnb vbb vbb gnd gnd sg13_hv_nmos w=2.5u l=0.5u as=0.85e-12 ad=0.85e-12 ps=5.7u pd=5.7u
+* xmnq and xmpq copy the slave's current four times into a PMOS diode of their own,
+* so that the reference runs at 0.63 mA without loading vp. Its four 2.5 um fingers
+* against 48 in each sink give about 7.5 mA a side at tt. At a quarter of this current vbb
+* took over 1 ns to settle after a kick.
+xmnq vq vn gnd gnd sg13_hv_nmos w=20u l=1u ng=20 as=4.1e-12 ad=3.8e-12 ps=30u pd=28u
+xmpq vq vq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpb vbb vq vcc vcc sg13_hv_pmos w=110u l=0.5u ng=22 as=22.4e-12 ad=20.9e-12 ps=129u pd=118u
+xmnb vbb vbb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=4 as=2.7e-12 ad=1.9e-12 ps=17u pd=12u
 
 * TRIM DAC
 * Each bit steers its sink between the line resistor's far end (bit low) and the top

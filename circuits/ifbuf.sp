@@ -28,16 +28,16 @@ cwefp efp gnd 3f
 cwefn efn gnd 3f
 
 * CURRENT SINKS
-* Thick-oxide NMOS, 7.2 to 8.0 mA a side over the corners. The follower's emitter
+* Thick-oxide NMOS, 6.9 to 8.1 mA a side over the corners. The follower's emitter
 * needs only the sink's saturation voltage, where an npn sink needed a VBE and its
 * emitter drop and saturated at ss_cold. The drain capacitance on the output costs
 * IF gain and compression against an npn sink of the same current, so the sinks
-* run about 1 mA above the npn sinks' current at tt. The gate resistors keep the
-* two sides apart at IF.
+* run about 1 mA above the npn sinks' current at tt. The gate resistors are small
+* because at 1.1 kohm the gates lagged vbb after a kick.
 xmsp efp gsp gnd gnd sg13_hv_nmos w=120u l=0.5u ng=48 as=23.6e-12 ad=22.8e-12 ps=144u pd=138u
 xmsn efn gsn gnd gnd sg13_hv_nmos w=120u l=0.5u ng=48 as=23.6e-12 ad=22.8e-12 ps=144u pd=138u
-xrgsp vbb gsp gnd rppd w=0.5u l=1.8u
-xrgsn vbb gsn gnd rppd w=0.5u l=1.8u
+xrgsp vbb gsp gnd rppd w=1u l=0.8u
+xrgsn vbb gsn gnd rppd w=1u l=0.8u
 
 * OUTPUT COUPLING
 * 10 pF a side, split in two because one cmim cell stops at 8 pF. Less

@@ -18,7 +18,7 @@ xq1 cmp brfp ep gnd npn13G2 Nx=2
 xq2 cmn brfn en gnd npn13G2 Nx=2
 xrep ep tail gnd rppd w=10u l=0.52u
 xren en tail gnd rppd w=10u l=0.52u
-xrtail tail gnd gnd rppd w=18u l=1.63u     ; 5.4 mA at tt for the output swing, 0.14 V
+xrtail tail gnd gnd rppd w=25.5u l=1.63u     ; 5.0 mA at tt for the output swing, 0.10 V
 cwcmp cmp gnd 3f
 cwcmn cmn gnd 3f
 
@@ -46,11 +46,11 @@ cwlop blop gnd 4f
 cwlon blon gnd 4f
 
 * LO BIAS DIVIDER
-* The quad bases sit at 0.79 of vcc and the RF pair's bases about 0.13 V below
-* the bias block's line, so that at ss_cold, where the stack is shortest, the
-* pair and the quad are each at most 0.17 V forward base to collector at DC.
-* Both keep their VCE above 0.6 V there.
-xrdtop vcc lobias gnd rppd w=0.5u l=2.21u
-xrdbot lobias gnd gnd rppd w=0.5u l=9.17u
+* The quad bases sit at 0.78 of vcc and the RF pair's bases 0.13 V below the
+* bias block's line, so that at ss_cold, where the stack is shortest, the pair
+* and the quad are each at most 0.17 V forward base to collector at DC. Both
+* keep their VCE above 0.7 V there.
+xrdtop vcc lobias gnd rppd w=0.5u l=2.33u
+xrdbot lobias gnd gnd rppd w=0.5u l=9.05u
 xcdec lobias gnd cap_cmim w=20u l=20u
 .ends mixer
