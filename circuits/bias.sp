@@ -43,11 +43,11 @@ xrshift vbme vbm gnd rppd w=4u l=4.3u
 xmsm vbm vn gnd gnd sg13_hv_nmos w=76u l=1u ng=76 as=14.7e-12 ad=14.4e-12 ps=108u pd=105u
 
 * IF SINK GATE
-* xmnq and xmpq copy the slave's current four times into a PMOS diode of their own,
-* so that the reference runs at 0.63 mA without loading vp. Its four 2.5 um fingers
-* against 48 in each sink give about 7.5 mA a side at tt. At a quarter of this current vbb
-* took over 1 ns to settle after a kick.
-xmnq vq vn gnd gnd sg13_hv_nmos w=20u l=1u ng=20 as=4.1e-12 ad=3.8e-12 ps=30u pd=28u
+* xmnq and xmpq copy about four times the slave's current into a PMOS diode of
+* their own, so that the reference runs near 0.65 mA without loading vp. Its four
+* 2.5 um fingers against 48 in each sink give about 7.8 mA a side at tt. At a
+* quarter of this current vbb took over 1 ns to settle after a kick.
+xmnq vq vn gnd gnd sg13_hv_nmos w=21u l=1u ng=21 as=4.1e-12 ad=4.1e-12 ps=30u pd=30u
 xmpq vq vq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmpb vbb vq vcc vcc sg13_hv_pmos w=110u l=0.5u ng=22 as=22.4e-12 ad=20.9e-12 ps=129u pd=118u
 xmnb vbb vbb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=4 as=2.7e-12 ad=1.9e-12 ps=17u pd=12u

@@ -28,7 +28,7 @@ cwefp efp gnd 3f
 cwefn efn gnd 3f
 
 * CURRENT SINKS
-* Thick-oxide NMOS, 6.9 to 8.1 mA a side over the corners. The follower's emitter
+* Thick-oxide NMOS, 7.2 to 8.5 mA a side over the corners. The follower's emitter
 * needs only the sink's saturation voltage, where an npn sink needed a VBE and its
 * emitter drop and saturated at ss_cold. The drain capacitance on the output costs
 * IF gain and compression against an npn sink of the same current, so the sinks
