@@ -17,3 +17,5 @@ The first buffer used Nx=2 followers and Nx=2 sinks. Its gain from the mixer loa
 The first cut's gain was -1.96 dB at tt in `buf_ac.sp`, of which 0.27 dB was the bump's series loss. The rest was mostly 1/gm at 5 mA, so -1.5 dB needed more follower current.
 
 The gain plan has since raised the sinks to 6.6 mA a side (Nx=3, 15 um by 1.4 um emitter resistors), and the buffer's gain in place now comes from the block testbench receiver_levels, as listed in the gain plan.
+
+The npn sinks have since given way to thick-oxide NMOS sinks at about 7.8 mA a side at tt, biased from a diode-connected NMOS in the bias block (design note on the IF buffer sink junction).

@@ -13,3 +13,7 @@ Both followers' collectors now go to vcc through a shared 23 ohm rppd (two 20 um
 | ff_cold | 1.46 V | 1.06 V | 1.34 V |
 
 The DC columns come from `signoff sim benches/blocks/blocks.toml currents --corner C -j 1 --samples 0 --at code=K` (C and K: tt 9, ss_cold 10, ff_cold 7), the first on a copy of the circuits with the collectors on vcc. The last column comes from `signoff sim benches/blocks/blocks.toml receiver_levels` at the same corners and codes, with the extracted LNA core. The soa bench finds no device beyond vce_max at any of the four corners.
+
+## Later change
+
+The sinks are now thick-oxide NMOS at 7.2 to 8.5 mA a side (design note on the IF buffer sink junction), so the shared resistor drops 0.47 V at tt and 0.48 V at ss_cold, and the followers' VCE at DC is 1.03 V at tt and 1.12 V at ss_cold (`signoff sim benches/blocks/blocks.toml currents --corner C -j 1 --samples 0 --at code=K` with C and K as tt 8 and ss_cold 9). The soa_hot bench finds no device beyond vce_max at 85 C at any corner's process and supply.
