@@ -14,4 +14,4 @@ On the circuits before the IF sinks and the mixer stack were changed, the new be
 
 At 85 C with the fast models the bias block's slave xqs has 1.570 V from collector to emitter at its terminals (soa_hot at ff_cold), the largest VCE of any device, 30 mV under vce_max. It was left as it is.
 
-Where every junction of the signal path is reverse the figure is negative (soa_hot at ff_cold gives -0.011 V), so the soa bench lists it in as_printed. The expanded listing is about 2 MB a run and stays in the run folder. One soa run at ss_cold took 15 s, against 13 s with `show`.
+Where every junction of the signal path is reverse the figure is negative (soa_hot at ff_cold gives -0.011 V), so the soa bench lists it in as_printed. The expanded listing is about 2 MB a run and stays in the run folder. One soa run at ss_cold took 15 s of CPU, against 13 s with `show`, and at tt soa takes 19 s and soa_hot 20 s (`signoff sim signoff/cloak.toml soa --corner tt --samples 0 -j 1`, timed with the shell).
