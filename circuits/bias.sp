@@ -26,14 +26,31 @@ xqa top top vmc gnd npn13G2 Nx=1
 xrline top tb gnd rppd w=2u l=8.6u
 xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
-* about 0.13 V below vcc, which keeps every follower under vce_max at ff and 85 C
-xrcol vcc vcch gnd rppd w=8u l=15u
+* about 0.11 V below vcc, which keeps every follower under vce_max at ff and 85 C
+xrcol vcc vcch gnd rppd w=8u l=6.4u
 
-* MIXER AND BUFFER LINES
-xqm2 vcch top vbm gnd npn13G2 Nx=1
-xqm3 vcch top vbb gnd npn13G2 Nx=1
-xmsm vbm vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
-xmsv vbb vn gnd gnd sg13_hv_nmos w=18u l=1u ng=9 as=8.6e-12 ad=8.6e-12 ps=45u pd=45u
+* MIXER LINE
+* xrshift drops 0.13 V of xmsm's 0.42 mA, so the RF pair's bases sit that much
+* below a plain follower for the mixer's headroom at ss_cold. The current is
+* large so that vbm stays near 0.3 kohm. At 83 uA through 1.3 kohm the pair's
+* bases recovered too slowly from kicks on the mixer. xqm2 is Nx=10 so that its
+* VBE step against the pair offsets the master's, and the mixer current moves
+* by under 4% between ss_hot and ss_cold.
+xqm2 vcch top vbme gnd npn13G2 Nx=10
+xrshift vbme vbm gnd rppd w=4u l=4.3u
+* 1 um fingers as in xmnd. With 2 um fingers the ratio fell from 3.3 at ss_hot to
+* 2.7 at ss_cold.
+xmsm vbm vn gnd gnd sg13_hv_nmos w=76u l=1u ng=76 as=14.7e-12 ad=14.4e-12 ps=108u pd=105u
+
+* IF SINK GATE
+* xmnq and xmpq copy about four times the slave's current into a PMOS diode of
+* their own, so that the reference runs near 0.65 mA without loading vp. Its four
+* 2.5 um fingers against 48 in each sink give about 7.8 mA a side at tt. At a
+* quarter of this current vbb took over 1 ns to settle after a kick.
+xmnq vq vn gnd gnd sg13_hv_nmos w=21u l=1u ng=21 as=4.1e-12 ad=4.1e-12 ps=30u pd=30u
+xmpq vq vq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpb vbb vq vcc vcc sg13_hv_pmos w=110u l=0.5u ng=22 as=22.4e-12 ad=20.9e-12 ps=129u pd=118u
+xmnb vbb vbb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=4 as=2.7e-12 ad=1.9e-12 ps=17u pd=12u
 
 * TRIM DAC
 * Each bit steers its sink between the line resistor's far end (bit low) and the top
