@@ -448,9 +448,181 @@ IF buffer's currents, and are kept here with their runs.
        DC at ss_cold, because the mixer's load drop, two VBE and the emitter
        drop add up to more than vcc there.
      - minor
-     - Not mended. With no emitter resistor the junction stays 0.21 V
-       forward, so a mend needs a smaller mixer load drop or another buffer
-       topology, which reopens the gain plan. It fails no row and stands as
-       an open find.
-     - block testbenches currents and sink_floor at every corner; soa and
-       soa_hot benches (rows device_limits and device_limits_hot)
+     - Mended by case 48: the sinks are thick-oxide NMOS. With the npn
+       sink and no emitter resistor the junction stayed 0.21 V forward
+       (block testbench sink_floor, since removed with the npn sink).
+     - block testbench currents at every corner; soa bench, row
+       forward_junction
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The plan for the margins that the rows do not see, standby and the low-gain
+mode was reviewed before design by one review that had no part in it and
+read the specification, the plan, the netlists as built and the datasheet,
+by hand calculation with no simulation. Cases 41 to 44 belong to standby and
+the low-gain mode, which are not built yet. Their tests are named here and
+come with those modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 41
+     - In standby the LNA's cascode divider (374 uA), the mixer's LO bias
+       divider (408 uA) and the ready detector's sense path (about 147 uA)
+       still hang across vcc, and iref keeps the slave mirroring about
+       120 uA: 0.93 mA at tt against 10 uA.
+     - serious
+     - Thick-oxide switches in series with both dividers and the
+       detector's sense resistor, and the slave's emitter opened in
+       standby. The cascode divider is in the drawn core, so its layout
+       and LVS change.
+     - standby current row at every corner and at 85 C with the fast
+       models. Not built yet (standby).
+   * - 42
+     - With the bias off, ready is low through standby and for several ns
+       after enable rises, so the first clock after a wake loads 1000,
+       clears done and starts a whole search (about 75 ns at ss_cold).
+     - serious
+     - trim_sar holds the code and done through standby, and on a wake
+       with done high ignores ready until it has been high for two
+       clocks. A search cut off by standby restarts from reset.
+     - logic bench with standby during a search and after done; a wake
+       run at ss_cold reading the gain 100 ns after enable rises. Not
+       built yet (standby).
+   * - 43
+     - In standby the mixer loads pull the follower bases to vcc, so the
+       IF sinks see about 2.3 V at ff_cold, and the LNA pairs 1.9 to
+       2.2 V under the cascode divider with their bases on undriven lines,
+       against vce_max of 1.6 V.
+     - serious
+     - lnab, vbm and vbb are clamped to ground in standby by thick-oxide
+       NMOS, so every base sees its emitter through a resistor. A device
+       that carries no current is held to vbc_max.
+     - soa in standby at every corner and at 85 C. Not built yet
+       (standby).
+   * - 44
+     - Steering after stage 2 leaves both stages' drive as it is, so the
+       LNA's own point (-19.6 dBm at ff_cold) stays, and the low-gain
+       mode compresses at -22.1 to -20.8 dBm at ff_cold against -20 dBm.
+     - serious
+     - Steer at stage 1's cascode, 12 dB nominal, so that stage 2 sees
+       the cut too. Stage 1's own compression is measured at ff_cold and
+       ss_cold before the mode is built.
+     - stage-1 compression at ff_cold and ss_cold; the low-gain
+       compression row (model) at every corner. Not built yet (low-gain
+       mode).
+   * - 45
+     - A PMOS bleed that brings the IF sink from 0.43 V to 0.2 V forward at
+       ss_cold takes 0.84 mA a side, about 0.14 pF a side, and the mixer's
+       gain at ss_hot falls from 6.8 to about 2.9 dB.
+     - serious
+     - No bleed. The IF sinks are thick-oxide NMOS, and the mixer's stack
+       is rebalanced (case 48).
+     - soa at every corner (row forward_junction); the mixer's gain at
+       every corner in the model bench, 6.9 dB at ss_hot (design note on
+       the mixer stack)
+
+Review of the netlists, layout and runs
+---------------------------------------
+
+With every row met, the netlists, the layout script and runs of the whole
+receiver were read for faults that no row sees. Figures come from the
+schematic with the LNA core extracted unless a case says otherwise, and each
+names its run or the design note that does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 46
+     - In a fresh clone `make` ended with "Error 1" and nothing else: the
+       chain bench needs the drawn core, the target did not build it, and a
+       grep hid signoff's message.
+     - minor
+     - `make` builds the logic and the layout first, and prints signoff's
+       whole log when the chain gives no gain. The README's set-up is the
+       install line and `make`.
+     - `make` in a fresh clone of 8631d89 after the install line alone:
+       26.28 dB and 85.9 mW at tt
+   * - 47
+     - The five stage-1 tail units hung from one Metal3 track whose only
+       port carried both the coils' 5 mA and the comparator's sense. Their
+       tops sat 0 to 33 mV below the port, so the trimmed tail ran about
+       5.5% low, and the stubs of every unit and of the replica added
+       about 4% more (hand calculation from the drawn widths). The
+       sign-off extracts capacitance only, so no row saw it.
+     - serious
+     - Force at the array's centroid on wide plates, five equal rppd taps
+       from the units' tops to a new port sense1 that the comparator reads,
+       and a star for the returns of both tails and the replica. The
+       layout script solves the drawn wiring as a resistor network at the
+       kit's typical sheet and via resistances (design note on tail
+       sensing).
+     - wiring bench of signoff/lna_core.toml, rows tail1_sense_wiring,
+       tail2_port_wiring and replica_port_wiring (at most 0.3%): 0.089,
+       0.222 and 0.157%; tests/test_wiring.py on a strap of known squares
+   * - 48
+     - At DC, from terminal voltages, the mixer's RF pair had its
+       base-collector junction 0.49 V forward at ss_cold (0.27 V at tt) and
+       the IF sinks 0.43 V. The soa bench read the model's internal
+       junction voltages and bounded only a reverse VBC, so neither counted.
+     - serious
+     - IF sinks of thick-oxide NMOS biased from a diode-connected copy. The
+       LO bias at 0.78 of vcc, the RF pair's bases 0.13 V lower through a
+       level shift on vbm, and a tail resistor of half the resistance. The
+       device limits are taken at the terminals.
+     - soa at every corner, row forward_junction (at most 0.2 V): 0.079 to
+       0.160 V, on the quad (design note on the mixer stack); rows
+       device_limits and device_limits_hot; block testbench currents
+   * - 49
+     - With the LO at 56 GHz the receiver converts 51 GHz only 1.8 dB below
+       61 GHz at tt, because the LNA's low-Q loads pass 47 to 56 GHz. The
+       mixer folds the image band's noise into the IF, which the model's
+       noise figure left out.
+     - serious
+     - No change to the circuit: rejection of a useful size needs the
+       image-reject mode of later work. The ripple bench runs the images of
+       57, 61 and 66 GHz, the model gives the single-sideband noise figure
+       beside the signal-band one, and the datasheet states that the image
+       band must be filtered ahead of the IP.
+     - ripple at every corner, row image_rejection (no limit): -1.89 to
+       0.72 dB in the worst of the three in the README's CI run (datasheet,
+       Image response); the model bench's nf_ssb_db at every corner;
+       tests/test_model.py (an image at the signal's gain adds 3 dB)
+   * - 50
+     - The match bench stopped at the row's 58 to 64 GHz, and its largest
+       value lies at 58 GHz, so S11 at 57 and 65 to 66 GHz was never
+       printed.
+     - minor
+     - The match bench sweeps 57 to 66 GHz at 1 GHz. s11_max_db stays the
+       largest value over 58 to 64 GHz.
+     - match at every corner, row input_match_band (no limit): -9.81 dB at
+       ff_cold (design note on the match bench over the band)
+   * - 51
+     - With the redrawn core the model bench gave no value at tt: a note on
+       ngspice's stderr landed inside a line that stdout still held in its
+       buffer, and the parser stopped.
+     - minor
+     - ngspice's stderr has a file of its own in every deck of the model
+       and linearity benches.
+     - model at every corner, rows model_agreement and model_tail_current
+   * - 52
+     - The model's chain and level decks start their transients from the
+       operating point, and one or two of the eight runs stopped on their
+       first step, moved by small changes anywhere in the IP.
+     - minor
+     - abstol of 100 pA for every bench (design note on transients that
+       stop on their first step).
+     - model and linearity at every corner

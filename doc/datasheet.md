@@ -2,26 +2,28 @@
 
 Cloak turns the 57 to 66 GHz band into a fixed 5 GHz IF for a short-range WPAN radio. A two-stage differential cascode LNA with emitter degeneration feeds a Gilbert-cell mixer, and an emitter-follower buffer drives the IF into 50 ohm per side. An npn13G2 current mirror biases every block from a 100 uA reference. At power-up a 4-bit successive-approximation search, synthesised on the host chip's logic rail, trims the LNA's tail current against a replica of its tail resistor. The LNA is differential, so its signal current does not flow through the shared ground bond, and every figure below is taken with 250 pH between chip and board ground.
 
-The figures come from `.ci/run` in a clean clone of 49ea171, on transistors with the LNA core extracted (Electrical characteristics).
+The figures come from `.ci/run` in a clean clone of 8631d89, on transistors with the LNA core extracted (Electrical characteristics).
 
 | Figure | Value | Conditions |
 |---|---|---|
 | RF band | 57 to 66 GHz | LO 5 GHz below the RF, 52 to 61 GHz |
 | IF | 5 GHz, fixed | into 50 ohm per side |
-| Conversion gain | 21.3 to 29.6 dB | 61 GHz, -40 dBm, four corners |
-| Gain ripple | 2.15 dB at most | 57, 59, 61, 63, 66 GHz |
-| LNA noise figure | 3.29 to 6.09 dB | 61 GHz, input network included, extracted core |
-| Input match | -10.1 dB or better | 58 to 64 GHz, with pads and bumps |
-| Supply | 2.375 to 2.625 V, 77.5 mW at 2.5 V | one rail, plus the host's 1.2 V logic rail at the trim interface |
+| Conversion gain | 21.6 to 29.5 dB | 61 GHz, -40 dBm, four corners |
+| Gain ripple | 2.02 dB at most | 57, 59, 61, 63, 66 GHz |
+| LNA noise figure | 3.29 to 6.08 dB | 61 GHz, input network included, extracted core |
+| Receiver noise figure, model | 5.68 to 9.86 dB single sideband, 3.99 to 8.03 dB signal band | 61 GHz, mixer and buffer noise estimated |
+| Input match | -10.1 dB or better from 58 to 64 GHz, -9.8 dB or better from 57 to 66 GHz | with pads and bumps |
+| Image rejection | -1.9 to 3.7 dB | 57, 61, 66 GHz against 10 GHz below, the image band must be filtered ahead of the IP |
+| Supply | 2.375 to 2.625 V, 85.9 mW at 2.5 V | one rail, plus the host's 1.2 V logic rail at the trim interface |
 | Temperature | -20 to 85 C | |
-| LNA core | 149 um by 164 um, 24 493 um2 | drawn, DRC and LVS clean |
+| LNA core | 155 um by 183 um, 28 412 um2 | drawn, DRC and LVS clean |
 
 ## Block diagram
 
 ```
             bump+pad                                                  pad+bump
  RF 100R ──►[lna: lna_core + coils]──line──►[mixer]──►[ifbuf]──► 50R per side
- diff            │ tail1, rep                  ▲ LO (bump+pad, 100R diff)
+ diff            │ sense1, rep                 ▲ LO (bump+pad, 100R diff)
                  ▼                             │
  iref ──►[bias + DAC]──►[comparator]──cmp──► trim_sar (host logic, vddl)
              │  └── ready ───────────────────►      │
@@ -70,9 +72,9 @@ The corners simulated are tt (2.5 V, 27 C), ss_hot (slow models and passives, 2.
 ## Power-up and trim
 
 1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range.
-2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 2.18% once vcc is up (row slow_ramp_trim).
+2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 1.95% once vcc is up (row slow_ramp_trim).
 3. After eight clocks of ready the search sets each bit from the MSB down, waits ten clocks for the bias and the comparator to settle, and clears the bit if cmp is high.
-4. done rises 50 clocks after ready reaches the search (72.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
+4. done rises 50 clocks after ready reaches the search (74.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
 
 The DAC steps both LNA tail currents by 1.5% of the target per code, with a range of about -12 to +10.5% around code 1000. The targets are 50 and 60 times the current that enters iref.
 
@@ -80,72 +82,99 @@ The DAC steps both LNA tail currents by 1.5% of the target per code, with a rang
 
 The system model (cloak/model.py) cascades the blocks at 61 GHz from their own simulations at each corner. Every level is referred to 100 ohm differential at the node where it is taken, so the block gains add up to the conversion gain into both 50 ohm loads. The LNA's gain runs from the source to the mixer input and includes the bumps, pads, input network and the line. The figures below come from the model and linearity benches of the CI run named under Electrical characteristics, with the LNA core extracted and the other blocks as schematics.
 
-| Corner | Trim code | LNA (dB) | Mixer (dB) | IF buffer (dB) | Model gain (dB) | Transistor chain (dB) | LNA NF (dB) | Model NF, estimated (dB) | Model input 1 dB point (dBm) | Receiver's own 1 dB point (dBm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 20.12 | 8.10 | -1.76 | 26.46 | 26.31 | 4.45 | 5.58 | -26.6 | -25.4 |
-| ss_hot | 1011 | 16.93 | 6.80 | -2.32 | 21.41 | 21.26 | 6.08 | 8.19 | -23.4 | -21.8 |
-| ss_cold | 1001 | 20.21 | 7.93 | -1.90 | 26.24 | 26.05 | 4.41 | 5.68 | -27.2 | -26.2 |
-| ff_cold | 0111 | 22.01 | 9.08 | -1.38 | 29.70 | 29.60 | 3.29 | 4.00 | -29.1 | -27.8 |
+| Corner | Trim code | LNA (dB) | Mixer (dB) | IF buffer (dB) | Model gain (dB) | Transistor chain (dB) | LNA NF (dB) | Model NF, signal band (dB) | Model NF, single sideband (dB) | Model input 1 dB point (dBm) | Receiver's own 1 dB point (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 20.18 | 8.10 | -1.85 | 26.43 | 26.28 | 4.45 | 5.55 | 7.29 | -26.8 | -24.7 |
+| ss_hot | 1011 | 17.21 | 6.86 | -2.37 | 21.71 | 21.49 | 6.08 | 8.03 | 9.86 | -23.8 | -20.5 |
+| ss_cold | 1001 | 20.37 | 7.90 | -2.04 | 26.24 | 26.02 | 4.41 | 5.61 | 7.43 | -26.8 | -24.9 |
+| ff_cold | 0111 | 22.02 | 9.05 | -1.49 | 29.58 | 29.48 | 3.29 | 3.99 | 5.68 | -29.2 | -27.6 |
 
-- The model reads 0.10 to 0.19 dB above the transistor chain at every corner (row model_agreement).
-- The model's noise figure adds the mixer's and the IF buffer's noise by the Friis formula. That part is an estimate from .noise with the LO stopped and the quad at its balanced point, because ngspice has no periodic noise analysis, and it is on the high side. No row judges it. The LNA's own noise figure (row noise_figure) is .noise at 61 GHz on the extracted core.
-- The input 1 dB point adds each block's own point, referred to the input, as powers. The mixer limits at tt, ss_hot and ff_cold, and at ss_cold the three blocks lie within 1.7 dB of each other. Where the IF buffer did not compress within the sweep (ss_hot, ss_cold), its largest input level stands in as its point, so the model's figure there is a lower bound.
-- The supply power is 77.5 mW at tt (row supply_power), and 69.0, 73.2 and 86.8 mW at ss_hot, ss_cold and ff_cold (chain bench).
+- The model reads 0.10 to 0.22 dB above the transistor chain at every corner (row model_agreement).
+- The model's signal-band noise figure adds the mixer's and the IF buffer's noise by the Friis formula. Its single-sideband figure also adds the source's and the LNA's noise at the image frequency (51 GHz), through the LNA's gain there and the mixer's conversion of the image, which costs 1.69 to 1.83 dB. The mixer's and buffer's part is an estimate from .noise with the LO stopped and the quad at its balanced point, because ngspice has no periodic noise analysis, and it is on the high side. No row judges either figure. The LNA's own noise figure (row noise_figure) is .noise at 61 GHz on the extracted core.
+- The input 1 dB point adds each block's own point, referred to the input, as powers. The mixer limits at every corner. The IF buffer did not compress within the sweep at any corner, so its largest input level stands in as its point and the model's figure is a lower bound.
+- The supply power is 85.9 mW at tt (row supply_power), and 77.9, 79.0 and 94.9 mW at ss_hot, ss_cold and ff_cold (chain bench).
 
 ## Block design
 
 - **LNA.** Two cascode stages of npn13G2 (Nx=5 at 2.5 mA a side, Nx=6 at 3.0 mA a side) run at 0.5 mA per Nx, below the fT peak, where noise and gain are balanced. Base and degeneration coils (165 pH and 37 pH) match the pads and bumps to 100 ohm differential. Each stage's common node reaches ground through a resistor rather than a tail transistor, which saves 0.35 V of headroom at 2.375 V and is a higher impedance at 61 GHz. The stage loads and the line into the mixer are stagger-tuned at a loaded Q of 2 to 3, so the band stays flat when the tanks move by 5 to 6% over the corners. The stage-2 degeneration (50 pH) takes about 10 dB out of the LNA to keep the receiver's compression above -30 dBm at the fast corner.
-- **Mixer.** A Gilbert cell with emitter resistors under 40 ohm into a common tail, rppd loads dropping 0.5 V and a quad switched hard by 0 dBm of LO from 52 to 61 GHz.
-- **IF buffer.** One emitter follower a side with an npn13G2 sink, a base stopper and an output MIM capacitor, which keep the follower's input resistance positive up to 110 GHz with its pad, bump and load.
-- **Bias and trim.** The master leg carries iref through a diode-connected npn13G2 and the replica of the stage-1 tail resistor, so the comparator compares the drop across the real tail resistor with iref across the same rppd units. Only the comparator's offset, the resistor ratio and the mismatch between the stages remain after trim. The replica is half an LSB high, so the one-sided search centres on its target.
+- **Mixer.** A Gilbert cell with emitter resistors under 40 ohm into a common tail, rppd loads dropping 0.6 to 0.7 V and a quad switched hard by 0 dBm of LO from 52 to 61 GHz. The quad's bases sit at 0.78 of vcc and the RF pair's bases 0.13 V below the bias block's line, with 0.10 V across the tail resistor, so that neither the quad nor the RF pair is more than 0.17 V forward base to collector at DC at ss_cold, where the stack is shortest.
+- **IF buffer.** One emitter follower a side with a thick-oxide NMOS sink (7.2 to 8.5 mA over the corners), a base stopper and an output MIM capacitor, which keep the follower's input resistance positive up to 110 GHz with its pad, bump and load. The sink's drain needs only its saturation voltage, where an npn sink needed a VBE and its emitter drop and was 0.43 V forward base to collector at ss_cold.
+- **Bias and trim.** The master leg carries iref through a diode-connected npn13G2 and the replica of the stage-1 tail resistor, so the comparator compares the drop across the real tail resistor with iref across the same rppd units. In the drawn core the coils' current enters the stage-1 tail units at their centroid, the comparator reads sense1, the mean of the units' own tops through five equal rppd taps, and both tails and the replica return to ground through a star. The drawn wiring adds 0.089% to the stage-1 tail as sensed, 0.222% to stage 2 and 0.157% to the replica, at the kit's typical sheet and via resistances. Only the comparator's offset, the resistor ratio and the mismatch between the stages remain after trim. The replica is half an LSB high, so the one-sided search centres on its target.
 - **Comparator.** A MOS input pair of over 35 um2 a device with a few mV of hysteresis, and an output that swings 0 to vddl.
+
+## Image response
+
+The LO runs 5 GHz below the RF, so the image of each channel lies 10 GHz below it (47 to 56 GHz for the band), inside the pass band of the LNA's low-Q loads. The Gilbert cell converts both sidebands alike. The image band must therefore be filtered ahead of the IP, by the antenna or a filter on the board, until a later image-reject mode rejects it on chip. From the ripple bench of the CI run, after the search, transistors with the LNA core extracted:
+
+| Corner | Gain 57 / 61 / 66 GHz (dB) | Image gain 47 / 51 / 56 GHz (dB) | Image rejection 57 / 61 / 66 GHz (dB) |
+|---|---|---|---|
+| tt | 26.11 / 26.29 / 25.47 | 22.51 / 24.37 / 25.87 | 3.60 / 1.92 / -0.40 |
+| ss_hot | 22.03 / 21.56 / 20.01 | 19.13 / 20.83 / 21.90 | 2.90 / 0.73 / -1.89 |
+| ss_cold | 26.12 / 26.03 / 24.84 | 22.64 / 24.50 / 25.91 | 3.48 / 1.52 / -1.07 |
+| ff_cold | 28.91 / 29.49 / 29.36 | 25.18 / 26.98 / 28.64 | 3.73 / 2.52 / 0.72 |
+
+A negative rejection means that the image converts more strongly than the signal. At 66 GHz the gain falls at the top of the band while 56 GHz lies in the middle of the LNA's pass band. The row image_rejection prints the worst of the three at each corner and has no limit.
 
 ## Electrical characteristics
 
-Every row of the specification and every row of our own, at each corner, from `.ci/run` in a clean clone of 49ea171 (17 minutes 47 seconds on 8 cores). Conversion gain is the transducer gain from the 100 ohm source into both 50 ohm loads, on tones coherent with 1 GHz, after the trim search. The Mismatch column is the worst of 30 fixed-seed samples at tt, with the count of samples that gave a value, or the mean less and plus three sigma. Transistor rows simulate the LNA core from its layout with extracted wiring capacitance and every other block from its schematic. The logic rows run once: the logic bench in Icarus, and the flow's routing and its timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+Every row of the specification and every row of our own, at each corner, from `.ci/run` in a clean clone of 8631d89 (12 minutes 45 seconds on 8 cores). Conversion gain is the transducer gain from the 100 ohm source into both 50 ohm loads, on tones coherent with 1 GHz, after the trim search. The Mismatch column is the worst of 30 fixed-seed samples at tt, with the count of samples that gave a value, or the mean less and plus three sigma. Transistor rows simulate the LNA core from its layout with extracted wiring capacitance and every other block from its schematic. The logic rows run once: the logic bench in Icarus, and the flow's routing and its timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
 
-Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 49ea171.
+Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 8631d89.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | at least 15 dB | 26.3 | 21.3 | 26 | 29.6 |  | transistors, lna_core extracted |
-| conversion_gain_stretch | at least 20 dB | 26.3 | 21.3 | 26 | 29.6 |  | transistors, lna_core extracted |
+| conversion_gain | at least 15 dB | 26.3 | 21.6 | 26 | 29.5 |  | transistors, lna_core extracted |
+| conversion_gain_stretch | at least 20 dB | 26.3 | 21.6 | 26 | 29.5 |  | transistors, lna_core extracted |
 | device_limits | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
 | device_limits_hot | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| forward_junction | at most 0.2 V | 0.0788 | 0.134 | 0.16 | 0.00481 |  | transistors, lna_core extracted |
 | function_tt | at least 15 dB | 26.3 |  |  |  |  | transistors, lna_core extracted |
-| gain_ripple | at most 3 dB | 0.893 | 2.15 | 1.44 | 0.609 |  | transistors, lna_core extracted |
-| ground_bond_insensitive | at most 0.5 dB | 1.49e-10 | 1.37e-10 | 1.48e-10 | 1.46e-10 |  | transistors, lna_core extracted |
-| ground_bond_mismatch | at most 0.5 dB |  |  |  |  | 0.0145 (30) | transistors, lna_core extracted |
-| ground_bond_single_ended | no limit | 0.183 | 0.00203 | 0.0326 | 0.233 |  | transistors, lna_core extracted |
+| gain_ripple | at most 3 dB | 0.845 | 2.02 | 1.36 | 0.637 |  | transistors, lna_core extracted |
+| ground_bond_insensitive | at most 0.5 dB | 5.33e-15 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| ground_bond_mismatch | at most 0.5 dB |  |  |  |  | 0.0115 (30) | transistors, lna_core extracted |
+| ground_bond_single_ended | no limit | 0.189 | 0.0356 | 0.0568 | 0.219 |  | transistors, lna_core extracted |
+| image_rejection | no limit | -0.4 | -1.89 | -1.07 | 0.719 |  | transistors, lna_core extracted |
 | input_match | at most -7 dB | -11.3 | -12.4 | -11.9 | -10.1 |  | transistors, lna_core extracted |
-| input_p1db_stretch | at least -30 dBm | -26.6 | -23.4 | -27.2 | -29.1 |  | model, from block runs on transistors, lna_core extracted |
+| input_match_band | no limit | -10.9 | -12.1 | -11.5 | -9.81 |  | transistors, lna_core extracted |
+| input_p1db_stretch | at least -30 dBm | -26.8 | -23.8 | -26.8 | -29.2 |  | model, from block runs on transistors, lna_core extracted |
 | iref_headroom | at least 0.4 V | 1.36 | 1.24 | 1.15 | 1.48 |  | transistors, lna_core extracted |
-| kick_decay | at most 0.3 | 0.236 | 0.193 | 0.252 | 0.253 |  | transistors, lna_core extracted |
-| kick_idle | at most 1 mV | 4e-07 | 3.79e-06 | 2.1e-06 | 7e-07 |  | transistors, lna_core extracted |
+| kick_decay | at most 0.3 | 0.228 | 0.237 | 0.289 | 0.174 |  | transistors, lna_core extracted |
+| kick_idle | at most 1 mV | 7e-07 | 5e-07 | 5e-07 | 8e-07 |  | transistors, lna_core extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus, one run |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus, one run |
 | logic_route | at most 0 | 0 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
 | logic_slack_fast | at least 0 ns | 0.0756 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
 | logic_slack_slow | at least 0 ns | 0.0217 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
-| model_agreement | at most 1.5 dB | 0.146 | 0.152 | 0.192 | 0.101 |  | model, from block runs on transistors, lna_core extracted |
-| model_tail_current | at most 5 % | 0.328 | 0.374 | 0.616 | 0.778 |  | model, from block runs on transistors, lna_core extracted |
-| noise_figure | at most 8 dB | 4.45 | 6.09 | 4.42 | 3.29 |  | transistors, lna_core extracted |
-| search_margin | at least 2 ns | 16.4 | 14.4 | 8.33 | 18.5 |  | transistors, lna_core extracted |
-| search_margin_ripple | at least 2 ns | 16.4 | 14.4 | 8.32 | 18.5 |  | transistors, lna_core extracted |
-| slow_ramp_trim | at most 5 % | 1.36 | 1.74 | 0.603 | 2.18 |  | transistors, lna_core extracted |
-| stability_delta_cm | at most 1 | 0.751 | 0.772 | 0.768 | 0.728 |  | transistors, lna_core extracted |
+| model_agreement | at most 1.5 dB | 0.147 | 0.221 | 0.217 | 0.1 |  | model, from block runs on transistors, lna_core extracted |
+| model_tail_current | at most 5 % | 0.353 | 0.339 | 0.643 | 0.768 |  | model, from block runs on transistors, lna_core extracted |
+| noise_figure | at most 8 dB | 4.45 | 6.08 | 4.41 | 3.29 |  | transistors, lna_core extracted |
+| search_margin | at least 2 ns | 14.4 | 13.4 | 6.32 | 16.5 |  | transistors, lna_core extracted |
+| search_margin_ripple | at least 2 ns | 14.4 | 13.3 | 6.32 | 16.4 |  | transistors, lna_core extracted |
+| slow_ramp_trim | at most 5 % | 1.14 | 1.59 | 0.657 | 1.95 |  | transistors, lna_core extracted |
+| stability_delta_cm | at most 1 | 0.753 | 0.777 | 0.774 | 0.726 |  | transistors, lna_core extracted |
 | stability_delta_dm | at most 1 | 0.748 | 0.757 | 0.757 | 0.736 |  | transistors, lna_core extracted |
-| stability_k_cm | at least 1 | 1.8 | 1.76 | 1.74 | 1.85 |  | transistors, lna_core extracted |
-| stability_k_dm | at least 1 | 2.54e+03 | 2.48e+03 | 1.93e+03 | 3.02e+03 |  | transistors, lna_core extracted |
-| supply_power | at most 100 mW | 77.5 |  |  |  |  | transistors, lna_core extracted |
-| tail_current | at most 5 % | 0.329 | 1.67 | 0.616 | 0.778 |  | transistors, lna_core extracted |
-| tail_current_cold_trim | at most 5 % | 0.553 | 2.42 | 2.42 | 1.25 |  | transistors, lna_core extracted |
-| tail_current_hot_trim | at most 5 % | 0.434 | 2.45 | 2.45 | 1.04 |  | transistors, lna_core extracted |
-| tail_current_mismatch | at most 5 % |  |  |  |  | 3.33 (30) | transistors, lna_core extracted |
-| tail_error_untrimmed | no limit | 0.321 | 3.61 | 1.97 | 2.24 |  | transistors, lna_core extracted |
-| tail_spread_untrimmed | no limit |  |  |  |  | -1.56 to 5.26 (3 sigma) | transistors, lna_core extracted |
+| stability_k_cm | at least 1 | 1.83 | 1.8 | 1.81 | 1.86 |  | transistors, lna_core extracted |
+| stability_k_dm | at least 1 | 2.5e+03 | 2.36e+03 | 1.87e+03 | 3e+03 |  | transistors, lna_core extracted |
+| supply_power | at most 100 mW | 85.9 |  |  |  |  | transistors, lna_core extracted |
+| tail_current | at most 5 % | 0.354 | 1.64 | 0.643 | 0.768 |  | transistors, lna_core extracted |
+| tail_current_cold_trim | at most 5 % | 0.581 | 2.46 | 2.46 | 1.25 |  | transistors, lna_core extracted |
+| tail_current_hot_trim | at most 5 % | 0.414 | 2.43 | 2.43 | 1.05 |  | transistors, lna_core extracted |
+| tail_current_mismatch | at most 5 % |  |  |  |  | 2.61 (30) | transistors, lna_core extracted |
+| tail_error_untrimmed | no limit | 0.366 | 3.67 | 1.99 | 2.22 |  | transistors, lna_core extracted |
+| tail_spread_untrimmed | no limit |  |  |  |  | -1.21 to 4.75 (3 sigma) | transistors, lna_core extracted |
 
-In the same run the LNA core's own configuration (signoff/lna_core.toml) found no DRC violation, matched 100 devices and 18 ports in LVS, and gave the LNA's noise figure on the extracted core as 4.45, 6.09, 4.42 and 3.29 dB at tt, ss_hot, ss_cold and ff_cold. Both configurations end SIGNOFF PASS.
+In the same run the LNA core's own configuration (signoff/lna_core.toml) found no DRC violation, matched 105 devices and 19 ports in LVS, and gave these rows:
+
+Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 8631d89.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source |
+|---|---|---|---|---|---|---|---|
+| noise_figure | at most 8 dB | 4.45 | 6.08 | 4.41 | 3.29 |  | transistors, lna_core and sg13g2_buf_1 extracted |
+| replica_port_wiring | at most 0.3 % | 0.157 |  |  |  |  | drawn layout at typical sheet and via resistances, one run |
+| tail1_sense_wiring | at most 0.3 % | 0.0891 |  |  |  |  | drawn layout at typical sheet and via resistances, one run |
+| tail2_port_wiring | at most 0.3 % | 0.222 |  |  |  |  | drawn layout at typical sheet and via resistances, one run |
+
+The wiring rows are the drawn widths, lengths and via counts solved as a resistor network at the kit's typical sheet and via resistances (design note on tail sensing), since the sign-off extracts capacitance only. Both configurations end SIGNOFF PASS.
 
 In the same run the search logic is 87 cells of sg13g2_stdcell (1744 um2 of cells) after the stock flow, with 21.7 ps of setup slack at the slow corner and 75.6 ps of hold slack at the fast corner. Its testbench made 1204 checks with no failure and saw no unknown output after reset.
 
@@ -157,7 +186,7 @@ Planted faults, each a patch applied to a copy by the sign-off and caught in the
 | comparator inputs crossed | tail_current | the search walks to 0000, tail error 9.96 to 12.9% |
 | the same, seen by the model | model_tail_current | tail error at the model's code 9.96 to 12.9% |
 | search clears a bit on cmp low | logic_bench | 561 failed checks |
-| a via left out of the core's wiring | lvs (lna_core) | an extra net in the layout |
+| a via left out of the core's wiring | lvs (lna_core) | 33 nets in the layout against 32 in the schematic |
 
 ## Curves
 
@@ -169,7 +198,7 @@ Conversion gain at 57, 59, 61, 63 and 66 GHz with the LO 5 GHz below, from the r
 
 ![S11 against frequency](plots/input_match.png)
 
-Differential S11 at the RF pins of the board, through the bumps and pads, from the match bench.
+Differential S11 at the RF pins of the board, through the bumps and pads, from the match bench over 57 to 66 GHz, with the specification's -7 dB drawn over 58 to 64 GHz.
 
 ![Noise figure against frequency](plots/noise_figure.png)
 
@@ -205,9 +234,13 @@ Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Fro
 
 ## Known limitations
 
+- The image band (47 to 56 GHz) is converted within a few dB of the signal and must be filtered ahead of the IP (Image response).
 - done and the trim code are valid only while ready is high. ready reaches the search through two flops, so if ready falls within two clocks of the last decision, done can rise for one clock before the search restarts.
-- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 3.33% against 5%).
-- The IF buffer's sink has its base-collector junction 0.43 V forward at DC at ss_cold, because the mixer's load drop, two VBE and the emitter drop exceed vcc there. No row fails, and no device passes the model's voltage limits.
+- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 2.61% against 5%).
+- Under signal the quad's smallest VCE at the receiver's 1 dB point is 0.22 to 0.28 V, below the model's valid range of about 0.4 V, while the RF pair keeps 0.70 V or more (gain plan, Headroom). The compression figures come from simulating the quad as it is.
+- kick_decay is 0.289 at ss_cold against 0.3, the thinnest margin of any row (design note on kicks through the new bias lines).
+- At the crossed corner with slow passives and fast HBTs, run once outside CI, the quad is 0.198 V forward base to collector at DC, against the row's 0.2 V at the locked corners.
+- The tail wiring figures hold at the kit's typical sheet and via resistances. The coils reach tail1 and tail2 from outside the core, and their own vias are not in the figures.
 - The noise of the mixer and the IF buffer is an estimate (see above), and the input 1 dB point is the model's, not a transistor figure.
 - Coils and lines are lumped models with a Q of 15, outside the drawn core. Only wiring capacitance is extracted, and no inductance.
 - Corners cover -20 to 85 C and 2.375 to 2.625 V with slow and fast models, passives and HBTs moving together. Crossed corners (slow models at -20 C and 2.625 V, fast at 85 C and 2.375 V, passives against HBTs both ways) were run once outside CI with no row missed (design note on crossed corners).

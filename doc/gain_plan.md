@@ -160,14 +160,14 @@ Adding these as powers, with the buffer at its bound, gives -29.15 dBm, against 
 | forward_junction, V | at most 0.2 V | 0.079 | 0.134 | 0.160 | 0.005 |
 | ground_bond_insensitive | at most 0.5 dB | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
 
-Every row of the sign-off configuration that these changes can move was run at the four corners, and the trim bench's 30 mismatch samples at tt, after the last circuit change. The table names the rows closest to the plan, and the runs below list them all.
+Every row of the sign-off configuration that these changes can move was run at the four corners, and the trim bench's 30 mismatch samples at tt, after the last circuit change. The table names the rows closest to the plan, and the runs below list them all. These runs used the previous drawing of the LNA core and abstol of 10 pA. The README's CI run of 8631d89, with the core redrawn for tail sensing (design note on tail sensing) and abstol of 100 pA, gives the same conversion gains, ripple, match and noise figures to the printed digits, kick_decay of 0.289 at ss_cold, common-mode K of 1.80 to 1.86, and tail_current_mismatch of 2.61% (README, Results).
 
 ## Open points
 
 - The gain margin at ss_hot is 1.6 dB on the chain bench. A further dB needs less spread, and most of what remains is in the first stage, whose gain the matched input ties to fT.
 - kick_decay at ss_cold is 0.288 against 0.3. The late window there holds the ringing left by the previous kick, which the RF pair's lower tail resistance passes more strongly than before (design note on kicks through the new bias lines).
 - The quad's smallest VCE at the 1 dB point is below 0.4 V at every corner. The compression figures come from simulating the quad as it is, so they include it.
-- A transient from the operating point needed abstol of 10 pA to start at every corner (design note on transients that stop on their first step).
+- A transient from the operating point needed abstol of 10 pA to start at every corner, and 100 pA once the LNA core was redrawn (design note on transients that stop on their first step).
 
 ## Runs
 
@@ -185,5 +185,5 @@ Every figure above comes from the extracted LNA core with the mixer, buffer and 
 | mismatch run | `signoff sim signoff/cloak.toml trim --corner tt --samples 30 -j 2` |
 | crossed corners | `signoff sim benches/blocks/crossed.toml BENCH --corner C -j 1 --samples 0 --at code=K` with BENCH as receiver_levels, mixer_levels, ifbuf_levels and currents, and C and K as ss_cold_high 8, ff_hot_low 7, slow_passives 8, fast_passives 9, the codes of the soa bench there |
 | LNA over the band | `signoff sim benches/blocks/blocks.toml lna_band --corner tt,ss_hot,ss_cold,ff_cold -j 2 --samples 0` (first cut, not run again) |
-| DRC, LVS and noise figure of the drawn core | `signoff run signoff/lna_core.toml -j 2` (pass, noise figure 3.26 to 6.05 dB, not run again, since the core did not change) |
+| DRC, LVS and noise figure of the drawn core | `signoff run signoff/lna_core.toml -j 2` (pass, noise figure 3.26 to 6.05 dB) on the previous drawing of the core; the redrawn core in the README's CI run of 8631d89 (pass, noise figure 3.29 to 6.08 dB) |
 | first cut, kick at ss_cold | `signoff sim signoff/cloak.toml kick --corner ss_cold --samples 0 -j 1` on the first cut |
