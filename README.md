@@ -185,4 +185,4 @@ make check
 | doc/ | the datasheet, the design review table, the gain plan, device tables, plots and notes on each design failure |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 
-Every part of the specification is built and every row is met. `signoff/pending` holds two open finds in the benches, which fail no row: the kick bench's baseline can hold the previous kick's ringing, so kick_decay can only read high, and the search over operating points releases its comparator hold with a step at the start of the kick and drift transients. The commits after 8631d89 change only the README, the datasheet, the design review, the gain plan, the design notes, the plots that `make plots` drew from that CI run (generated files), the source labels of tools/corner_table.py and the two open finds in signoff/pending. CI was not run again on them.
+Every part of the specification is built and every row is met. `signoff/pending` holds two open finds in the benches, which fail no row: the kick bench's baseline can hold the previous kick's ringing, so kick_decay can only read high, and the search over operating points releases its comparator hold with a step at the start of the kick bench's transient, which it does at tt, ss_hot and ff_cold. The commits after 8631d89 change only the README, the datasheet, the design review, the gain plan, the design notes, the plots that `make plots` drew from that CI run (generated files), the source labels of tools/corner_table.py and the two open finds in signoff/pending. CI was not run again on them.

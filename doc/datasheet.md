@@ -97,8 +97,8 @@ The system model (cloak/model.py) cascades the blocks at 61 GHz from their own s
 ## Block design
 
 - **LNA.** Two cascode stages of npn13G2 (Nx=5 at 2.5 mA a side, Nx=6 at 3.0 mA a side) run at 0.5 mA per Nx, below the fT peak, where noise and gain are balanced. Base and degeneration coils (165 pH and 37 pH) match the pads and bumps to 100 ohm differential. Each stage's common node reaches ground through a resistor rather than a tail transistor, which saves 0.35 V of headroom at 2.375 V and is a higher impedance at 61 GHz. The stage loads and the line into the mixer are stagger-tuned at a loaded Q of 2 to 3, so the band stays flat when the tanks move by 5 to 6% over the corners. The stage-2 degeneration (50 pH) takes about 10 dB out of the LNA to keep the receiver's compression above -30 dBm at the fast corner.
-- **Mixer.** A Gilbert cell with emitter resistors under 40 ohm into a common tail, rppd loads dropping 0.6 to 0.7 V and a quad switched hard by 0 dBm of LO from 52 to 61 GHz. The quad's bases sit at 0.78 of vcc and the RF pair's bases 0.13 V below the bias block's line, with 0.10 V across the tail resistor, so that neither the quad nor the RF pair is more than 0.17 V forward base to collector at DC at ss_cold, where the stack is shortest.
-- **IF buffer.** One emitter follower a side with a thick-oxide NMOS sink (7.2 to 8.5 mA over the corners), a base stopper and an output MIM capacitor, which keep the follower's input resistance positive up to 110 GHz with its pad, bump and load. The sink's drain needs only its saturation voltage, where an npn sink needed a VBE and its emitter drop and was 0.43 V forward base to collector at ss_cold.
+- **Mixer.** A Gilbert cell with emitter resistors under 40 ohm into a common tail, rppd loads dropping 0.6 to 0.7 V and a quad switched hard by 0 dBm of LO from 52 to 61 GHz. The quad's bases sit at 0.78 of vcc and the RF pair's bases 0.13 V below the bias block's line, with 0.10 V across the tail resistor, so that neither the quad nor the RF pair is more than 0.17 V forward base to collector at DC at ss_cold, where the stack is shortest (block testbench currents at the four corners, schematic with the LNA core extracted, design note on the mixer stack).
+- **IF buffer.** One emitter follower a side with a thick-oxide NMOS sink (7.2 to 8.5 mA over the corners, block testbench currents, schematic with the LNA core extracted), a base stopper and an output MIM capacitor, which keep the follower's input resistance positive up to 110 GHz with its pad, bump and load. The sink's drain needs only its saturation voltage, where an npn sink needed a VBE and its emitter drop and was 0.43 V forward base to collector at ss_cold.
 - **Bias and trim.** The master leg carries iref through a diode-connected npn13G2 and the replica of the stage-1 tail resistor, so the comparator compares the drop across the real tail resistor with iref across the same rppd units. In the drawn core the coils' current enters the stage-1 tail units at their centroid, the comparator reads sense1, the mean of the units' own tops through five equal rppd taps, and both tails and the replica return to ground through a star. The drawn wiring adds 0.089% to the stage-1 tail as sensed, 0.222% to stage 2 and 0.157% to the replica, at the kit's typical sheet and via resistances. Only the comparator's offset, the resistor ratio and the mismatch between the stages remain after trim. The replica is half an LSB high, so the one-sided search centres on its target.
 - **Comparator.** A MOS input pair of over 35 um2 a device with a few mV of hysteresis, and an output that swings 0 to vddl.
 
