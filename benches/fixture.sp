@@ -3,7 +3,11 @@
 .param lgnd=250p lsupply=250p lbump=60p cpad=40f iref_dc=100u
 
 * IP
-xdut rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 cmp ready vcc vddl chipgnd cloak_rx
+* The meters carry the IP's own supply currents. The user's iref mirror below
+* draws from vcc outside them.
+xdut rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 cmp ready enable vcc_ip vddl_ip chipgnd cloak_rx
+vipvcc vcc vcc_ip 0
+vipvddl vddl vddl_ip 0
 
 * BONDS
 lgnd chipgnd 0 {lgnd}
@@ -45,4 +49,5 @@ xbuf_trim1 trim1 trim1_in vddl chipgnd sg13g2_buf_1
 xbuf_trim0 trim0 trim0_in vddl chipgnd sg13g2_buf_1
 xbuf_cmp cmp_out cmp vddl chipgnd sg13g2_buf_1
 xbuf_ready ready_out ready vddl chipgnd sg13g2_buf_1
+xbuf_enable enable bias_enable vddl chipgnd sg13g2_buf_1
 

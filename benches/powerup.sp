@@ -12,9 +12,14 @@
 vsupply_source vsupply 0 pwl(0 0 {0.5n+1.5n*late_vcc} 0 {0.5n+1.5n*late_vcc+ramp} {vdd})
 vvddl_source vddl_supply 0 {vddl}
 
+* enable falls at sleep and rises at wake, after the end of every bench but the
+* wake bench, which sets both
+.param sleep=1 wake=2
+venable_source enable_in chipgnd pwl(0 {vddl} {sleep} {vddl} {sleep+100p} 0 {wake} 0 {wake+100p} {vddl})
+
 * The clock is a 1 GHz sine that the kit buffer in the search squares up. A pulse
 * source puts a breakpoint on every edge, and at -20 C ngspice stops at such
 * breakpoints during the supply ramp while HBTs are saturated.
 vclock clock chipgnd sin({vddl/2} {vddl/2} 1G 0 0 -90)
 vreset reset_n chipgnd pwl(0 0 {(1.5n+ramp)*(1-late_vcc)+1n*late_vcc} 0 {(1.6n+ramp)*(1-late_vcc)+1.1n*late_vcc} {vddl})
-xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done vddl chipgnd search
+xsearch clock reset_n ready_out cmp_out enable_in trim3_in trim2_in trim1_in trim0_in done bias_enable vddl chipgnd search

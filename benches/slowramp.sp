@@ -23,13 +23,14 @@ bup 0 up i = v(done) > {vddl/2} ? 1e-4 : 0
 cup up 0 1p
 bsupply vsupply 0 v = v(hold) + ({vdd} - v(hold))*min(max(v(up), 0), 1)
 vvddl_source vddl_supply 0 {vddl}
+venable_source enable_in chipgnd {vddl}
 
 * The clock is a 1 GHz sine that the kit buffer in the search squares up. A pulse
 * source puts a breakpoint on every edge, and at -20 C ngspice stops at such
 * breakpoints during the supply ramp while HBTs are saturated.
 vclock clock chipgnd sin({vddl/2} {vddl/2} 1G 0 0 -90)
 vreset reset_n chipgnd pwl(0 0 1n 0 1.1n {vddl})
-xsearch clock reset_n ready_out cmp_out trim3_in trim2_in trim1_in trim0_in done vddl chipgnd search
+xsearch clock reset_n ready_out cmp_out enable_in trim3_in trim2_in trim1_in trim0_in done bias_enable vddl chipgnd search
 
 .save v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(vddl) v(vcc) v(ready_out) i(viref)
 + i(l.xdut.xlna.xle1p.l1) i(l.xdut.xlna.xle1n.l1) i(l.xdut.xlna.xle2p.l1) i(l.xdut.xlna.xle2n.l1)

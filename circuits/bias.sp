@@ -1,4 +1,33 @@
-.subckt bias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vcc vddl gnd
+.subckt level_shift in outh outl vcc vddl gnd
+
+* INPUT INVERTER ON VDDL
+xip inb in vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xin inb in gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+
+* LATCH
+* The pull-downs see only vddl on their gates, 1.08 V at ss, so they are about
+* 80 times the cross-coupled PMOS in W/L.
+xn1 a in gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
+xn2 b inb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd=14u
+xp1 a b vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.2e-12 ad=0.2e-12 ps=1.8u pd=1.8u
+xp2 b a vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.2e-12 ad=0.2e-12 ps=1.8u pd=1.8u
+* With vddl absent neither pull-down conducts, and this always-on PMOS takes the
+* latch to outl high. Enabled, it draws about 0.1 uA.
+xpk a gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+
+* OUTPUT BUFFERS ON VCC
+xpo outh a vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xno outh a gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xpl outl outh vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xnl outl outh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+.ends level_shift
+
+.subckt bias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready enable enh sbh vcc vddl gnd
+
+* STANDBY LINES
+* enh is vcc while enabled and sbh its complement. Every path across vcc opens
+* in standby, and every line that feeds an HBT base is clamped to ground.
+xshift enable enh sbh vcc vddl gnd level_shift
 
 * MASTER LEG
 * Diode-connected, so the whole pin current crosses the replica. The slave's base
@@ -11,7 +40,11 @@ xqm iref iref rep gnd npn13G2 Nx=1
 * VT times its logarithm.
 xqs vp iref es gnd npn13G2 Nx=1
 xqc vmc vmc es gnd npn13G2 Nx=4
-xrs es gnd gnd rppd w=2u l=22.3u
+* xrs is shortened by the switch's 38 ohm at tt. The master still carries iref
+* in standby, so the slave starts as soon as its emitter closes.
+xrs es esw gnd rppd w=2u l=22.0u
+xmes esw enh gnd gnd sg13_hv_nmos w=50u l=0.5u ng=10 as=9.6e-12 ad=9.6e-12 ps=70u pd=70u
+xmvp vp enh vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 * PMOS at L=0.5u keep the gate load on vp small, so the mirrors start within the ramp
 xmp0 vp vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmpn vn vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
@@ -28,6 +61,8 @@ xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
 * about 0.11 V below vcc, which keeps every follower under vce_max at ff and 85 C
 xrcol vcc vcch gnd rppd w=8u l=6.4u
+xmtop top sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmlnab lnab sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * MIXER LINE
 * xrshift drops 0.13 V of xmsm's 0.42 mA, so the RF pair's bases sit that much
@@ -41,6 +76,7 @@ xrshift vbme vbm gnd rppd w=4u l=4.3u
 * 1 um fingers as in xmnd. With 2 um fingers the ratio fell from 3.3 at ss_hot to
 * 2.7 at ss_cold.
 xmsm vbm vn gnd gnd sg13_hv_nmos w=76u l=1u ng=76 as=14.7e-12 ad=14.4e-12 ps=108u pd=105u
+xmvbm vbm sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * IF SINK GATE
 * xmnq and xmpq copy about four times the slave's current into a PMOS diode of
@@ -51,6 +87,8 @@ xmnq vq vn gnd gnd sg13_hv_nmos w=21u l=1u ng=21 as=4.1e-12 ad=4.1e-12 ps=30u pd
 xmpq vq vq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmpb vbb vq vcc vcc sg13_hv_pmos w=110u l=0.5u ng=22 as=22.4e-12 ad=20.9e-12 ps=129u pd=118u
 xmnb vbb vbb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=4 as=2.7e-12 ad=1.9e-12 ps=17u pd=12u
+xmvq vq enh vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmvbb vbb sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * TRIM DAC
 * Each bit steers its sink between the line resistor's far end (bit low) and the top
@@ -91,7 +129,10 @@ xin3 trimb3 trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps
 * and the LNA stack. The stack current at the trip is small against the copy, so the
 * 10% area draw of each npn13G2 moves the trip far less than when the whole stack
 * current was mirrored and compared. Without iref, ready stays low.
-xrsense vcc nx gnd rppd w=1u l=37u b=1
+* xrsense is shortened by its switch's 0.37 kohm at tt
+xmsense vsense sbh vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xrsense vsense nx gnd rppd w=1u l=35.6u b=1
+xmnx nx sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 xmcs nx vn gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 xqd1 nx nx ny gnd npn13G2 Nx=1
 xqd2 ny ny gnd gnd npn13G2 Nx=1
@@ -107,6 +148,7 @@ xmq0 nq nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u p
 xmq1 nd nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmd nd nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 xmr nr nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
+xmnr nr sbh gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * hysteresis
 * Once tripped, xmhw adds half of the reference on nr to its sink, so the falling

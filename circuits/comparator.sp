@@ -1,4 +1,4 @@
-.subckt comparator tail rep cmp vcc vddl gnd
+.subckt comparator tail rep cmp enh sbh vcc vddl gnd
 
 * INPUT FILTERS
 * The tail node carries 61 GHz and its harmonics. Both inputs get the same RC so
@@ -12,7 +12,14 @@ xcfr repf gnd cap_cmim w=7u l=7u
 * About 40 uA in the reference and L=1u mirrors, so that the tails are up within a
 * few ns of the supply. A slow tail drags rep through the pair's gates while it moves.
 xmref pb pb vcc vcc sg13_hv_pmos w=4u l=1u as=1.2e-12 ad=1.2e-12 ps=8.6u pd=8.6u
-xrref pb gnd gnd rppd w=0.5u l=13.5u b=4
+xrref pb refsw gnd rppd w=0.5u l=13.5u b=4
+
+* STANDBY
+* The reference opens and pb rises to vcc, which turns every stage off. o1 is
+* then undriven, so it is clamped and the vddl stage stays off too.
+xmref_off refsw enh gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpb_off pb enh vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmo1_off o1 sbh gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * PREAMP
 * Thin-oxide pair, 40 um2 each, whose gates never see more than the 0.4 V tail drop.

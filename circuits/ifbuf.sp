@@ -1,4 +1,4 @@
-.subckt ifbuf inp inn outp outn vbb vcc gnd
+.subckt ifbuf inp inn outp outn vbb enh vcc gnd
 
 * BASE STOPPERS
 * Above the follower's beta corner its base shows negative resistance against
@@ -38,6 +38,14 @@ xmsp efp gsp gnd gnd sg13_hv_nmos w=120u l=0.5u ng=48 as=23.6e-12 ad=22.8e-12 ps
 xmsn efn gsn gnd gnd sg13_hv_nmos w=120u l=0.5u ng=48 as=23.6e-12 ad=22.8e-12 ps=144u pd=138u
 xrgsp vbb gsp gnd rppd w=1u l=0.8u
 xrgsn vbb gsn gnd rppd w=1u l=0.8u
+
+* STANDBY PULL-UPS
+* With the sinks off the followers would keep charging the output capacitors
+* through their own VBE, a current that dies away only as 1/t, about 17 uA a
+* side 30 ns into standby. The pull-ups take each emitter to vcc, where the
+* base is, in a few ns.
+xmpup efp enh vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpun efn enh vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 
 * OUTPUT COUPLING
 * 10 pF a side, split in two because one cmim cell stops at 8 pF. Less

@@ -1,4 +1,4 @@
-.subckt mixer rfp rfn lop lon ifp ifn vbm vcc gnd
+.subckt mixer rfp rfn lop lon ifp ifn vbm enh vcc gnd
 
 * RF INPUT COUPLING AND BIAS
 * The RF pair's bases settle through these resistors after a kick on the IF
@@ -50,7 +50,10 @@ cwlon blon gnd 4f
 * bias block's line, so that at ss_cold, where the stack is shortest, the pair
 * and the quad are each at most 0.17 V forward base to collector at DC. Both
 * keep their VCE above 0.7 V there.
+* The switch opens the divider in standby, and the quad bases rise to vcc,
+* where their collectors are. xrdbot is shortened by its 48 ohm at tt.
 xrdtop vcc lobias gnd rppd w=0.5u l=2.33u
-xrdbot lobias gnd gnd rppd w=0.5u l=9.05u
+xrdbot lobias lobsw gnd rppd w=0.5u l=8.96u
+xmlob lobsw enh gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8 as=7.7e-12 ad=7.7e-12 ps=56u pd=56u
 xcdec lobias gnd cap_cmim w=20u l=20u
 .ends mixer

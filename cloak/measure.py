@@ -209,7 +209,7 @@ def read_bipolar_terminals(text):
 
 
 def read_node_voltages(text):
-    """Node voltages from ngspice 'print all' after an operating point; branch currents are left out."""
+    """Node voltages from ngspice 'print all' after an operating point; branch and device currents are left out."""
     nodes = {}
     for line in text.splitlines():
         match = NODE_ROW.match(line)
@@ -218,7 +218,7 @@ def read_node_voltages(text):
                 raise MeasureError(f"node line '{line.strip()}' is not 'name = value'")
             continue
         name, value = match.group(1).lower(), match.group(2)
-        if "#" in name:
+        if "#" in name or name.startswith("@"):
             continue
         try:
             nodes[name] = float(value)
@@ -247,15 +247,54 @@ def terminal_junctions(terminals, nodes):
     return devices
 
 
-def limit_excess(devices, vbe_max, vbc_max, vce_max):
-    """Devices beyond any limit, either polarity, and the largest VCE."""
+def limit_excess(devices, vbe_max, vbc_max, vce_max, idle=()):
+    """Devices beyond any limit, either polarity, and the largest VCE.
+
+    vce_max is an open-base figure. A device in idle carries no current and
+    has its base held, so its VCE is judged against vbc_max instead.
+    """
     over = []
     largest_vce = -math.inf
     for name, values in devices.items():
         largest_vce = max(largest_vce, values["vce"])
-        if abs(values["vbe"]) > vbe_max or abs(values["vbc"]) > vbc_max or abs(values["vce"]) > vce_max:
+        vce_limit = vbc_max if name in idle else vce_max
+        if abs(values["vbe"]) > vbe_max or abs(values["vbc"]) > vbc_max or abs(values["vce"]) > vce_limit:
             over.append(name)
     return over, largest_vce
+
+
+CURRENT_ROW = re.compile(r"^\s*@(q\S*)\[(ic|ib)\]\s*=\s*(\S+)\s*$", re.I)
+
+
+def read_bipolar_currents(text):
+    """Collector and base current of each bipolar device in 'print all' of a deck with savecurrents."""
+    currents = {}
+    for line in text.splitlines():
+        match = CURRENT_ROW.match(line)
+        if not match:
+            continue
+        name, kind, value = match.group(1).lower(), match.group(2).lower(), match.group(3)
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"current {kind} of {name} is '{value}'") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"current {kind} of {name} is {value}")
+        currents.setdefault(name, {})[kind] = number
+    if not currents:
+        raise MeasureError("no bipolar currents, so the deck did not save them")
+    return currents
+
+
+def idle_devices(devices, currents, no_current):
+    """Devices whose collector and base currents are both under no_current in size."""
+    idle = set()
+    for name in devices:
+        if name not in currents or set(currents[name]) != {"ic", "ib"}:
+            raise MeasureError(f"device {name}: no collector or base current")
+        if abs(currents[name]["ic"]) < no_current and abs(currents[name]["ib"]) < no_current:
+            idle.add(name)
+    return idle
 
 
 def largest_forward_vbc(devices, prefixes):

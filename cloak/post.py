@@ -19,6 +19,7 @@ BAND_HZ = (57e9, 66e9)
 SIGNAL_HBTS = ("q.xdut.xlna.", "q.xdut.xmixer.", "q.xdut.xifbuf.")   # LNA core, mixer, IF buffer
 SOA_LISTING = "soa_listing.txt"   # ngspice 'listing e'
 SOA_NODES = "soa_nodes.txt"       # ngspice 'print all' after op
+NO_CURRENT_A = 1e-7   # an HBT under this collector and base current carries none
 
 
 # SETUP LINES
@@ -309,9 +310,92 @@ def bench_soa(folder):
     return {"over_count": float(len(over)), "vce_max_v": vce, "vbc_forward_max_v": vbc}
 
 
+# STANDBY AND WAKE
+
+def standby_figures(folder, setup, label):
+    """IP supply currents over the window and device limits at the operating point, one temperature."""
+    start, stop = setup_number(setup, "window_start"), setup_number(setup, "window_stop")
+    time, data = measure.read_columns(folder / f"standby{label}.dat", ["vcc", "vddl", "iref"])
+    figures = {name: 1e6 * measure.window_mean(time, data[name], start, stop) for name in ("vcc", "vddl", "iref")}
+    figures = {f"{name}_ua{label}": value for name, value in figures.items()}
+
+    nodes_path = folder / f"standby{label}_nodes.txt"
+    for path in (folder / SOA_LISTING, nodes_path):
+        if not path.is_file():
+            raise MeasureError(f"the deck wrote no {path.name}")
+    terminals = measure.read_bipolar_terminals((folder / SOA_LISTING).read_text(errors="replace"))
+    text = nodes_path.read_text(errors="replace")
+    devices = measure.terminal_junctions(terminals, measure.read_node_voltages(text))
+    idle = measure.idle_devices(devices, measure.read_bipolar_currents(text), NO_CURRENT_A)
+    over, vce = measure.limit_excess(devices, **HBT_LIMITS, idle=idle)
+    for name in sorted(over):
+        print(f"note: {name} is beyond a limit of the model in standby{label.replace('_', ' at ')}")
+    figures[f"over_count{label}"] = float(len(over))
+    figures[f"idle_count{label}"] = float(len(idle))
+    figures[f"vce_max_v{label}"] = vce
+    return figures
+
+
+def bench_standby(folder):
+    setup = read_setup(folder / "run.log")
+    figures = standby_figures(folder, setup, "")
+    figures.update(standby_figures(folder, setup, "_hot"))
+    return figures
+
+
+def falls(signal, threshold):
+    """Number of falls through threshold after the signal's first rise through it."""
+    high = signal > threshold
+    if not high.any():
+        return None
+    after = high[np.argmax(high):]
+    return int(np.count_nonzero(after[:-1] & ~after[1:]))
+
+
+def bench_wake(folder):
+    setup = read_setup(folder / "run.log")
+    names = ["ifp", "ifn", "done", "vddl", "enable", "trim3", "trim2", "trim1", "trim0"]
+    time, data = measure.read_columns(folder / "wake.dat", names)
+    vddl = data["vddl"][-1]
+    sleep, wake = setup_number(setup, "sleep"), setup_number(setup, "wake")
+    done_falls = falls(data["done"], vddl / 2)
+    if done_falls is None:
+        raise MeasureError("the trim search never finished")
+    first_done = time[np.argmax(data["done"] > vddl / 2)]
+    figures = {"done_falls": float(done_falls), "done_margin_ns": 1e9 * (sleep - first_done)}
+    if first_done > sleep:
+        print("the trim search finished after enable fell, so no wake is taken", file=sys.stderr)
+        return figures
+
+    after = time >= first_done
+    code = sum(2 ** bit * (data[f"trim{bit}"][after] > vddl / 2) for bit in range(4))
+    figures["code_changes"] = float(np.count_nonzero(np.diff(code)))
+
+    length = setup_number(setup, "window_length")
+    labels = ("before", "wake", "final")
+    starts = [float(value) for value in setup.get("window_start", [])]
+    if len(starts) != len(labels):
+        raise MeasureError(f"the deck gave {len(starts)} windows, not {len(labels)}")
+    for label, start in zip(labels, starts):
+        amplitude = measure.tone_phasor(time, data["ifp"] - data["ifn"], setup_number(setup, "if_hz"),
+                                        start, start + length)
+        figures[f"gain_{label}_db"] = measure.transducer_gain_db(amplitude, LOAD_OHM, setup_number(setup, "pin_dbm"))
+    low = time[(time > sleep) & (data["enable"] < vddl / 2)]
+    if not low.size:
+        raise MeasureError("enable never fell")
+    enable_rise = time[(time > low[0]) & (data["enable"] > vddl / 2)]
+    if not enable_rise.size or abs(enable_rise[0] - wake) > 1e-9:
+        raise MeasureError("enable did not rise at the wake time")
+    figures["wake_delay_ns"] = 1e9 * (starts[1] - enable_rise[0])
+    figures["wake_step_db"] = abs(figures["gain_wake_db"] - figures["gain_final_db"])
+    figures["hold_step_db"] = abs(figures["gain_before_db"] - figures["gain_final_db"])
+    return figures
+
+
 BENCHES = {"chain": bench_chain, "ripple": bench_ripple, "trim": bench_trim, "slowramp": bench_slowramp,
            "kick": bench_kick,
-           "match": bench_match, "stability": bench_stability, "noise": bench_noise, "soa": bench_soa}
+           "match": bench_match, "stability": bench_stability, "noise": bench_noise, "soa": bench_soa,
+           "standby": bench_standby, "wake": bench_wake}
 
 
 def main(argv=None):

@@ -21,7 +21,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export TRIM_SDC = $(SDC_FILE)
 
 # FLOORPLAN
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.60
 # Pins two tracks apart left the detailed router a spacing fault by clk that
 # took it three minutes to clear.

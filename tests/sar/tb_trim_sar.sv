@@ -9,10 +9,14 @@ module tb_trim_sar;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
-  logic       ready = 1'bx;
+  logic       ready = 1'bx;          // ready as the bias gives it while bias_enable is high
+  logic       ready_bias = 1'b1;     // falls 3 ns after bias_enable, rises 5 ns after it
+  wire        ready_pin = ready & ready_bias;
   logic       cmp;
+  logic       enable = 1'bx;
   logic [3:0] trim;
   logic       done;
+  logic       bias_enable;
 
   int failures = 0;
   int checks = 0;
@@ -21,10 +25,12 @@ module tb_trim_sar;
   trim_sar dut (
     .clk  (clk),
     .rst_n(rst_n),
-    .ready(ready),
+    .ready(ready_pin),
     .cmp  (cmp),
+    .enable(enable),
     .trim (trim),
-    .done (done)
+    .done (done),
+    .bias_enable(bias_enable)
   );
 
   always #0.5 clk = ~clk;
@@ -42,9 +48,19 @@ module tb_trim_sar;
     return 1.0 + offset + STEP * ($itor(code) - 8.0);
   endfunction
 
-  always @(trim, target, offset) begin
+  always @(bias_enable)
+    if (bias_enable === 1'b0)
+      ready_bias <= #3 1'b0;
+    else
+      ready_bias <= #5 1'b1;
+
+  // In standby the comparator's output goes high 1 ns after bias_enable falls,
+  // and follows the code again once the bias is back.
+  always @(trim, target, offset, bias_enable) begin
     if (!chatter) begin
-      if ($isunknown(trim))
+      if (bias_enable === 1'b0)
+        cmp <= #1 1'b1;
+      else if ($isunknown(trim))
         cmp <= #(settle) 1'bx;
       else
         cmp <= #(settle) (tail(trim) > target);
@@ -64,12 +80,20 @@ module tb_trim_sar;
 
   always @(posedge clk or negedge clk) begin
     if (clk === 1'b1 && reset_asserted) watching = 1'b1;
-    if (watching && ($isunknown(trim) || $isunknown(done))) begin
+    if (watching && ($isunknown(trim) || $isunknown(done) || $isunknown(bias_enable))) begin
       unknown_outputs++;
       if (unknown_outputs <= 10)
-        $display("UNKNOWN at %0.3f ns: trim=%b done=%b", $realtime, trim, done);
+        $display("UNKNOWN at %0.3f ns: trim=%b done=%b bias_enable=%b", $realtime, trim, done, bias_enable);
     end
   end
+
+  // done must never fall in standby or in a wake, so its falls are counted
+  // while a standby case runs.
+  bit watch_done = 1'b0;
+  int done_falls = 0;
+
+  always @(negedge done)
+    if (watch_done) done_falls++;
 
   // CHECKS
   task automatic check(input string name, input bit condition, input string detail = "");
@@ -168,6 +192,30 @@ module tb_trim_sar;
     check(name, trim === expected && done === 1'b1, "code and done held after done");
   endtask
 
+  // Clocks until done is seen high, at most limit, keeping the code after each
+  // and noting whether it passed through 1000 with done low on the way.
+  task automatic wait_done(input int limit, output int taken, output bit through_reset);
+    taken = 0;
+    through_reset = 1'b0;
+    while (done !== 1'b1 && taken < limit) begin
+      @(posedge clk);
+      #0.1;
+      taken++;
+      if (trim === 4'b1000 && done === 1'b0) through_reset = 1'b1;
+    end
+  endtask
+
+  // Clocks during which done and the code are watched for any change.
+  task automatic watch_held(input string name, input int count, input logic [3:0] code);
+    bit held = 1'b1;
+    repeat (count) begin
+      @(posedge clk);
+      #0.1;
+      if (trim !== code || done !== 1'b1) held = 1'b0;
+    end
+    check(name, held, $sformatf("code %b and done held", code));
+  endtask
+
   task automatic search(input string name, input logic [3:0] expected);
     idle();
     check(name, trim === 4'b1000 && done === 1'b0, "code 1000 and done low while ready is low");
@@ -182,6 +230,7 @@ module tb_trim_sar;
   logic [15:0] trials;
   string      name;
   int         drop_at[4] = '{6, 19, 33, 49};
+  int         late[5] = '{0, 1, 2, 5, 20};
 
   initial begin
     // RESET FROM UNKNOWN
@@ -192,6 +241,7 @@ module tb_trim_sar;
     check("reset from power-up", trim === 4'b1000 && done === 1'b0, "asynchronous reset value");
     clocks(3);
     ready = 1'b0;
+    enable = 1'b1;
     clocks(5);
     check("reset from power-up", trim === 4'b1000 && done === 1'b0, "held in reset");
     rst_n = 1'b1;
@@ -327,6 +377,182 @@ module tb_trim_sar;
       rst_n = 1'b1;
       finish_search(name, expected, 1'b1);
     end
+
+    // STANDBY DURING A SEARCH
+    // enable falls at every clock of a search. In a short standby ready stays
+    // high, and in a long one it falls three clocks in and returns three clocks
+    // after enable. A search that ended before the bias went off keeps its code.
+    // Any other restarts from 1000 and finds the code of a search left alone,
+    // which it cannot if a decision saw the comparator's standby output.
+    for (int at = 0; at < 60; at++) begin
+      int  taken;
+      int  asleep;
+      bit  through_reset;
+      bit  long_standby;
+      bit  code_held;
+      logic [3:0] code_then;
+      logic       done_then;
+      long_standby = (at % 3 == 0);
+      asleep = long_standby ? 12 : 1;
+      set_case(-0.04 + 0.0037 * (at % 20), 1.0, 3.0);
+      expected = code_under(target);
+      name = $sformatf("standby of %0d clocks from clock %0d of a search", asleep, at);
+      idle();
+      ready = 1'b1;
+      clocks(at);
+      enable = 1'b0;
+      done_falls = 0;
+      watch_done = 1'b1;
+      code_held = 1'b1;
+      for (int edge_count = 1; edge_count <= asleep; edge_count++) begin
+        clocks(1);
+        if (long_standby && edge_count == 3) ready = 1'b0;
+        if (edge_count == 6) begin
+          code_then = trim;
+          done_then = done;
+        end
+        if (edge_count > 6 && (trim !== code_then || done !== done_then)) code_held = 1'b0;
+      end
+      if (long_standby) check(name, code_held, "code and done held in standby");
+      enable = 1'b1;
+      if (long_standby) begin
+        clocks(3);
+        ready = 1'b1;
+      end
+      if (done === 1'b1) begin
+        check(name, trim === expected, $sformatf("search ended before standby, code %b expected", expected));
+        watch_held(name, 60, expected);
+      end else begin
+        // A search whose last decisions fall in the two clocks that enable takes
+        // to cross its synchroniser ends there, on samples taken before standby.
+        wait_done(LIMIT_CLOCKS, taken, through_reset);
+        check(name, done === 1'b1 && trim === expected,
+              $sformatf("code %b expected, done after %0d clocks", expected, taken));
+        check(name, through_reset || taken <= 4, "code 1000 before the restarted search");
+        watch_held(name, 30, expected);
+      end
+      watch_done = 1'b0;
+      check(name, done_falls == 0, $sformatf("done fell %0d times", done_falls));
+    end
+
+    // STANDBY AFTER DONE
+    // ready stays low for 0 to 20 clocks after enable rises, and in some wakes
+    // it is high for one clock and low again before it settles. done never falls.
+    for (int wake_case = 0; wake_case < 20; wake_case++) begin
+      int lag;
+      bit glitch;
+      bit ready_falls;
+      lag = late[wake_case % 5];
+      glitch = (wake_case / 5) % 2;
+      ready_falls = (wake_case < 10) || (wake_case % 5 != 0);
+      set_case(-0.02 + 0.0031 * wake_case, 1.0, 3.0);
+      expected = code_under(target);
+      name = $sformatf("wake after done, ready %0d clocks late%s%s", lag, glitch ? " with a glitch" : "",
+                       ready_falls ? "" : ", ready high throughout");
+      search(name, expected);
+      done_falls = 0;
+      watch_done = 1'b1;
+      enable = 1'b0;
+      clocks(3);
+      if (ready_falls) ready = 1'b0;
+      watch_held(name, 10, expected);
+      enable = 1'b1;
+      if (ready_falls) begin
+        if (glitch) begin
+          clocks(1);
+          ready = 1'b1;
+          clocks(1);
+          ready = 1'b0;
+        end
+        watch_held(name, lag, expected);
+        ready = 1'b1;
+      end
+      watch_held(name, 30, expected);
+      watch_done = 1'b0;
+      check(name, done_falls == 0, $sformatf("done fell %0d times", done_falls));
+
+      // BROWN-OUT AFTER THE WAKE
+      // Once ready has settled, a fall of ready restarts the search as before.
+      if (wake_case % 4 == 0) begin
+        name = $sformatf("ready falls after a wake, case %0d", wake_case);
+        ready = 1'b0;
+        clocks(3);
+        check(name, trim === 4'b1000 && done === 1'b0, "code 1000 and done low from the third clock");
+        ready = 1'b1;
+        finish_search(name, expected, 1'b1);
+      end
+    end
+
+    // ENABLE AT THE SAMPLING EDGE
+    // enable changes 1 ps before, on and 1 ps after a rising edge, in a search
+    // and after done. The outcome is either side of the edge, never unknown.
+    for (int skew = -1; skew <= 1; skew++) begin
+      int  taken;
+      bit  through_reset;
+      set_case(0.013, 1.0, 3.0);
+      expected = code_under(target);
+      name = $sformatf("enable falls %0d ps from the edge after done", skew);
+      search(name, expected);
+      @(posedge clk);
+      #(1.0 + 0.001 * skew);
+      enable = 1'b0;
+      clocks(5);
+      ready = 1'b0;
+      clocks(5);
+      @(posedge clk);
+      #(1.0 + 0.001 * skew);
+      enable = 1'b1;
+      clocks(4);
+      ready = 1'b1;
+      watch_held(name, 20, expected);
+
+      name = $sformatf("enable falls %0d ps from the edge of a decision", skew);
+      idle();
+      ready = 1'b1;
+      clocks(29);
+      @(posedge clk);
+      #(1.0 + 0.001 * skew);
+      enable = 1'b0;
+      clocks(5);
+      ready = 1'b0;
+      clocks(5);
+      enable = 1'b1;
+      clocks(3);
+      ready = 1'b1;
+      wait_done(LIMIT_CLOCKS, taken, through_reset);
+      check(name, done === 1'b1 && trim === expected && through_reset,
+            $sformatf("restarted search, code %b expected", expected));
+    end
+
+    // BIAS ENABLE
+    // bias_enable falls on the third clock after enable. With ready already
+    // down it rises on the fifth clock after enable. When enable returns
+    // before ready has fallen, it waits for the fall.
+    enable = 1'b0;
+    clocks(2);
+    check("bias_enable follows enable", bias_enable === 1'b1, "high two clocks after enable falls");
+    clocks(1);
+    check("bias_enable follows enable", bias_enable === 1'b0, "low three clocks after enable falls");
+    clocks(6);
+    enable = 1'b1;
+    clocks(4);
+    check("bias_enable follows enable", bias_enable === 1'b0, "low four clocks after enable rises");
+    clocks(1);
+    check("bias_enable follows enable", bias_enable === 1'b1, "high five clocks after enable rises");
+    clocks(20);
+    enable = 1'b0;
+    clocks(1);
+    enable = 1'b1;
+    clocks(4);
+    check("bias_enable waits for ready", bias_enable === 1'b0 && ready_bias === 1'b1,
+          "low with ready still high after a standby of one clock");
+    clocks(6);
+    check("bias_enable waits for ready", bias_enable === 1'b1, "high once ready has fallen");
+    rst_n = 1'b0;
+    #0.05;
+    check("bias_enable in reset", bias_enable === 1'b1, "high in reset");
+    rst_n = 1'b1;
+    clocks(2);
 
     // SUMMARY
     $display("checks = %0d", checks);
