@@ -1,4 +1,4 @@
-.subckt lna_core in1p in1n e1p e1n tail1 sense1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep vcc gnd
+.subckt lna_core in1p in1n e1p e1n tail1 sense1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep enh vcc gnd
 
 * STAGE 1 PAIR
 * Nx=5 at 2.5 mA and Nx=6 at 3.0 mA keep both stages at 0.5 mA per Nx, where fT is
@@ -98,7 +98,8 @@ xrr23 rr10 gnd gnd rppd w=4u l=5.13u
 
 * CASCODE BASE BIAS
 * Divider of 333 ohm units, one above and 19 below, holds the cascode bases at 0.95 vcc so
-* that both VCE follow the rail.
+* that both VCE follow the rail. In standby enh is low, the switch at the bottom opens and
+* the divider floats up to vcc.
 xrc01 vcc vcas gnd rppd w=2u l=2.31u
 xrc02 vcas rc02 gnd rppd w=2u l=2.31u
 xrc03 rc02 rc03 gnd rppd w=2u l=2.31u
@@ -118,7 +119,10 @@ xrc16 rc15 rc16 gnd rppd w=2u l=2.31u
 xrc17 rc16 rc17 gnd rppd w=2u l=2.31u
 xrc18 rc17 rc18 gnd rppd w=2u l=2.31u
 xrc19 rc18 rc19 gnd rppd w=2u l=2.31u
-xrc20 rc19 gnd gnd rppd w=2u l=2.31u
+xrc20 rc19 rc20 gnd rppd w=2u l=2.31u
+* At w=20u the switch is 94 ohm on at tt and 131 ohm at ss_hot against 6.3 kohm below the
+* tap, which lifts the tap by 2 mV. At w=10u it was 271 ohm at ss_hot.
+xmdiv rc20 enh gnd gnd sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=41.36u pd=20.76u
 xrcas1 vcas cas1 gnd rppd w=2u l=2.31u
 xrcas2 vcas cas2 gnd rppd w=2u l=2.31u
 xccas1 cas1 gnd cap_cmim w=25.8u l=25.8u

@@ -29,6 +29,7 @@ DEVICES = {
     "rp1": ("rppd", {"w": "8u", "l": "7.45u"}),
     "rp2": ("rppd", {"w": "8u", "l": "4.67u"}),
     "rvcc": ("rsil", {"w": "10u", "l": "3u"}),
+    "mdiv": ("nmosHV", {"w": "20u", "l": "0.5u", "ng": "2"}),  # divider switch, sg13_hv_nmos
 }
 UNITS = {
     "rb1": 6,               # stage-1 base string
@@ -48,7 +49,7 @@ KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.t
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 LAYER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
 PIN = 2
-ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
+ACTIV, PSD, CONT, POLY, THICK_OXIDE = (1, 0), (14, 0), (6, 0), (5, 0), (44, 0)
 # via layer, size, space, enclosure by the metal below, by the metal above
 VIA = {
     "m1": (19, 0.19, 0.29, 0.05, 0.05),
@@ -179,6 +180,11 @@ class Kit:
         if device == "npn13G2":
             pins["b"], pins["c"] = boxes(8, PIN)
             pins["e"] = boxes(10, 0)[0]
+        elif device == "nmosHV":
+            pins["source"], pins["drain"], pins["source2"] = sorted(boxes(8, 0), key=lambda box: box[0])
+            pins["gates"] = sorted(boxes(5, 0), key=lambda box: box[0])
+            pins["activ"] = max(boxes(1, 0), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+            pins["oxide"] = boxes(44, 0)[0]
         elif device == "cmim":
             pins["bottom"] = boxes(67, 0)[0]
             pins["top"] = boxes(126, 0)[0]
@@ -200,6 +206,19 @@ class Kit:
         return {name: (b[0] + dx, dy - b[3], b[2] + dx, dy - b[1])
                 for name, b in self.pins[key].items()}
 
+    def place_turned(self, cell, key, x, y):
+        """Place a device turned a quarter clockwise, its Activ's left end at x and centred on y."""
+        activ = self.pins[key]["activ"]
+        dx = grid(x - activ[1])
+        dy = grid(y + (activ[0] + activ[2]) / 2)
+        cell.add(gdstk.Reference(self.cells[key], (dx, dy), rotation=-math.pi / 2))
+
+        def turn(box):
+            return (box[1] + dx, dy - box[2], box[3] + dx, dy - box[0])
+
+        return {name: [turn(box) for box in boxes] if name == "gates" else turn(boxes)
+                for name, boxes in self.pins[key].items()}
+
     def size(self, key):
         bbox = self.pins[key]["bbox"]
         return bbox[2] - bbox[0], bbox[3] - bbox[1]
@@ -214,6 +233,41 @@ def row(kit, cell, key, count, x, y, pitch, first_free="hi"):
         metal(cell, "m1", (left[join][0], left[join][1], right[join][2], right[join][3]))
         join = other[join]
     return units, units[0][first_free], units[-1][join]
+
+
+def divider_switch(kit, cell, x, y):
+    """The divider's switch turned along a row, drain on the middle strip at y.
+
+    Returns the drain box, the ground pad and the gate's Metal1 pad.
+    """
+    device = kit.place_turned(cell, "mdiv", x, y)
+    activ, gates = device["activ"], device["gates"]
+
+    # one gate contact bar across both fingers' left ends, under thick oxide too
+    bar = (activ[0] - 0.78, min(box[1] for box in gates), gates[0][0], max(box[3] for box in gates))
+    rect(cell, POLY, *bar)
+    oxide = device["oxide"]
+    rect(cell, THICK_OXIDE, bar[0] - 0.12, oxide[1], oxide[0], oxide[3])
+    count = math.floor((height(bar) - 0.14 + 0.18) / 0.34)
+    start = bar[1] + (height(bar) - count * 0.16 - (count - 1) * 0.18) / 2
+    for k in range(count):
+        rect(cell, CONT, bar[0] + 0.22, start + k * 0.34, bar[0] + 0.38, start + k * 0.34 + 0.16)
+    gate = (bar[0] + 0.08, bar[1], activ[0] - 0.26, bar[3])
+    metal(cell, "m1", gate)
+
+    # drain strip widened for a row of Via1
+    drain = (device["drain"][0], y - 0.16, device["drain"][2], y + 0.16)
+    metal(cell, "m1", drain)
+    metal(cell, "m2", (drain[0], y - WIRE / 2, drain[2], y + WIRE / 2))
+    vias(cell, "m1", drain)
+
+    # both sources to one pad beyond the right end
+    sources = (device["source"], device["source2"])
+    low, high = min(box[1] for box in sources), max(box[3] for box in sources)
+    ground = (activ[2] + 0.25, low, activ[2] + 0.25 + PAD, high)
+    for box in sources:
+        metal(cell, "m1", (box[2] - 0.1, box[1], ground[0], box[3]))
+    return drain, ground, gate
 
 
 def ptap(cell, x0, y0, x1, y1):
@@ -790,9 +844,24 @@ def main(write=True):
     tap_x, tap_y = centre(tap)
     above = units[0]["hi"][3] + 1.0
     wire(top, "m3", [(tap_x, tap_y), (tap_x, above), (xa, above), (xa, ya)])
-    stack(top, last, "m1", "m4")
-    wire(top, "m4", [centre(last), (centre(last)[0], lo_y), (0.0, lo_y)], width=BUS)
+
+    # switch at the ground end, beyond the row and far from the RF column
+    x_switch = units[-1]["bbox"][2] + 1.8
+    drain, ground, gate = divider_switch(kit, top, x_switch, lo_y)
+    stack(top, last, "m1", "m2")
+    metal(top, "m2", (centre(last)[0], lo_y - WIRE / 2, drain[0], lo_y + WIRE / 2))
+    stack(top, ground, "m1", "m4")
+    wire(top, "m4", [(centre(ground)[0], lo_y), (0.0, lo_y)], width=BUS)
     y_spine_top = lo_y
+    tie_x = ground[2] + 0.6
+    ptap(top, tie_x, ground[1] - 0.4, tie_x + 0.5, ground[3] + 0.4)
+    metal(top, "m1", (ground[2], lo_y - 0.3, tie_x + 0.4, lo_y + 0.3))
+
+    # enh up to the top edge
+    enh = (gate[0], above - 0.5, gate[0] + 0.8, above + 0.3)
+    metal(top, "m1", (gate[0], gate[1], gate[2], enh[3]))
+    stack(top, enh, "m1", "m3")
+    port("enh", LAYER["m3"], enh)
 
     # BOTTOM: TAILS, REPLICA AND STAR
     arrays = tails(kit, top, y_bias - 1.0, port)
