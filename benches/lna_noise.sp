@@ -12,7 +12,7 @@ lna_noise: LNA core and coils alone, noise figure at 61 GHz with pads, bumps and
 * LNA AND ITS LOAD
 * The line, shunts and mixer are the receiver's, so the LNA drives the load it has there.
 * The mixer's IF nodes keep only its own load resistors, which the LNA output does not see.
-xlna rfp rfn lnap lnan lnab rep tail1 sense1 vcc chipgnd lna
+xlna rfp rfn lnap lnan lnab rep tail1 sense1 vcc vcc chipgnd lna
 xlinep lnap mixrfp chipgnd line l=30p c=12f
 xlinen lnan mixrfn chipgnd line l=30p c=12f
 xshuntp mixrfp chipgnd chipgnd rppd w=4u l=7.45u

@@ -1,5 +1,5 @@
-.subckt lna rfp rfn outp outn bias rep tail1 sense1 vcc gnd
-xcore in1p in1n e1p e1n tail1 sense1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep vcc gnd lna_core
+.subckt lna rfp rfn outp outn bias rep tail1 sense1 enh vcc gnd
+xcore in1p in1n e1p e1n tail1 sense1 d1p d1n e2p e2n tail2 d2p d2n outp outn bias rep enh vcc gnd lna_core
 
 * INPUT BASE COILS
 * Base and degeneration coils together match the pads and bumps to 100 ohm differential

@@ -28,7 +28,7 @@ xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vcc vddl chipgnd bias
 * The bias block's master leg runs through the replica resistor inside the LNA
 * core, so the LNA is biased here with its input terminated and its output open.
 vmeter_lna vcc vcc_lna 0
-xlna rfp rfn lna_outp lna_outn lnab rep tail1 sense1 vcc_lna chipgnd lna
+xlna rfp rfn lna_outp lna_outn lnab rep tail1 sense1 vcc_lna vcc_lna chipgnd lna
 xbump_rfp rfp_board rfp coil l={lbump}
 xbump_rfn rfn_board rfn coil l={lbump}
 cpad_rfp rfp chipgnd {cpad}
