@@ -12,8 +12,9 @@ xn2 b inb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=2.4e-12 ad=2.4e-12 ps=14u pd
 xp1 a b vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.2e-12 ad=0.2e-12 ps=1.8u pd=1.8u
 xp2 b a vcc vcc sg13_hv_pmos w=0.5u l=2u as=0.2e-12 ad=0.2e-12 ps=1.8u pd=1.8u
 * With vddl absent neither pull-down conducts, and this always-on PMOS takes the
-* latch to outl high. Enabled, it draws about 0.1 uA.
-xpk a gnd vcc vcc sg13_hv_pmos w=0.3u l=20u as=0.1e-12 ad=0.1e-12 ps=1.3u pd=1.3u
+* latch to outl high. It is twice the latch PMOS, so that it wins the latch's
+* race as vcc ramps. Enabled, it draws about 25 uA through xn1.
+xpk a gnd vcc vcc sg13_hv_pmos w=1u l=2u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * OUTPUT BUFFERS ON VCC
 xpo outh a vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u

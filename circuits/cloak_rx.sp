@@ -4,7 +4,7 @@
 .subckt cloak_rx rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 cmp ready enable vcc vddl gnd
 
 * SIGNAL PATH
-xlna rfp rfn lnap lnan lnab rep tail1 sense1 vcc vcc gnd lna
+xlna rfp rfn lnap lnan lnab rep tail1 sense1 enh vcc gnd lna
 xlinep lnap mixrfp gnd line l=30p c=12f
 xlinen lnan mixrfn gnd line l=30p c=12f
 xshuntp mixrfp gnd gnd rppd w=4u l=7.45u     ; 500 ohm, sets the loaded Q at the mixer input
