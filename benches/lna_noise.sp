@@ -12,16 +12,16 @@ lna_noise: LNA core and coils alone, noise figure at 61 GHz with pads, bumps and
 * LNA AND ITS LOAD
 * The line, shunts and mixer are the receiver's, so the LNA drives the load it has there.
 * The mixer's IF nodes keep only its own load resistors, which the LNA output does not see.
-xlna rfp rfn lnap lnan lnab rep tail1 sense1 vcc vcc chipgnd lna
+xlna rfp rfn lnap lnan lnab rep tail1 sense1 enh vcc chipgnd lna
 xlinep lnap mixrfp chipgnd line l=30p c=12f
 xlinen lnan mixrfn chipgnd line l=30p c=12f
 xshuntp mixrfp chipgnd chipgnd rppd w=4u l=7.45u
 xshuntn mixrfn chipgnd chipgnd rppd w=4u l=7.45u
-xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc chipgnd mixer
+xmixer mixrfp mixrfn lop lon mixifp mixifn vbm enh vcc chipgnd mixer
 
 * BIAS AND TRIM AS IN THE RECEIVER
-xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vcc vddl chipgnd bias
-xcomparator sense1 rep cmp vcc vddl chipgnd comparator
+xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vddl enh sbh vcc vddl chipgnd bias
+xcomparator sense1 rep cmp enh sbh vcc vddl chipgnd comparator
 
 * SUPPLY DECOUPLING AS IN THE RECEIVER
 xdecouple vcc chipgnd cap_cmim w=30u l=30u m=24

@@ -47,5 +47,14 @@ save i(vipvcc) i(vipvddl) i(viref)
 tran 10p 70n 0 $&step_max uic
 wrdata standby_hot.dat i(vipvcc) i(vipvddl) i(viref)
 rusage time
+
+* Without vddl neither pull-down of the level shifter conducts, and its
+* always-on PMOS must still hold the IP in standby.
+reset
+alter vvddl_source dc = 0
+save i(vipvcc) i(vipvddl) i(viref)
+tran 10p 70n 0 $&step_max uic
+wrdata standby_novddl.dat i(vipvcc) i(vipvddl) i(viref)
+rusage time
 .endc
 .end

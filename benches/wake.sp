@@ -1,24 +1,25 @@
-wake: 61 GHz gain before standby, 100 ns after enable rises and 400 ns after, with the code of one search
+wake: 61 GHz gain before standby and 20, 100 and 200 ns after enable rises, with the code of one search
 .include benches/fixture.sp
 .include benches/powerup.sp
 .param sleep=91n wake=191n
 
 * TONE BURSTS
-* The tones run for 1 ns in each of three bursts: before standby, 99.7 ns after
-* enable rises and 399.7 ns after. Each window of three IF periods follows 0.3 ns
-* of settling, as in the chain bench. A burst holds whole periods of the RF, the
-* LO and vpace, so every source ends at zero. Between bursts the receiver is
-* quiet and the steps grow.
+* The tones run for 1 ns in each of four bursts: before standby, and 19.7,
+* 99.7 and 199.7 ns after enable rises. Each window of three IF periods follows
+* 0.3 ns of settling, as in the chain bench. A burst holds whole periods of the
+* RF, the LO and vpace, so every source ends at zero. Between bursts the
+* receiver is quiet and only the clock holds the steps.
 .param prf_dbm=-40 plo_dbm=0 frf=61e9 flo=56e9 pace_hz=280G burst=1n lead=0.5n
-.param first=89n second={wake+99.7n} third={wake+399.7n}
+.param first=89n second={wake+19.7n} third={wake+99.7n} fourth={wake+199.7n}
 .param emf_rf={sqrt(800m*pow(10,prf_dbm/10))} emf_lo={sqrt(800m*pow(10,plo_dbm/10))}
 .csparam pin_value={prf_dbm}
 .csparam window_one={first+0.3n}
 .csparam window_two={second+0.3n}
 .csparam window_three={third+0.3n}
+.csparam window_four={fourth+0.3n}
 .csparam sleep_value={sleep}
 .csparam wake_value={wake}
-.func start_of(t) {t >= third - lead ? third : t >= second - lead ? second : first}
+.func start_of(t) {t >= fourth - lead ? fourth : t >= third - lead ? third : t >= second - lead ? second : first}
 .func on(t) {t >= start_of(t) && t < start_of(t) + burst ? 1 : 0}
 .func paced(t) {t >= start_of(t) - lead && t < start_of(t) + burst ? 1 : 0}
 brf_p rf_source_p 0 v = {emf_rf/2} * on(time) * sin(2*pi*{frf}*(time - start_of(time)))
@@ -34,22 +35,23 @@ cpace pace 0 1p
 
 * The bursts' edges are breakpoints, so no step runs across one.
 vmark mark 0 pwl(0 0 {first-lead} 0 {first} 0 {first+burst} 0 {second-lead} 0 {second} 0
-+ {second+burst} 0 {third-lead} 0 {third} 0 {third+burst} 0)
++ {second+burst} 0 {third-lead} 0 {third} 0 {third+burst} 0 {fourth-lead} 0 {fourth} 0
++ {fourth+burst} 0)
 rmark mark 0 1
 
-.save v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(trim1) v(trim0) i(vipvcc)
 .param tmax=100p
-.tran 10p {third+burst} 0 {tmax} uic
+.tran 10p {fourth+burst} 0 {tmax} uic
 
 .control
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm $&pin_value"
-echo "setup: window_start $&window_one $&window_two $&window_three"
+echo "setup: window_start $&window_one $&window_two $&window_three $&window_four"
 echo "setup: window_length 0.6e-9"
 echo "setup: sleep $&sleep_value"
 echo "setup: wake $&wake_value"
 run
-wrdata wake.dat v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata wake.dat v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(trim1) v(trim0) i(vipvcc)
 rusage time
 .endc
 .end

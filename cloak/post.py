@@ -340,6 +340,9 @@ def bench_standby(folder):
     setup = read_setup(folder / "run.log")
     figures = standby_figures(folder, setup, "")
     figures.update(standby_figures(folder, setup, "_hot"))
+    start, stop = setup_number(setup, "window_start"), setup_number(setup, "window_stop")
+    time, data = measure.read_columns(folder / "standby_novddl.dat", ["vcc", "vddl", "iref"])
+    figures["vcc_ua_novddl"] = 1e6 * measure.window_mean(time, data["vcc"], start, stop)
     return figures
 
 
@@ -354,25 +357,26 @@ def falls(signal, threshold):
 
 def bench_wake(folder):
     setup = read_setup(folder / "run.log")
-    names = ["ifp", "ifn", "done", "vddl", "enable", "trim3", "trim2", "trim1", "trim0"]
+    names = ["ifp", "ifn", "done", "vddl", "enable", "trim3", "trim2", "trim1", "trim0", "vcc"]
     time, data = measure.read_columns(folder / "wake.dat", names)
     vddl = data["vddl"][-1]
     sleep, wake = setup_number(setup, "sleep"), setup_number(setup, "wake")
-    done_falls = falls(data["done"], vddl / 2)
-    if done_falls is None:
-        raise MeasureError("the trim search never finished")
-    first_done = time[np.argmax(data["done"] > vddl / 2)]
-    figures = {"done_falls": float(done_falls), "done_margin_ns": 1e9 * (sleep - first_done)}
-    if first_done > sleep:
-        print("the trim search finished after enable fell, so no wake is taken", file=sys.stderr)
-        return figures
 
-    after = time >= first_done
-    code = sum(2 ** bit * (data[f"trim{bit}"][after] > vddl / 2) for bit in range(4))
+    # the search is the last rise of done before standby, and what follows it must hold
+    before = time < sleep
+    finished = done_rise_time(time[before], data["done"][before], vddl)
+    if finished is None:
+        raise MeasureError("the trim search had not finished when enable fell")
+    after = time >= finished
+    figures = {"done_margin_ns": 1e9 * (sleep - finished),
+               "done_falls": float(falls(data["done"][after], vddl / 2))}
+    # the code's last bit lands on the edge that raises done, through buffers of its own
+    settled = time >= finished + 1e-9
+    code = sum(2 ** bit * (data[f"trim{bit}"][settled] > vddl / 2) for bit in range(4))
     figures["code_changes"] = float(np.count_nonzero(np.diff(code)))
 
     length = setup_number(setup, "window_length")
-    labels = ("before", "wake", "final")
+    labels = ("before", "early", "wake", "final")
     starts = [float(value) for value in setup.get("window_start", [])]
     if len(starts) != len(labels):
         raise MeasureError(f"the deck gave {len(starts)} windows, not {len(labels)}")
@@ -386,8 +390,11 @@ def bench_wake(folder):
     enable_rise = time[(time > low[0]) & (data["enable"] > vddl / 2)]
     if not enable_rise.size or abs(enable_rise[0] - wake) > 1e-9:
         raise MeasureError("enable did not rise at the wake time")
-    figures["wake_delay_ns"] = 1e9 * (starts[1] - enable_rise[0])
+    figures["wake_delay_ns"] = 1e9 * (starts[2] - enable_rise[0])
+    figures["early_delay_ns"] = 1e9 * (starts[1] - enable_rise[0])
     figures["wake_step_db"] = abs(figures["gain_wake_db"] - figures["gain_final_db"])
+    figures["early_step_db"] = abs(figures["gain_early_db"] - figures["gain_final_db"])
+    figures["standby_ua"] = 1e6 * measure.window_mean(time, data["vcc"], wake - 21e-9, wake - 1e-9)
     figures["hold_step_db"] = abs(figures["gain_before_db"] - figures["gain_final_db"])
     return figures
 

@@ -471,3 +471,142 @@ def test_slowramp_without_ready_or_done_fails(tmp_path):
     write_slowramp(tmp_path, done_at=120e-9)
     with pytest.raises(MeasureError):
         post.bench_slowramp(tmp_path)
+
+
+# STANDBY AND WAKE
+
+def test_bipolar_currents_and_idle_devices():
+    text = ("@q.xdut.xmixer.xq1.qnpn13g2[ic] = 2.5e-03\n@q.xdut.xmixer.xq1.qnpn13g2[ib] = 1e-05\n"
+            "@q.xdut.xlna.xq1.qnpn13g2[ic] = 3e-12\n@q.xdut.xlna.xq1.qnpn13g2[ib] = -2e-12\n"
+            "@q.xdut.xlna.xq1.qnpn13g2[ie] = 1e-12\nvcc = 2.5\n")
+    currents = measure.read_bipolar_currents(text)
+    assert currents["q.xdut.xlna.xq1.qnpn13g2"] == {"ic": 3e-12, "ib": -2e-12}
+    devices = {"q.xdut.xmixer.xq1.qnpn13g2": {"vbe": 0.8, "vbc": -1.2, "vce": 2.0},
+               "q.xdut.xlna.xq1.qnpn13g2": {"vbe": 0.0, "vbc": -2.2, "vce": 2.2}}
+    idle = measure.idle_devices(devices, currents, 1e-7)
+    assert idle == {"q.xdut.xlna.xq1.qnpn13g2"}
+    # the idle device is held to vbc_max, the conducting one to vce_max
+    over, vce = measure.limit_excess(devices, 1.6, 5.1, 1.6, idle=idle)
+    assert over == ["q.xdut.xmixer.xq1.qnpn13g2"] and vce == pytest.approx(2.2)
+    assert measure.limit_excess(devices, 1.6, 5.1, 1.6)[0] == list(devices)
+    assert measure.limit_excess(devices, 1.6, 2.0, 1.6, idle=idle)[0] == list(devices)
+    # a device without both currents, garbled values and a deck without savecurrents fail
+    with pytest.raises(MeasureError):
+        measure.idle_devices(devices, {"q.xdut.xlna.xq1.qnpn13g2": {"ic": 0.0}}, 1e-7)
+    with pytest.raises(MeasureError):
+        measure.read_bipolar_currents(text.replace("3e-12", "nan"))
+    with pytest.raises(MeasureError):
+        measure.read_bipolar_currents(text.replace("2.5e-03", "x"))
+    with pytest.raises(MeasureError):
+        measure.read_bipolar_currents("vcc = 2.5\n")
+    # currents are no node voltages
+    assert set(measure.read_node_voltages(text)) == {"vcc"}
+
+
+def write_standby(folder, vcc_ua=(0.2, 3.0, 0.1), idle_current=1e-12):
+    time = np.linspace(0, 70e-9, 141)
+    for label, current in zip(("", "_hot", "_novddl"), vcc_ua):
+        vcc = np.where(time < 20e-9, 5e-3, current * 1e-6)
+        columns = [vcc, np.full_like(time, 2e-9), np.full_like(time, 100e-6)]
+        lines = [" ".join(f"{t:.6e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+        (folder / f"standby{label}.dat").write_text("\n".join(lines) + "\n")
+    shutil.copy(CASES / "soa" / "soa_listing.txt", folder / "soa_listing.txt")
+    nodes = (CASES / "soa" / "soa_nodes.txt").read_text()
+    terminals = measure.read_bipolar_terminals((CASES / "soa" / "soa_listing.txt").read_text())
+    # every device idle but xqs, which is 1.65 V across and carries 10 uA
+    currents = "".join(f"@{name}[ic] = {10e-6 if 'xqs' in name else idle_current:e}\n"
+                       f"@{name}[ib] = {idle_current:e}\n" for name in terminals)
+    for label in ("", "_hot"):
+        (folder / f"standby{label}_nodes.txt").write_text(nodes + currents)
+    (folder / "run.log").write_text("setup: window_start 60e-9\nsetup: window_stop 70e-9\n")
+
+
+def test_standby_currents_and_limits(tmp_path):
+    write_standby(tmp_path)
+    figures = post.bench_standby(tmp_path)
+    assert figures["vcc_ua"] == pytest.approx(0.2) and figures["vcc_ua_hot"] == pytest.approx(3.0)
+    assert figures["vcc_ua_novddl"] == pytest.approx(0.1)
+    assert figures["vddl_ua"] == pytest.approx(2e-3) and figures["iref_ua"] == pytest.approx(100)
+    # xqs conducts, so its 1.65 V is judged against vce_max
+    assert figures["over_count"] == 1 and figures["idle_count"] == 5
+    assert figures["over_count_hot"] == 1
+
+
+def test_standby_limits_follow_the_device_currents(tmp_path):
+    # with every device conducting, no device is held to vbc_max
+    write_standby(tmp_path, idle_current=1e-6)
+    figures = post.bench_standby(tmp_path)
+    assert figures["idle_count"] == 0 and figures["over_count"] == 1
+
+
+def test_standby_without_a_file_fails(tmp_path):
+    write_standby(tmp_path)
+    (tmp_path / "standby_novddl.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.bench_standby(tmp_path)
+    write_standby(tmp_path)
+    (tmp_path / "standby_hot_nodes.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.bench_standby(tmp_path)
+
+
+def test_falls():
+    assert post.falls(np.array([0, 0, 1, 1, 0, 1, 1]), 0.5) == 1
+    assert post.falls(np.array([0, 1, 1, 1]), 0.5) == 0
+    assert post.falls(np.array([0, 0, 0]), 0.5) is None
+    assert post.falls(np.array([0, 1, 0, 1, 0]), 0.5) == 2
+
+
+def write_wake(folder, amplitudes=(0.1, 0.05, 0.09, 0.1), done_drop=None, code_step=None):
+    starts = (89.3e-9, 211.0e-9, 291.0e-9, 391.0e-9)
+    pieces = [np.arange(0, 400e-9, 0.1e-9)]
+    pieces += [uneven_time(start - 0.3e-9, start + 0.7e-9, 3000) for start in starts]
+    time = np.unique(np.concatenate(pieces))
+    signal = np.zeros_like(time)
+    for start, amplitude in zip(starts, amplitudes):
+        burst = (time >= start - 0.3e-9) & (time < start + 0.7e-9)
+        signal[burst] = amplitude * np.sin(2 * np.pi * 5e9 * time[burst])
+    done = np.where(time >= 70e-9, 1.2, 0.0)
+    if done_drop is not None:
+        done[(time >= done_drop) & (time < done_drop + 5e-9)] = 0.0
+    enable = np.where((time >= 91e-9) & (time < 191e-9), 0.0, 1.2)
+    code = np.where(time < 70e-9, 8, 9)
+    if code_step is not None:
+        code = np.where(time >= code_step, 10, code)
+    bits = [((code >> bit) & 1) * 1.2 for bit in (3, 2, 1, 0)]
+    vcc = np.where(enable > 0.6, 0.09, 1e-7)
+    columns = [signal / 2, -signal / 2, done, np.full_like(time, 1.2), enable, *bits, vcc]
+    lines = [" ".join(f"{t:.9e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+    (folder / "wake.dat").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(
+        "setup: if_hz 5e9\nsetup: pin_dbm -40\nsetup: window_start 89.3e-9 211.0e-9 291.0e-9 391.0e-9\n"
+        "setup: window_length 0.6e-9\nsetup: sleep 91e-9\nsetup: wake 191e-9\n")
+
+
+def test_wake_gain_step_and_holds(tmp_path):
+    write_wake(tmp_path)
+    figures = post.bench_wake(tmp_path)
+    assert figures["gain_final_db"] == pytest.approx(10 * math.log10(50e-6 / 1e-7), abs=0.01)
+    # 0.09 V against 0.1 V is 0.915 dB down
+    assert figures["wake_step_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+    assert figures["early_step_db"] == pytest.approx(-20 * math.log10(0.5), abs=0.01)
+    assert figures["early_delay_ns"] == pytest.approx(20, abs=0.2)
+    assert figures["hold_step_db"] == pytest.approx(0, abs=0.01)
+    assert figures["done_falls"] == 0 and figures["code_changes"] == 0
+    assert figures["done_margin_ns"] == pytest.approx(21, abs=0.2)
+    assert figures["wake_delay_ns"] == pytest.approx(100, abs=0.2)
+    assert figures["standby_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_wake_sees_a_new_search(tmp_path):
+    write_wake(tmp_path, done_drop=200e-9, code_step=250e-9)
+    figures = post.bench_wake(tmp_path)
+    assert figures["done_falls"] == 1 and figures["code_changes"] == 1
+
+
+def test_wake_without_its_windows_fails(tmp_path):
+    write_wake(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace(" 391.0e-9", ""))
+    with pytest.raises(MeasureError):
+        post.bench_wake(tmp_path)

@@ -1,5 +1,5 @@
 cmp_trips: comparator trips and hysteresis on a slow input sweep, and its decision time on a 10 mV step
-xdut tail rep cmp vcc vddl 0 comparator
+xdut tail rep cmp vcc 0 vcc vddl 0 comparator
 xload cmp_out cmp vddl 0 sg13g2_buf_1
 vvcc vcc 0 {vdd}
 vvddl vddl 0 {vddl}

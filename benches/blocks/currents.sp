@@ -9,9 +9,9 @@ xlinen lnan mixrfn chipgnd line l=30p c=12f
 xshuntp mixrfp chipgnd chipgnd rppd w=4u l=7.45u
 xshuntn mixrfn chipgnd chipgnd rppd w=4u l=7.45u
 vmeter_mixer vcc vcc_mixer 0
-xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc_mixer chipgnd mixer
+xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc_mixer vcc_mixer chipgnd mixer
 vmeter_ifbuf vcc vcc_ifbuf 0
-xifbuf mixifp mixifn ifp ifn vbb vcc_ifbuf chipgnd ifbuf
+xifbuf mixifp mixifn ifp ifn vbb vcc_ifbuf vcc_ifbuf chipgnd ifbuf
 
 * LO PORTS, TERMINATED
 xbump_lop lop_board lop coil l={lbump}

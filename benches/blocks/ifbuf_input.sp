@@ -11,7 +11,7 @@ xlinep lnap mixrfp chipgnd line l=30p c=12f
 xlinen lnan mixrfn chipgnd line l=30p c=12f
 xshuntp mixrfp chipgnd chipgnd rppd w=4u l=7.45u
 xshuntn mixrfn chipgnd chipgnd rppd w=4u l=7.45u
-xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc chipgnd mixer
+xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc vcc chipgnd mixer
 xbump_lop lop_board lop coil l={lbump}
 xbump_lon lon_board lon coil l={lbump}
 cpad_lop lop chipgnd {cpad}
@@ -23,7 +23,7 @@ lfeed_n mixifn bufinn 1m
 
 * BUFFER AND DRIVE
 .param mag_n=-1
-xifbuf bufinp bufinn ifp ifn vbb vcc chipgnd ifbuf
+xifbuf bufinp bufinn ifp ifn vbb vcc vcc chipgnd ifbuf
 idrive_p chipgnd bufinp dc 0 ac 1
 idrive_n chipgnd bufinn dc 0 ac {mag_n}
 

@@ -14,7 +14,7 @@ iquad_n mixifn chipgnd sin({iquad} {-idrive/2} {fif})
 cwire_p mixifp chipgnd 3f
 cwire_n mixifn chipgnd 3f
 
-xifbuf mixifp mixifn ifp ifn vbb vcc chipgnd ifbuf
+xifbuf mixifp mixifn ifp ifn vbb vcc vcc chipgnd ifbuf
 
 .param tstep=10p settle=2n window=1n
 .csparam step_value={tstep} settle_value={settle} window_value={window}

@@ -16,8 +16,8 @@ xlinep lnap mixrfp chipgnd line l=30p c=12f
 xlinen lnan mixrfn chipgnd line l=30p c=12f
 xshuntp mixrfp chipgnd chipgnd rppd w=4u l=7.45u
 xshuntn mixrfn chipgnd chipgnd rppd w=4u l=7.45u
-xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc chipgnd mixer
-xifbuf mixifp mixifn ifp ifn vbb vcc chipgnd ifbuf
+xmixer mixrfp mixrfn lop lon mixifp mixifn vbm vcc vcc chipgnd mixer
+xifbuf mixifp mixifn ifp ifn vbb vcc vcc chipgnd ifbuf
 
 * LO THROUGH BUMPS AND PADS
 vlo_p lo_source_p 0 sin(0 {emf_lo/2} {flo})
