@@ -39,19 +39,46 @@ vmark mark 0 pwl(0 0 {first-lead} 0 {first} 0 {first+burst} 0 {second-lead} 0 {s
 + {fourth+burst} 0)
 rmark mark 0 1
 
-.save v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(trim1) v(trim0) i(vipvcc)
 .param tmax=100p
 .tran 10p {fourth+burst} 0 {tmax} uic
 
 .control
+* Every HBT's terminals and collector current, for its limits through standby
+* and the wake. A device that carries no current is held to vbc_max.
+set limits = ( v(xdut.xbias.top) v(xdut.xbias.vmc) v(xdut.xbias.vcch) v(xdut.xbias.tb) v(xdut.lnab)
++ v(xdut.xbias.es) v(xdut.xbias.nx) v(xdut.xbias.ny) v(iref) v(xdut.rep) v(xdut.xbias.vbme)
++ v(xdut.xbias.qrc) v(xdut.xbias.vp) v(xdut.xifbuf.cf) v(xdut.xifbuf.bfn) v(xdut.xifbuf.efn)
++ v(xdut.xifbuf.bfp) v(xdut.xifbuf.efp) v(xdut.xlna.xcore.c1n) v(xdut.xlna.xcore.b1n)
++ v(xdut.xlna.e1n) v(xdut.xlna.xcore.c1p) v(xdut.xlna.xcore.b1p) v(xdut.xlna.e1p)
++ v(xdut.xlna.xcore.c2n) v(xdut.xlna.xcore.b2n) v(xdut.xlna.e2n) v(xdut.xlna.xcore.c2p)
++ v(xdut.xlna.xcore.b2p) v(xdut.xlna.e2p) v(xdut.xlna.d1n) v(xdut.xlna.xcore.cas1)
++ v(xdut.xlna.d1p) v(xdut.xlna.d2n) v(xdut.xlna.xcore.cas2) v(xdut.xlna.d2p) v(xdut.xmixer.cmp)
++ v(xdut.xmixer.brfp) v(xdut.xmixer.ep) v(xdut.xmixer.cmn) v(xdut.xmixer.brfn) v(xdut.xmixer.en)
++ v(xdut.mixifp) v(xdut.xmixer.blop) v(xdut.mixifn) v(xdut.xmixer.blon) v(chipgnd)
++ @q.xdut.xbias.xqa.qnpn13g2[ic] @q.xdut.xbias.xqb.qnpn13g2[ic] @q.xdut.xbias.xqc.qnpn13g2[ic]
++ @q.xdut.xbias.xqd1.qnpn13g2[ic] @q.xdut.xbias.xqd2.qnpn13g2[ic] @q.xdut.xbias.xqm.qnpn13g2[ic]
++ @q.xdut.xbias.xqm2.qnpn13g2[ic] @q.xdut.xbias.xqr.qnpn13g2[ic] @q.xdut.xbias.xqs.qnpn13g2[ic]
++ @q.xdut.xifbuf.xqfn.qnpn13g2[ic] @q.xdut.xifbuf.xqfp.qnpn13g2[ic]
++ @q.xdut.xlna.xcore.xq1n.qnpn13g2[ic] @q.xdut.xlna.xcore.xq1p.qnpn13g2[ic]
++ @q.xdut.xlna.xcore.xq2n.qnpn13g2[ic] @q.xdut.xlna.xcore.xq2p.qnpn13g2[ic]
++ @q.xdut.xlna.xcore.xq3n.qnpn13g2[ic] @q.xdut.xlna.xcore.xq3p.qnpn13g2[ic]
++ @q.xdut.xlna.xcore.xq4n.qnpn13g2[ic] @q.xdut.xlna.xcore.xq4p.qnpn13g2[ic]
++ @q.xdut.xmixer.xq1.qnpn13g2[ic] @q.xdut.xmixer.xq2.qnpn13g2[ic] @q.xdut.xmixer.xq3.qnpn13g2[ic]
++ @q.xdut.xmixer.xq4.qnpn13g2[ic] @q.xdut.xmixer.xq5.qnpn13g2[ic] @q.xdut.xmixer.xq6.qnpn13g2[ic] )
+save v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(trim1) v(trim0)
++ i(vipvcc) $limits
+listing e > soa_listing.txt
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm $&pin_value"
 echo "setup: window_start $&window_one $&window_two $&window_three $&window_four"
 echo "setup: window_length 0.6e-9"
 echo "setup: sleep $&sleep_value"
 echo "setup: wake $&wake_value"
+echo setup: limit_vectors $limits
 run
-wrdata wake.dat v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(trim1) v(trim0) i(vipvcc)
+wrdata wake.dat v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(trim1) v(trim0)
++ i(vipvcc)
+wrdata wake_limits.dat $limits
 rusage time
 .endc
 .end

@@ -396,7 +396,49 @@ def bench_wake(folder):
     figures["early_step_db"] = abs(figures["gain_early_db"] - figures["gain_final_db"])
     figures["standby_ua"] = 1e6 * measure.window_mean(time, data["vcc"], wake - 21e-9, wake - 1e-9)
     figures["hold_step_db"] = abs(figures["gain_before_db"] - figures["gain_final_db"])
+    figures.update(transient_limits(folder, setup, sleep))
     return figures
+
+
+def transient_limits(folder, setup, start):
+    """Devices beyond a limit at any time from start on, from every HBT's terminal voltages and collector current.
+
+    A device whose collector current is under NO_CURRENT_A at a time point is held to vbc_max on its VCE there.
+    """
+    names = setup.get("limit_vectors")
+    if not names:
+        raise MeasureError("the deck gave no limit_vectors")
+    if not (folder / SOA_LISTING).is_file():
+        raise MeasureError(f"the deck wrote no {SOA_LISTING}")
+    terminals = measure.read_bipolar_terminals((folder / SOA_LISTING).read_text(errors="replace"))
+    time, data = measure.read_columns(folder / "wake_limits.dat", [name.lower() for name in names])
+    later = time >= start
+
+    def node(device, name):
+        if name == "0":
+            return np.zeros(np.count_nonzero(later))
+        if f"v({name})" not in data:
+            raise MeasureError(f"device {device}: node {name} was not saved")
+        return data[f"v({name})"][later]
+
+    over = []
+    conducting_vce = -math.inf
+    for device, (collector, base, emitter) in terminals.items():
+        if f"@{device}[ic]" not in data:
+            raise MeasureError(f"device {device}: its collector current was not saved")
+        current = data[f"@{device}[ic]"][later]
+        vc, vb, ve = (node(device, name) for name in (collector, base, emitter))
+        vce = vc - ve
+        conducting = np.abs(current) >= NO_CURRENT_A
+        vce_limit = np.where(conducting, HBT_LIMITS["vce_max"], HBT_LIMITS["vbc_max"])
+        if (np.any(np.abs(vb - ve) > HBT_LIMITS["vbe_max"]) or np.any(np.abs(vb - vc) > HBT_LIMITS["vbc_max"])
+                or np.any(np.abs(vce) > vce_limit)):
+            over.append(device)
+        if conducting.any():
+            conducting_vce = max(conducting_vce, float(np.max(vce[conducting])))
+    for device in sorted(over):
+        print(f"note: {device} is beyond a limit of the model through standby or the wake")
+    return {"limits_over_count": float(len(over)), "conducting_vce_max_v": conducting_vce}
 
 
 BENCHES = {"chain": bench_chain, "ripple": bench_ripple, "trim": bench_trim, "slowramp": bench_slowramp,

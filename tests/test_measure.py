@@ -557,7 +557,7 @@ def test_falls():
     assert post.falls(np.array([0, 1, 0, 1, 0]), 0.5) == 2
 
 
-def write_wake(folder, amplitudes=(0.1, 0.05, 0.09, 0.1), done_drop=None, code_step=None):
+def write_wake(folder, amplitudes=(0.1, 0.05, 0.09, 0.1), done_drop=None, code_step=None, spike=False):
     starts = (89.3e-9, 211.0e-9, 291.0e-9, 391.0e-9)
     pieces = [np.arange(0, 400e-9, 0.1e-9)]
     pieces += [uneven_time(start - 0.3e-9, start + 0.7e-9, 3000) for start in starts]
@@ -578,9 +578,42 @@ def write_wake(folder, amplitudes=(0.1, 0.05, 0.09, 0.1), done_drop=None, code_s
     columns = [signal / 2, -signal / 2, done, np.full_like(time, 1.2), enable, *bits, vcc]
     lines = [" ".join(f"{t:.9e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
     (folder / "wake.dat").write_text("\n".join(lines) + "\n")
+    vectors = write_wake_limits(folder, time, spike)
     (folder / "run.log").write_text(
         "setup: if_hz 5e9\nsetup: pin_dbm -40\nsetup: window_start 89.3e-9 211.0e-9 291.0e-9 391.0e-9\n"
-        "setup: window_length 0.6e-9\nsetup: sleep 91e-9\nsetup: wake 191e-9\n")
+        "setup: window_length 0.6e-9\nsetup: sleep 91e-9\nsetup: wake 191e-9\n"
+        f"setup: limit_vectors {' '.join(vectors)}\n")
+
+
+# The devices of the listing case at their fixed nodes, at most 1.5 V across
+# (xqr), all idle from 91 to 195 ns with the mixer's RF pair 2.4 V across
+# meanwhile. spike adds 0.7 V to that pair's collector from 195 to 196 ns,
+# while it conducts again.
+LIMIT_NODES = {"xdut.xmixer.cmp": 1.5, "xdut.xmixer.brfp": 1.3, "xdut.xmixer.ep": 0.5,
+               "xdut.mixifp": 2.2, "xdut.xmixer.blop": 1.9, "xdut.xifbuf.cf": 2.4,
+               "xdut.xifbuf.bfp": 2.2, "xdut.xifbuf.efp": 1.4, "xdut.xbias.vp": 2.2,
+               "iref": 1.7, "xdut.xbias.es": 0.9, "xdut.xbias.ny": 0.8, "xdut.xbias.qrc": 1.5}
+
+
+def write_wake_limits(folder, time, spike):
+    shutil.copy(CASES / "soa" / "soa_listing.txt", folder / "soa_listing.txt")
+    terminals = measure.read_bipolar_terminals((CASES / "soa" / "soa_listing.txt").read_text())
+    idle = (time >= 91e-9) & (time < 195e-9)
+    columns, vectors = [], []
+    for name, level in LIMIT_NODES.items():
+        value = np.full_like(time, level)
+        if name == "xdut.xmixer.cmp":
+            value = np.where(idle, 2.9, value)
+            if spike:
+                value = np.where((time >= 195e-9) & (time < 196e-9), level + 0.7, value)
+        columns.append(value)
+        vectors.append(f"v({name})")
+    for device in terminals:
+        columns.append(np.where(idle, 1e-12, 1e-3))
+        vectors.append(f"@{device}[ic]")
+    lines = [" ".join(f"{t:.9e} {column[k]:.9e}" for column in columns) for k, t in enumerate(time)]
+    (folder / "wake_limits.dat").write_text("\n".join(lines) + "\n")
+    return vectors
 
 
 def test_wake_gain_step_and_holds(tmp_path):
@@ -596,6 +629,19 @@ def test_wake_gain_step_and_holds(tmp_path):
     assert figures["done_margin_ns"] == pytest.approx(21, abs=0.2)
     assert figures["wake_delay_ns"] == pytest.approx(100, abs=0.2)
     assert figures["standby_ua"] == pytest.approx(0.1, rel=1e-3)
+    # the RF pair's 2.4 V while idle is judged against vbc_max
+    assert figures["limits_over_count"] == 0
+    assert figures["conducting_vce_max_v"] == pytest.approx(1.5)
+
+
+def test_wake_limits_catch_a_conducting_device(tmp_path):
+    write_wake(tmp_path, spike=True)
+    figures = post.bench_wake(tmp_path)
+    assert figures["limits_over_count"] == 1
+    assert figures["conducting_vce_max_v"] == pytest.approx(1.7)
+    (tmp_path / "wake_limits.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.bench_wake(tmp_path)
 
 
 def test_wake_sees_a_new_search(tmp_path):

@@ -14,7 +14,7 @@ Every figure below is slack_slow_ns from `flow/run.sh /tmp/runs/logic/flowN` wit
 | 6 | decide left out of the restart, tick gated by ready_meta | -0.010 ns | ready_sync to tick through and2 and and4 |
 | 7 | as 6, with a flag a clock ahead of tick | +0.018 ns | ready_sync to that flag through nor2b and and3 |
 
-The committed RTL is that of attempt 3, with the SDC of attempt 4 and the flow settings of attempt 5.
+The RTL of attempt 3 was committed, with the SDC of attempt 4 and the flow settings of attempt 5. Standby changed both later (design note on setup slack with standby).
 
 ## Cause
 

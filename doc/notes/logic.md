@@ -8,13 +8,21 @@ rtl/trim_sar.sv sets the 4-bit trim code of the LNA tail current at power-up fro
 | rst_n | in | asynchronous reset, low active |
 | ready | in | bias block up, asynchronous to clk |
 | cmp | in | replica comparator, high while the stage-1 tail current is above its target |
+| enable | in | the IP's standby pin, low for standby, asynchronous to clk |
 | trim[3:0] | out | trim code to the DAC, 1000 in reset |
 | done | out | search finished, code held |
+| bias_enable | out | to the bias block's level shifter, high in reset |
 
 | Register | Bits | Function |
 |---|---|---|
 | ready_meta, ready_sync | 2 | synchroniser on ready |
 | cmp_meta, cmp_sync | 2 | synchroniser on cmp |
+| enable_meta, enable_sync | 2 | synchroniser on enable, high in reset |
+| ready_last, ready_older | 2 | ready for the standby logic, held high while enable_sync is low |
+| asleep | 1 | from enable_sync low until ready has been seen low |
+| hold | 1 | done was high while asleep, until ready has been high for two clocks |
+| free | 1 | a fall of ready may clear the code |
+| bias_enable | 1 | output, enable_sync while not asleep |
 | phase | 5 | Johnson counter, ten states a bit |
 | armed | 1 | the eight clocks of arming are over |
 | tick | 1 | state 6 of the counter once armed |
@@ -28,11 +36,22 @@ While rst_n is low or ready_sync is low, the code is 1000 and done is low. Once 
 
 If ready falls, the search returns to 1000 on the third edge and starts again when ready returns. ready reaches the search through its synchroniser, so when ready falls within two clocks of the last decision, done can still rise for one clock before the restart.
 
+## Standby
+
+enable passes two flops. bias_enable, which turns the bias block and the comparator off through its level shifter, falls on the third edge after enable and so a clock after enable_sync. Arming ends with enable_sync, so the last decision after a fall of enable uses a cmp sample taken on the edge where bias_enable falls, before the comparator has turned off.
+
+bias_enable stays low until ready has fallen, even when enable returns within a clock. Every wake therefore passes through a fall and a rise of ready:
+
+- With done high when the IP went to sleep, the code and done hold, and a fall of ready is ignored until ready has been high for two clocks after the wake. From then on a fall of ready restarts the search as before.
+- With the search unfinished, the code and done hold while enable is low. On the wake the code returns to 1000 while ready is still low, and a whole search follows once ready is high.
+
+A search whose last decision falls within the two clocks that enable takes to reach the search keeps its code, with done high, because hold is set whenever done is high while asleep.
+
 Every register but the synchronisers has at most two gates of logic in front of it, to close at 1 GHz on the slow corner (see the note on setup slack at the slow corner).
 
 ## Testbench
 
-tests/sar/tb_trim_sar.sv models the DAC and comparator. The tail current is the target times 1 + offset + 1.5 % per code step from 1000, and cmp is high while the current is above the target, after a transport delay of 3 ns. tests/sar/run.sh compiles and runs it in Icarus. It is the command of the bench sar in signoff/cloak.toml and of `make sar`, and it fails when the testbench does not run to its end or prints no count.
+tests/sar/tb_trim_sar.sv models the DAC and comparator. The tail current is the target times 1 + offset + 1.5 % per code step from 1000, and cmp is high while the current is above the target, after a transport delay of 3 ns. It also models the bias in standby: cmp goes high 1 ns after bias_enable falls, and ready falls 3 ns after bias_enable falls and returns 5 ns after it rises. tests/sar/run.sh compiles and runs it in Icarus. It is the command of the bench sar in signoff/cloak.toml and of `make sar`, and it fails when the testbench does not run to its end or prints no count.
 
 Every search is checked for:
 
@@ -51,12 +70,16 @@ Every search is checked for:
 | code held after done while the current moves by -10 and +10 % | 1 |
 | ready low for one clock from each of clocks 0 to 59 of a search, and for four clocks from four of them | 64 |
 | rst_n asserted 0.3 ns after an edge in each of clocks 0 to 59, held for two clocks or released before the next edge | 60 |
+| enable low for one clock from each of clocks 0 to 59 of a search, and for twelve clocks from every third (code held in standby, the final code that of a search left alone, done never falls) | 60 |
+| standby after done, ready low 0, 1, 2, 5 and 20 clocks after the wake, with and without one clock of ready high before it settles, done never falls, and a fall of ready after every fourth wake | 20 |
+| enable falling and rising 1 ps before, on and 1 ps after a clock edge, after done and in a search | 6 |
+| bias_enable against enable, and its wait for ready after a standby of one clock | 1 |
 
 Each failed check prints a line that names its case, and the testbench ends with checks, failures and unknown_outputs. A run takes under a second.
 
 ## Reset test
 
-The testbench starts with rst_n, ready and cmp unknown, asserts rst_n at 2.3 ns and defines ready and cmp while reset holds. From the first rising edge after rst_n falls, every rising and falling edge of clk counts an X or Z on trim or done into unknown_outputs, to the end of the run.
+The testbench starts with rst_n, ready, cmp and enable unknown, asserts rst_n at 2.3 ns and defines ready, cmp and enable while reset holds. From the first rising edge after rst_n falls, every rising and falling edge of clk counts an X or Z on trim, done or bias_enable into unknown_outputs, to the end of the run.
 
 ## Planted fault
 
