@@ -20,8 +20,8 @@ xshuntn mixrfn chipgnd chipgnd rppd w=4u l=7.45u
 xmixer mixrfp mixrfn lop lon mixifp mixifn vbm enh vcc chipgnd mixer
 
 * BIAS AND TRIM AS IN THE RECEIVER
-xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vddl enh sbh vcc vddl chipgnd bias
-xcomparator sense1 rep cmp enh sbh vcc vddl chipgnd comparator
+xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vddl enh sbh enq sbq vcc vddl chipgnd bias
+xcomparator sense1 rep cmp enq sbq vcc vddl chipgnd comparator
 
 * SUPPLY DECOUPLING AS IN THE RECEIVER
 xdecouple vcc chipgnd cap_cmim w=30u l=30u m=24

@@ -23,12 +23,50 @@ xpl outl outh vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
 xnl outl outh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 .ends level_shift
 
-.subckt bias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready enable enh sbh vcc vddl gnd
+.subckt standby_order en enh sbh enq sbq vcc gnd
+
+* DELAYED COPY
+* late follows a fall of en about 10 ns later through the RC, and a rise at
+* once through xnr, so power-up and a wake are not held back.
+xpd1 enb en vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xnd1 enb en gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+xrd enb ramp gnd rppd w=0.5u l=60u
+xcd ramp gnd cap_cmim w=15u l=15u
+xnr ramp en gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xpd2 late ramp vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xnd2 late ramp gnd gnd sg13_hv_nmos w=0.5u l=0.5u as=0.17e-12 ad=0.17e-12 ps=1.7u pd=1.7u
+
+* STRUCTURE LINES
+* enh is high while either copy is, so the dividers and gate pull-ups lag on
+* the way into standby.
+xps1 sbmid en vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xps2 sbh late sbmid vcc sg13_hv_pmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xns1 sbh en gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xns2 sbh late gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xpe enh sbh vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.0e-12 ad=2.0e-12 ps=12u pd=12u
+xne enh sbh gnd gnd sg13_hv_nmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+
+* CURRENT LINES
+* enq is high only while both copies are, so the currents stop before the
+* dividers open, and start a gate delay after them at a wake.
+xpq1 sbq en vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xpq2 sbq late vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xnq1 sbq en nqmid gnd sg13_hv_nmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xnq2 nqmid late gnd gnd sg13_hv_nmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+xpf enq sbq vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.0e-12 ad=2.0e-12 ps=12u pd=12u
+xnf enq sbq gnd gnd sg13_hv_nmos w=4u l=0.5u as=1.0e-12 ad=1.0e-12 ps=6u pd=6u
+.ends standby_order
+
+.subckt bias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready enable enh sbh enq sbq vcc vddl gnd
 
 * STANDBY LINES
-* enh is vcc while enabled and sbh its complement. Every path across vcc opens
-* in standby, and every line that feeds an HBT base is clamped to ground.
-xshift enable enh sbh vcc vddl gnd level_shift
+* enh and enq are vcc while enabled, and sbh and sbq their complements. Every
+* path across vcc opens in standby, and every line that feeds an HBT base is
+* clamped to ground. The enq pair switches the currents and the enh pair the
+* dividers and the gate pull-ups, so that no divider opens while a current
+* still flows under it (design note on the order of the standby switches).
+xshift enable enfast sbfast vcc vddl gnd level_shift
+xorder enfast enh sbh enq sbq vcc gnd standby_order
 
 * MASTER LEG
 * Diode-connected, so the whole pin current crosses the replica. The slave's base
@@ -44,7 +82,7 @@ xqc vmc vmc es gnd npn13G2 Nx=4
 * xrs is shortened by the switch's 38 ohm at tt. The master still carries iref
 * in standby, so the slave starts as soon as its emitter closes.
 xrs es esw gnd rppd w=2u l=22.0u
-xmes esw enh gnd gnd sg13_hv_nmos w=50u l=0.5u ng=10 as=9.6e-12 ad=9.6e-12 ps=70u pd=70u
+xmes esw enq gnd gnd sg13_hv_nmos w=50u l=0.5u ng=10 as=9.6e-12 ad=9.6e-12 ps=70u pd=70u
 xmvp vp enh vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 * PMOS at L=0.5u keep the gate load on vp small, so the mirrors start within the ramp
 xmp0 vp vp vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
@@ -62,8 +100,8 @@ xqb vcch tb lnab gnd npn13G2 Nx=6
 xmsb lnab vn gnd gnd sg13_hv_nmos w=16u l=1u ng=8 as=7.7e-12 ad=7.7e-12 ps=40u pd=40u
 * about 0.11 V below vcc, which keeps every follower under vce_max at ff and 85 C
 xrcol vcc vcch gnd rppd w=8u l=6.4u
-xmtop top sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-xmlnab lnab sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmtop top sbq gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmlnab lnab sbq gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * MIXER LINE
 * xrshift drops 0.13 V of xmsm's 0.42 mA, so the RF pair's bases sit that much
@@ -77,7 +115,7 @@ xrshift vbme vbm gnd rppd w=4u l=4.3u
 * 1 um fingers as in xmnd. With 2 um fingers the ratio fell from 3.3 at ss_hot to
 * 2.7 at ss_cold.
 xmsm vbm vn gnd gnd sg13_hv_nmos w=76u l=1u ng=76 as=14.7e-12 ad=14.4e-12 ps=108u pd=105u
-xmvbm vbm sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmvbm vbm sbq gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * IF SINK GATE
 * xmnq and xmpq copy about four times the slave's current into a PMOS diode of
@@ -89,7 +127,7 @@ xmpq vq vq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u p
 xmpb vbb vq vcc vcc sg13_hv_pmos w=110u l=0.5u ng=22 as=22.4e-12 ad=20.9e-12 ps=129u pd=118u
 xmnb vbb vbb gnd gnd sg13_hv_nmos w=10u l=0.5u ng=4 as=2.7e-12 ad=1.9e-12 ps=17u pd=12u
 xmvq vq enh vcc vcc sg13_hv_pmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
-xmvbb vbb sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmvbb vbb sbq gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 
 * TRIM DAC
 * Each bit steers its sink between the line resistor's far end (bit low) and the top
@@ -131,9 +169,9 @@ xin3 trimb3 trim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps
 * 10% area draw of each npn13G2 moves the trip far less than when the whole stack
 * current was mirrored and compared. Without iref, ready stays low.
 * xrsense is shortened by its switch's 0.37 kohm at tt
-xmsense vsense sbh vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmsense vsense sbq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xrsense vsense nx gnd rppd w=1u l=35.6u b=1
-xmnx nx sbh gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
+xmnx nx sbq gnd gnd sg13_hv_nmos w=2u l=0.5u as=0.68e-12 ad=0.68e-12 ps=4.7u pd=4.7u
 xmcs nx vn gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 xqd1 nx nx ny gnd npn13G2 Nx=1
 xqd2 ny ny gnd gnd npn13G2 Nx=1
@@ -149,7 +187,7 @@ xmq0 nq nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u p
 xmq1 nd nq vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
 xmd nd nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
 xmr nr nd gnd gnd sg13_hv_nmos w=5u l=1u ng=5 as=2.4e-12 ad=2.4e-12 ps=16u pd=16u
-xmnr nr sbh gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmnr nr sbq gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * hysteresis
 * Once tripped, xmhw adds half of the reference on nr to its sink, so the falling

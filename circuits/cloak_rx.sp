@@ -13,8 +13,8 @@ xmixer mixrfp mixrfn lop lon mixifp mixifn vbm enh vcc gnd mixer
 xifbuf mixifp mixifn ifp ifn vbb enh vcc gnd ifbuf
 
 * BIAS AND TRIM
-xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready enable enh sbh vcc vddl gnd bias
-xcomparator sense1 rep cmp enh sbh vcc vddl gnd comparator
+xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready enable enh sbh enq sbq vcc vddl gnd bias
+xcomparator sense1 rep cmp enq sbq vcc vddl gnd comparator
 
 * SUPPLY DECOUPLING
 * The 250 pH bonds on vcc and ground resonate with the decoupling near 1 GHz.

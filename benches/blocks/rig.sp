@@ -22,7 +22,7 @@ vtrim3 trim3 chipgnd {floor(code/8)*vddl}
 vtrim2 trim2 chipgnd {(floor(code/4)-2*floor(code/8))*vddl}
 vtrim1 trim1 chipgnd {(floor(code/2)-2*floor(code/4))*vddl}
 vtrim0 trim0 chipgnd {(code-2*floor(code/2))*vddl}
-xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vddl enh sbh vcc vddl chipgnd bias
+xbias iref trim3 trim2 trim1 trim0 lnab rep vbm vbb ready vddl enh sbh enq sbq vcc vddl chipgnd bias
 
 * QUIET LNA
 * The bias block's master leg runs through the replica resistor inside the LNA
