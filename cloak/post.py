@@ -19,7 +19,7 @@ BAND_HZ = (57e9, 66e9)
 SIGNAL_HBTS = ("q.xdut.xlna.", "q.xdut.xmixer.", "q.xdut.xifbuf.")   # LNA core, mixer, IF buffer
 SOA_LISTING = "soa_listing.txt"   # ngspice 'listing e'
 SOA_NODES = "soa_nodes.txt"       # ngspice 'print all' after op
-NO_CURRENT_A = 1e-7   # an HBT under this collector and base current carries none
+NO_CURRENT_A = 1e-6   # an HBT under this collector and base current carries none
 
 
 # SETUP LINES

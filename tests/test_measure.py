@@ -534,7 +534,7 @@ def test_standby_currents_and_limits(tmp_path):
 
 def test_standby_limits_follow_the_device_currents(tmp_path):
     # with every device conducting, no device is held to vbc_max
-    write_standby(tmp_path, idle_current=1e-6)
+    write_standby(tmp_path, idle_current=2e-6)
     figures = post.bench_standby(tmp_path)
     assert figures["idle_count"] == 0 and figures["over_count"] == 1
 
