@@ -20,6 +20,11 @@ venable_source enable_in chipgnd pwl(0 {vddl} {sleep} {vddl} {sleep+100p} 0 {wak
 * The clock is a 1 GHz sine that the kit buffer in the search squares up. A pulse
 * source puts a breakpoint on every edge, and at -20 C ngspice stops at such
 * breakpoints during the supply ramp while HBTs are saturated.
-vclock clock chipgnd sin({vddl/2} {vddl/2} 1G 0 0 -90)
+* clock_stop and clock_start, whole ns, stop the clock low for a standby, as a
+* host may once bias_enable has fallen. Every bench but the wake bench leaves
+* them past its end.
+.param clock_stop=1 clock_start=2
+.func clock_on(t) {t < clock_stop || t >= clock_start ? 1 : 0}
+bclock clock chipgnd v = {vddl/2} * (1 - cos(2*pi*1G*time)) * clock_on(time)
 vreset reset_n chipgnd pwl(0 0 {(1.5n+ramp)*(1-late_vcc)+1n*late_vcc} 0 {(1.6n+ramp)*(1-late_vcc)+1.1n*late_vcc} {vddl})
 xsearch clock reset_n ready_out cmp_out enable_in trim3_in trim2_in trim1_in trim0_in done bias_enable vddl chipgnd search

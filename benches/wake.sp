@@ -1,25 +1,28 @@
-wake: 61 GHz gain before standby and 20, 100 and 200 ns after enable rises, with the code of one search
+wake: 61 GHz gain 100 and 150 ns after enable rises, with the code of one search
 .include benches/fixture.sp
 .include benches/powerup.sp
-.param sleep=91n wake=191n
+
+* STANDBY
+* enable falls at 91 ns, after the search at every corner, and rises 100 ns
+* later. The clock stops from 19 ns after enable falls, once bias_enable is
+* low, to 5 ns before it rises, so the quiet standby takes long steps.
+.param sleep=91n wake=191n clock_stop=110n clock_start=186n
 
 * TONE BURSTS
-* The tones run for 1 ns in each of four bursts: before standby, and 19.7,
-* 99.7 and 199.7 ns after enable rises. Each window of three IF periods follows
-* 0.3 ns of settling, as in the chain bench. A burst holds whole periods of the
-* RF, the LO and vpace, so every source ends at zero. Between bursts the
-* receiver is quiet and only the clock holds the steps.
-.param prf_dbm=-40 plo_dbm=0 frf=61e9 flo=56e9 pace_hz=280G burst=1n lead=0.5n
-.param first=89n second={wake+19.7n} third={wake+99.7n} fourth={wake+199.7n}
+* The tones run for 1 ns in each of two bursts, 99.7 and 149.7 ns after enable
+* rises. Each window of three IF periods follows 0.3 ns of settling, as in the
+* chain bench. A burst holds whole periods of the RF, the LO and vpace, so every
+* source ends at zero. vpace starts 0.2 ns ahead of the tones. The bursts take
+* most of the bench's steps, so there are no more of them.
+.param prf_dbm=-40 plo_dbm=0 frf=61e9 flo=56e9 pace_hz=280G burst=1n lead=0.2n
+.param first={wake+99.7n} second={wake+149.7n}
 .param emf_rf={sqrt(800m*pow(10,prf_dbm/10))} emf_lo={sqrt(800m*pow(10,plo_dbm/10))}
 .csparam pin_value={prf_dbm}
 .csparam window_one={first+0.3n}
 .csparam window_two={second+0.3n}
-.csparam window_three={third+0.3n}
-.csparam window_four={fourth+0.3n}
 .csparam sleep_value={sleep}
 .csparam wake_value={wake}
-.func start_of(t) {t >= fourth - lead ? fourth : t >= third - lead ? third : t >= second - lead ? second : first}
+.func start_of(t) {t >= second - lead ? second : first}
 .func on(t) {t >= start_of(t) && t < start_of(t) + burst ? 1 : 0}
 .func paced(t) {t >= start_of(t) - lead && t < start_of(t) + burst ? 1 : 0}
 brf_p rf_source_p 0 v = {emf_rf/2} * on(time) * sin(2*pi*{frf}*(time - start_of(time)))
@@ -35,12 +38,11 @@ cpace pace 0 1p
 
 * The bursts' edges are breakpoints, so no step runs across one.
 vmark mark 0 pwl(0 0 {first-lead} 0 {first} 0 {first+burst} 0 {second-lead} 0 {second} 0
-+ {second+burst} 0 {third-lead} 0 {third} 0 {third+burst} 0 {fourth-lead} 0 {fourth} 0
-+ {fourth+burst} 0)
++ {second+burst} 0)
 rmark mark 0 1
 
 .param tmax=100p
-.tran 10p {fourth+burst} 0 {tmax} uic
+.tran 10p {second+burst} 0 {tmax} uic
 
 .control
 * Every HBT's terminals and collector current, for its limits through standby
@@ -70,7 +72,7 @@ save v(ifp_load) v(ifn_load) v(done) v(vddl) v(enable_in) v(trim3) v(trim2) v(tr
 listing e > soa_listing.txt
 echo "setup: if_hz 5e9"
 echo "setup: pin_dbm $&pin_value"
-echo "setup: window_start $&window_one $&window_two $&window_three $&window_four"
+echo "setup: window_start $&window_one $&window_two"
 echo "setup: window_length 0.6e-9"
 echo "setup: sleep $&sleep_value"
 echo "setup: wake $&wake_value"

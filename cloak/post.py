@@ -376,7 +376,7 @@ def bench_wake(folder):
     figures["code_changes"] = float(np.count_nonzero(np.diff(code)))
 
     length = setup_number(setup, "window_length")
-    labels = ("before", "early", "wake", "final")
+    labels = ("wake", "final")
     starts = [float(value) for value in setup.get("window_start", [])]
     if len(starts) != len(labels):
         raise MeasureError(f"the deck gave {len(starts)} windows, not {len(labels)}")
@@ -390,12 +390,9 @@ def bench_wake(folder):
     enable_rise = time[(time > low[0]) & (data["enable"] > vddl / 2)]
     if not enable_rise.size or abs(enable_rise[0] - wake) > 1e-9:
         raise MeasureError("enable did not rise at the wake time")
-    figures["wake_delay_ns"] = 1e9 * (starts[2] - enable_rise[0])
-    figures["early_delay_ns"] = 1e9 * (starts[1] - enable_rise[0])
+    figures["wake_delay_ns"] = 1e9 * (starts[0] - enable_rise[0])
     figures["wake_step_db"] = abs(figures["gain_wake_db"] - figures["gain_final_db"])
-    figures["early_step_db"] = abs(figures["gain_early_db"] - figures["gain_final_db"])
     figures["standby_ua"] = 1e6 * measure.window_mean(time, data["vcc"], wake - 21e-9, wake - 1e-9)
-    figures["hold_step_db"] = abs(figures["gain_before_db"] - figures["gain_final_db"])
     figures.update(transient_limits(folder, setup, sleep))
     return figures
 

@@ -460,9 +460,9 @@ Review of the work beyond the specification
 The plan for the margins that the rows do not see, standby and the low-gain
 mode was reviewed before design by one review that had no part in it and
 read the specification, the plan, the netlists as built and the datasheet,
-by hand calculation with no simulation. Cases 41 to 44 belong to standby and
-the low-gain mode, which are not built yet. Their tests are named here and
-come with those modes.
+by hand calculation with no simulation. Cases 41 to 43 belong to standby and
+are built with it. Case 44 belongs to the low-gain mode, which is not built
+yet, and its test comes with that mode.
 
 .. list-table::
    :header-rows: 1
@@ -483,8 +483,9 @@ come with those modes.
        detector's sense resistor, and the slave's emitter opened in
        standby. The cascode divider is in the drawn core, so its layout
        and LVS change.
-     - standby current row at every corner and at 85 C with the fast
-       models. Not built yet (standby).
+     - standby bench at every corner, rows standby_current,
+       standby_current_hot and standby_current_no_vddl (at most 10 uA), and
+       the wake bench's standby_current_after_use (datasheet, Standby)
    * - 42
      - With the bias off, ready is low through standby and for several ns
        after enable rises, so the first clock after a wake loads 1000,
@@ -493,9 +494,9 @@ come with those modes.
      - trim_sar holds the code and done through standby, and on a wake
        with done high ignores ready until it has been high for two
        clocks. A search cut off by standby restarts from reset.
-     - logic bench with standby during a search and after done; a wake
-       run at ss_cold reading the gain 100 ns after enable rises. Not
-       built yet (standby).
+     - logic bench with standby from every clock of a search and after
+       done (row logic_bench); wake bench at every corner, rows wake_gain,
+       wake_done_held and wake_code_held (datasheet, Standby)
    * - 43
      - In standby the mixer loads pull the follower bases to vcc, so the
        IF sinks see about 2.3 V at ff_cold, and the LNA pairs 1.9 to
@@ -505,8 +506,10 @@ come with those modes.
      - lnab, vbm and vbb are clamped to ground in standby by thick-oxide
        NMOS, so every base sees its emitter through a resistor. A device
        that carries no current is held to vbc_max.
-     - soa in standby at every corner and at 85 C. Not built yet
-       (standby).
+     - standby bench at every corner and at 85 C, rows
+       device_limits_standby and device_limits_standby_hot, with every
+       device current saved so that one carrying under 1 uA is held to
+       vbc_max
    * - 44
      - Steering after stage 2 leaves both stages' drive as it is, so the
        LNA's own point (-19.6 dBm at ff_cold) stays, and the low-gain
@@ -626,3 +629,130 @@ names its run or the design note that does.
      - abstol of 100 pA for every bench (design note on transients that
        stop on their first step).
      - model and linearity at every corner
+
+Review of the standby plan
+--------------------------
+
+The standby circuits (the level shifter, the switch on each path across vcc,
+the clamps and the logic's part) were reviewed before design by one review
+that had no part in them and read only the specification and the changed
+plan, by hand calculation with no simulation. Each finding was fixed or
+covered by a run before the design was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 53
+     - With vddl absent neither pull-down of the level shifter conducts, so
+       the latch keeps whatever state it reached as vcc ramped, and an IP
+       left enabled draws its whole current with its code undriven.
+     - serious
+     - An always-on PMOS on the latch's standby side, twice the latch PMOS,
+       so that the IP starts in standby without vddl (design note on the
+       level shifter without vddl).
+     - standby bench's third transient with vddl at 0 V, row
+       standby_current_no_vddl at every corner
+   * - 54
+     - The analog blocks follow the enable pin at once and the search two
+       flops later, so a decision taken within two clocks of enable falling
+       can use the comparator's standby output and keep a wrong code
+       through every later wake.
+     - serious
+     - The bias block follows trim_sar's registered bias_enable, which
+       falls a clock after the synchronised enable, and arming ends with
+       the synchronised enable, so the last decision uses a sample taken
+       before the comparator turns off.
+     - logic bench, standby from every clock of a search with the
+       comparator going high 1 ns after bias_enable falls (row
+       logic_bench; design note on the last clocks of a search)
+   * - 55
+     - The ready detector's comparison node floats in standby, and a gate
+       left between the rails could draw tens of uA.
+     - serious
+     - nr and nx are clamped to ground in standby. The standby current is
+       also taken after a standby entered from use, not only after a
+       supply ramp.
+     - row standby_current_after_use (wake bench) at every corner
+   * - 56
+     - The level shifter's pull-downs see only vddl, 1.08 V at ss, against
+       PMOS that see all of vcc, so with equal sizes the latch never
+       flips.
+     - minor
+     - The pull-downs have about 80 times the W/L of the cross-coupled
+       PMOS and 40 times that of the keeper.
+     - wake bench at ss_cold and ss_hot, where vddl is 1.08 V
+   * - 57
+     - The slave xqs has its base held by iref and its emitter floating in
+       standby, about 1.9 V across it at 2.625 V, outside a rule that only
+       excuses devices whose base is tied to the emitter.
+     - minor
+     - A device that carries under 1 uA and whose base is held is judged
+       on its VCE against vbc_max, whatever holds its base.
+     - rows device_limits_standby and device_limits_standby_hot
+   * - 58
+     - Device limits are never checked while the IP goes into standby or
+       wakes, when pairs can conduct with the node above them still near
+       vcc.
+     - minor
+     - Two pairs of standby lines, so that the currents stop before the
+       dividers open. The wake itself is not mended: every stack turned on
+       with vcc already up leaves one device near vcc while its current
+       pulls the node above it down (design note on the order of the
+       standby switches).
+     - wake bench at every corner, row device_limits_wake, which stands
+       in the pending list with its figures
+   * - 59
+     - A wake bench that runs the tones from power-up to 300 ns after the
+       wake needs about 0.8 ps steps throughout, some 40 minutes of CI.
+     - minor
+     - The tones run in 1 ns bursts of whole periods, with the receiver
+       quiet between them, and the final value is taken in the same run.
+     - wake bench run time (README, Run time)
+
+Findings of the standby runs
+----------------------------
+
+These cases came from the standby and wake benches and the logic bench
+while standby was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 60
+     - With their sinks off, the IF followers kept charging their 10 pF
+       output capacitors through their own VBE, a current that dies away
+       only as 1/t, about 17 uA a side 30 ns into standby.
+     - serious
+     - A thick-oxide PMOS pull-up on each follower emitter in standby
+       (design note on the IF followers in standby).
+     - row standby_current at every corner
+   * - 61
+     - Standby on the last clocks of a search either wiped a code finished
+       meanwhile or left a decision flag to act on the restarted search.
+     - serious
+     - The bias stays off until ready has fallen, so every wake restarts
+       through ready, and a code finished while asleep is held (design
+       note on the last clocks of a search).
+     - logic bench, standby from every clock, done's falls counted
+   * - 62
+     - Every version of the logic that let enable into the restart gate
+       lost the slow corner's setup slack, by up to 0.21 ns.
+     - minor
+     - Standby reaches the search only through arming and through ready,
+       the standby logic reads ready through a flop of its own, and the
+       core is placed at 45 % utilization (design note on setup slack with
+       standby).
+     - flow bench, rows logic_slack_slow and logic_slack_fast
+

@@ -557,8 +557,8 @@ def test_falls():
     assert post.falls(np.array([0, 1, 0, 1, 0]), 0.5) == 2
 
 
-def write_wake(folder, amplitudes=(0.1, 0.05, 0.09, 0.1), done_drop=None, code_step=None, spike=False):
-    starts = (89.3e-9, 211.0e-9, 291.0e-9, 391.0e-9)
+def write_wake(folder, amplitudes=(0.09, 0.1), done_drop=None, code_step=None, spike=False):
+    starts = (291.0e-9, 341.0e-9)
     pieces = [np.arange(0, 400e-9, 0.1e-9)]
     pieces += [uneven_time(start - 0.3e-9, start + 0.7e-9, 3000) for start in starts]
     time = np.unique(np.concatenate(pieces))
@@ -580,7 +580,7 @@ def write_wake(folder, amplitudes=(0.1, 0.05, 0.09, 0.1), done_drop=None, code_s
     (folder / "wake.dat").write_text("\n".join(lines) + "\n")
     vectors = write_wake_limits(folder, time, spike)
     (folder / "run.log").write_text(
-        "setup: if_hz 5e9\nsetup: pin_dbm -40\nsetup: window_start 89.3e-9 211.0e-9 291.0e-9 391.0e-9\n"
+        "setup: if_hz 5e9\nsetup: pin_dbm -40\nsetup: window_start 291.0e-9 341.0e-9\n"
         "setup: window_length 0.6e-9\nsetup: sleep 91e-9\nsetup: wake 191e-9\n"
         f"setup: limit_vectors {' '.join(vectors)}\n")
 
@@ -622,9 +622,6 @@ def test_wake_gain_step_and_holds(tmp_path):
     assert figures["gain_final_db"] == pytest.approx(10 * math.log10(50e-6 / 1e-7), abs=0.01)
     # 0.09 V against 0.1 V is 0.915 dB down
     assert figures["wake_step_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
-    assert figures["early_step_db"] == pytest.approx(-20 * math.log10(0.5), abs=0.01)
-    assert figures["early_delay_ns"] == pytest.approx(20, abs=0.2)
-    assert figures["hold_step_db"] == pytest.approx(0, abs=0.01)
     assert figures["done_falls"] == 0 and figures["code_changes"] == 0
     assert figures["done_margin_ns"] == pytest.approx(21, abs=0.2)
     assert figures["wake_delay_ns"] == pytest.approx(100, abs=0.2)
@@ -653,6 +650,6 @@ def test_wake_sees_a_new_search(tmp_path):
 def test_wake_without_its_windows_fails(tmp_path):
     write_wake(tmp_path)
     log = tmp_path / "run.log"
-    log.write_text(log.read_text().replace(" 391.0e-9", ""))
+    log.write_text(log.read_text().replace(" 341.0e-9", ""))
     with pytest.raises(MeasureError):
         post.bench_wake(tmp_path)

@@ -7,6 +7,7 @@ vtrim2 trim2_in chipgnd {code2*vddl}
 vtrim1 trim1_in chipgnd {code1*vddl}
 vtrim0 trim0_in chipgnd {code0*vddl}
 vvddl_source vddl_supply 0 {vddl}
+venable_source bias_enable chipgnd {vddl}
 rrf_p rfp_board 0 50
 rrf_n rfn_board 0 50
 rlo_p lop_board 0 50

@@ -6,6 +6,7 @@ model chain: whole receiver at the code of the operating-point search, 61 GHz at
 .param code=8
 vsupply_source vsupply 0 {vdd}
 vvddl_source vddl_supply 0 {vddl}
+venable_source bias_enable chipgnd {vddl}
 vtrim3 trim3_in chipgnd {floor(code/8)*vddl}
 vtrim2 trim2_in chipgnd {(floor(code/4)-2*floor(code/8))*vddl}
 vtrim1 trim1_in chipgnd {(floor(code/2)-2*floor(code/4))*vddl}

@@ -4,6 +4,7 @@ model levels: LNA, mixer and IF buffer in the receiver at 61 GHz, input from -40
 
 vsupply_source vsupply 0 {vdd}
 vvddl_source vddl_supply 0 {vddl}
+venable_source bias_enable chipgnd {vddl}
 
 * TONES
 * vac_p and vac_n give the LNA's small-signal gain, against which the other

@@ -5,12 +5,26 @@ Cloak is a 60 GHz receive front end for a short-range WPAN radio on IHP SG13G2. 
 ```
             bump+pad                                                  pad+bump
  RF 100R ──►[lna: lna_core + coils]──line──►[mixer]──►[ifbuf]──► 50R per side
- diff            │ sense1, rep                 ▲ LO (bump+pad, 100R diff)
-                 ▼                             │
- iref ──►[bias + DAC]──►[comparator]──cmp──► trim_sar (host logic, vddl)
-             │  └── ready ───────────────────►      │
+ diff            │ sense1, rep   ▲             ▲ LO (bump+pad, 100R diff)
+                 ▼               │ enh, enq    │
+ iref ──►[bias + DAC]──►[comparator]──cmp──► trim_sar (host logic, vddl) ◄── enable
+             │  ├── ready ───────────────────►      │
+             │  ├──◄──────── bias_enable ────────────┤
              └──◄──────────── trim[3:0] ─────────────┘
 ```
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rfp, rfn | input | AC | RF, 100 ohm differential |
+| lop, lon | input | AC | LO, 0 dBm from 100 ohm differential |
+| ifp, ifn | output | AC | 5 GHz IF into 50 ohm per side |
+| iref | input | 100 uA | reference current from a PMOS mirror on vcc |
+| enable | input | 0 or vddl | standby pin of trim_sar, low for standby |
+| clk, rst_n | input | 0 or vddl | trim_sar's 1 GHz clock and reset |
+| done | output | 0 or vddl | trim_sar's search finished |
+| vcc, vddl, gnd | supply | 2.5 V, 1.2 V | analog rail, the host's logic rail, ground |
+
+trim, cmp, ready and bias_enable run between trim_sar and the analog blocks (datasheet, Pins). A second mode pin, gain_low, will sit beside enable.
 
 The LNA is differential, so its signal current returns through the emitters' common node and not through the shared ground bond. Every bench puts 250 pH between chip ground and board ground. The ground bench measures how far the LNA's differential gain at 61 GHz moves when that bond is shorted: by at most 5e-15 dB at the corners, where both halves are exact copies, and by at most 0.0115 dB over 30 mismatch samples at tt. Driven on rfp alone, with its output taken at lnap, the same core moves by 0.189 dB at tt and 0.219 dB at ff_cold, and that contrast is what the differential drive buys (rows ground_bond_insensitive, ground_bond_mismatch and ground_bond_single_ended, in the CI run below).
 

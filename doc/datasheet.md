@@ -23,10 +23,11 @@ The figures come from `.ci/run` in a clean clone of 8631d89, on transistors with
 ```
             bump+pad                                                  pad+bump
  RF 100R ──►[lna: lna_core + coils]──line──►[mixer]──►[ifbuf]──► 50R per side
- diff            │ sense1, rep                 ▲ LO (bump+pad, 100R diff)
-                 ▼                             │
- iref ──►[bias + DAC]──►[comparator]──cmp──► trim_sar (host logic, vddl)
-             │  └── ready ───────────────────►      │
+ diff            │ sense1, rep   ▲             ▲ LO (bump+pad, 100R diff)
+                 ▼               │ enh, enq    │
+ iref ──►[bias + DAC]──►[comparator]──cmp──► trim_sar (host logic, vddl) ◄── enable
+             │  ├── ready ───────────────────►      │
+             │  ├──◄──────── bias_enable ────────────┤
              └──◄──────────── trim[3:0] ─────────────┘
 ```
 
@@ -41,11 +42,12 @@ The figures come from `.ci/run` in a clean clone of 8631d89, on transistors with
 | trim3 to trim0 | input | 0 or vddl | trim code, binary, trim3 is the MSB |
 | cmp | output | 0 or vddl | high when the stage-1 tail current exceeds its target |
 | ready | output | 0 or vddl | high once vcc and the bias chain are up |
+| enable | input | 0 or vddl | from trim_sar's bias_enable, low for standby: every bias line and the comparator off |
 | vcc | supply | 2.375 to 2.625 V | the analog rail |
-| vddl | supply | 1.08 to 1.32 V | logic interface only (trim inputs, cmp and ready outputs) |
+| vddl | supply | 1.08 to 1.32 V | logic interface only (trim and enable inputs, cmp and ready outputs) |
 | gnd | ground | | chip ground, one 250 pH bond to the board |
 
-The search logic (trim_sar) sits on the host's logic rail and connects to trim, cmp and ready.
+The search logic (trim_sar) sits on the host's logic rail and connects to trim, cmp, ready and enable. A second mode pin, gain_low, will sit beside enable and reach the bias block through a level shifter of the same kind.
 
 | trim_sar port | Direction | Function |
 |---|---|---|
@@ -53,8 +55,10 @@ The search logic (trim_sar) sits on the host's logic rail and connects to trim, 
 | rst_n | input | asynchronous reset, active low, which holds the code at 1000 |
 | ready | input | from the IP, through two flops |
 | cmp | input | from the IP, through two flops |
+| enable | input | the standby pin, low for standby, through two flops |
 | trim[3:0] | output | to the IP's trim pins |
 | done | output | high once the last bit is decided, with the code held |
+| bias_enable | output | to the IP's enable pin, high in reset |
 
 ## Operating conditions
 
