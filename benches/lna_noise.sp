@@ -64,6 +64,11 @@ xbuf_cmp cmp_out cmp vddl chipgnd sg13g2_buf_1
 .include benches/opsearch.sp
 .include benches/steady.sp
 
+* The standby level shifter is a latch, and gmin stepping at ss_hot found no
+* operating point from the middle of its two states. The hints start it
+* enabled, as enable holds it.
+.nodeset v(xdut.xbias.xshift.a)=0 v(xdut.xbias.xshift.b)={vdd} v(xdut.xbias.xorder.ramp)=0
+
 * SOURCE AT 290 K
 vsource source_p source_n dc 0 ac 1
 rsource_p source_p rfp_board 50 temp=16.85

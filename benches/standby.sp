@@ -25,15 +25,15 @@ rlo_n lon_board 0 50
 .csparam step_max={tmax}
 
 .control
-echo "setup: window_start 60e-9"
-echo "setup: window_stop 70e-9"
+echo "setup: window_start 110e-9"
+echo "setup: window_stop 120e-9"
 listing e > soa_listing.txt
 
 save all
 op
 print all > standby_nodes.txt
 save i(vipvcc) i(vipvddl) i(viref)
-tran 10p 70n 0 $&step_max uic
+tran 10p 120n 0 $&step_max uic
 wrdata standby.dat i(vipvcc) i(vipvddl) i(viref)
 rusage time
 
@@ -44,7 +44,7 @@ save all
 op
 print all > standby_hot_nodes.txt
 save i(vipvcc) i(vipvddl) i(viref)
-tran 10p 70n 0 $&step_max uic
+tran 10p 120n 0 $&step_max uic
 wrdata standby_hot.dat i(vipvcc) i(vipvddl) i(viref)
 rusage time
 
@@ -53,7 +53,7 @@ rusage time
 reset
 alter vvddl_source dc = 0
 save i(vipvcc) i(vipvddl) i(viref)
-tran 10p 70n 0 $&step_max uic
+tran 10p 120n 0 $&step_max uic
 wrdata standby_novddl.dat i(vipvcc) i(vipvddl) i(viref)
 rusage time
 .endc

@@ -82,6 +82,28 @@ The corners simulated are tt (2.5 V, 27 C), ss_hot (slow models and passives, 2.
 
 The DAC steps both LNA tail currents by 1.5% of the target per code, with a range of about -12 to +10.5% around code 1000. The targets are 50 and 60 times the current that enters iref.
 
+## Standby
+
+enable low puts the IP in standby. trim_sar passes enable through two flops and turns the analog blocks off through bias_enable a clock later. A level shifter in the bias block turns bias_enable into two pairs of vcc-level lines, with thick-oxide devices on the vcc side, so no vcc-level signal reaches the logic.
+
+| Line | Switches | Into standby | At a wake |
+|---|---|---|---|
+| enq, sbq | the slave's emitter, the comparator's reference, the ready detector's sense resistor, the clamps of top, lnab, vbm, vbb, nx, nr and o1 | at once | a gate delay after enh |
+| enh, sbh | the LNA's cascode divider, the mixer's LO divider, the pull-ups of vp, vq and pb, the pull-ups of the IF follower emitters | about 10 ns later | at once |
+
+In standby every path across vcc is open and every HBT base sits on a clamped line or its own emitter. The master still carries iref into the replica, so the iref pin stays where it was and the slave starts as soon as its emitter closes. Without vddl the level shifter falls into standby on its own. On the way in, the currents stop before the dividers open, so no pair carries current with the divider above it gone.
+
+After a wake with done high, trim_sar holds the code and done until ready has been high for two clocks, and no search runs. bias_enable stays low until ready has fallen, so a standby of a single clock still takes the IP through a fall and a rise of ready. A search cut off by standby starts again from 1000.
+
+{STANDBY_TABLE}
+
+The host follows this sequence:
+
+1. Power up and trim as in Power-up and trim, with enable high. An enable held low out of reset takes the IP to standby three clocks after rst_n rises, and the search runs once enable is high.
+2. To enter standby, drive enable low. The clock must run for five more clocks, until bias_enable has fallen and the code is marked as held. It may then stop.
+3. Keep vddl up through standby, because the code lives in trim_sar. Keep iref flowing: the IP passes it to ground through the master and the replica (about 100 uA, not counted in the standby current), and the wake relies on it.
+4. To wake, run the clock and drive enable high. The receiver's gain is within 0.5 dB of its final value 100 ns later, and done stays high.
+
 ## Gain, noise and compression by block
 
 The system model (cloak/model.py) cascades the blocks at 61 GHz from their own simulations at each corner. Every level is referred to 100 ohm differential at the node where it is taken, so the block gains add up to the conversion gain into both 50 ohm loads. The LNA's gain runs from the source to the mixer input and includes the bumps, pads, input network and the line. The figures below come from the model and linearity benches of the CI run named under Electrical characteristics, with the LNA core extracted and the other blocks as schematics.
