@@ -2,7 +2,7 @@
 
 Cloak turns the 57 to 66 GHz band into a fixed 5 GHz IF for a short-range WPAN radio. A two-stage differential cascode LNA with emitter degeneration feeds a Gilbert-cell mixer, and an emitter-follower buffer drives the IF into 50 ohm per side. An npn13G2 current mirror biases every block from a 100 uA reference. At power-up a 4-bit successive-approximation search, synthesised on the host chip's logic rail, trims the LNA's tail current against a replica of its tail resistor. The LNA is differential, so its signal current does not flow through the shared ground bond, and every figure below is taken with 250 pH between chip and board ground.
 
-The figures come from `.ci/run` in a clean clone of 8631d89, on transistors with the LNA core extracted (Electrical characteristics).
+The figures come from `.ci/run` in a clean clone of 6aef91d, on transistors with the LNA core extracted (Electrical characteristics).
 
 | Figure | Value | Conditions |
 |---|---|---|
@@ -14,7 +14,9 @@ The figures come from `.ci/run` in a clean clone of 8631d89, on transistors with
 | Receiver noise figure, model | 5.68 to 9.86 dB single sideband, 3.99 to 8.03 dB signal band | 61 GHz, mixer and buffer noise estimated |
 | Input match | -10.1 dB or better from 58 to 64 GHz, -9.8 dB or better from 57 to 66 GHz | with pads and bumps |
 | Image rejection | -1.9 to 3.7 dB | 57, 61, 66 GHz against 10 GHz below, the image band must be filtered ahead of the IP |
-| Supply | 2.375 to 2.625 V, 85.9 mW at 2.5 V | one rail, plus the host's 1.2 V logic rail at the trim interface |
+| Supply | 2.375 to 2.625 V, 86.0 mW at 2.5 V | one rail, plus the host's 1.2 V logic rail at the trim interface |
+| Standby | 0.15 uA at most from vcc | enable low, every corner and 85 C, iref's 100 uA not counted |
+| Wake | gain within 0.0002 dB of its final value 100 ns after enable rises | no new search |
 | Temperature | -20 to 85 C | |
 | LNA core | 155 um by 183 um, 28 412 um2 | drawn, DRC and LVS clean |
 
@@ -78,7 +80,7 @@ The corners simulated are tt (2.5 V, 27 C), ss_hot (slow models and passives, 2.
 1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range.
 2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 1.95% once vcc is up (row slow_ramp_trim).
 3. After eight clocks of ready the search sets each bit from the MSB down, waits ten clocks for the bias and the comparator to settle, and clears the bit if cmp is high.
-4. done rises 50 clocks after ready reaches the search (74.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
+4. done rises 50 clocks after ready reaches the search (73.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
 
 The DAC steps both LNA tail currents by 1.5% of the target per code, with a range of about -12 to +10.5% around code 1000. The targets are 50 and 60 times the current that enters iref.
 
@@ -95,7 +97,16 @@ In standby every path across vcc is open and every HBT base sits on a clamped li
 
 After a wake with done high, trim_sar holds the code and done until ready has been high for two clocks, and no search runs. bias_enable stays low until ready has fallen, so a standby of a single clock still takes the IP through a fall and a rise of ready. A search cut off by standby starts again from 1000.
 
-{STANDBY_TABLE}
+From the standby and wake benches of the CI run named under Electrical characteristics, with the LNA core extracted. The standby currents are the IP's own vcc current with enable low and iref flowing, averaged over 110 to 120 ns after a supply ramp, and, after use, over the last 20 ns of a 100 ns standby entered after a search and a tone burst. The gain is the 61 GHz conversion gain 100 ns after enable rises, against its value 50 ns later.
+
+| Corner | vcc in standby (uA) | at 85 C (uA) | without vddl (uA) | after use (uA) | vddl in standby (uA) | Gain 100 ns after wake (dB) | Distance from the value 50 ns later (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.055 | 0.086 | 0.058 | 1.60 | 0.0021 | 26.287 | 0.000005 |
+| ss_hot | 0.146 | 0.146 | 0.150 | 2.33 | 0.0047 | 21.568 | 0.00016 |
+| ss_cold | 0.090 | 0.146 | 0.093 | 1.48 | 0.0001 | 26.025 | 0.00015 |
+| ff_cold | 0.032 | 0.075 | 0.034 | 1.34 | 0.0019 | 29.489 | 0.000006 |
+
+At every corner done never falls and the code never changes through standby and the wake, and no device is beyond its limits in standby at the corner or at 85 C (rows device_limits_standby and device_limits_standby_hot, with a device that carries under 1 uA held to vbc_max). A CI run of an earlier version with a third tone burst 20 ns after the wake (3ef8227) put the gain within 0.16 to 0.39 dB of its final value at tt, ss_cold and ff_cold, and 7.1 dB below it at ss_hot, so the wake takes between 20 and 100 ns at ss_hot. The currents after use are still falling at the end of the 100 ns standby.
 
 The host follows this sequence:
 
@@ -110,15 +121,15 @@ The system model (cloak/model.py) cascades the blocks at 61 GHz from their own s
 
 | Corner | Trim code | LNA (dB) | Mixer (dB) | IF buffer (dB) | Model gain (dB) | Transistor chain (dB) | LNA NF (dB) | Model NF, signal band (dB) | Model NF, single sideband (dB) | Model input 1 dB point (dBm) | Receiver's own 1 dB point (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 20.18 | 8.10 | -1.85 | 26.43 | 26.28 | 4.45 | 5.55 | 7.29 | -26.8 | -24.7 |
-| ss_hot | 1011 | 17.21 | 6.86 | -2.37 | 21.71 | 21.49 | 6.08 | 8.03 | 9.86 | -23.8 | -20.5 |
-| ss_cold | 1001 | 20.37 | 7.90 | -2.04 | 26.24 | 26.02 | 4.41 | 5.61 | 7.43 | -26.8 | -24.9 |
-| ff_cold | 0111 | 22.02 | 9.05 | -1.49 | 29.58 | 29.48 | 3.29 | 3.99 | 5.68 | -29.2 | -27.6 |
+| tt | 1000 | 20.18 | 8.10 | -1.85 | 26.43 | 26.29 | 4.45 | 5.55 | 7.29 | -26.7 | -24.7 |
+| ss_hot | 1011 | 17.21 | 6.87 | -2.37 | 21.72 | 21.50 | 6.08 | 8.03 | 9.86 | -23.8 | -20.5 |
+| ss_cold | 1001 | 20.37 | 7.90 | -2.03 | 26.24 | 26.03 | 4.41 | 5.61 | 7.43 | -26.8 | -24.9 |
+| ff_cold | 0111 | 22.02 | 9.05 | -1.48 | 29.58 | 29.49 | 3.29 | 3.99 | 5.68 | -29.2 | -27.6 |
 
 - The model reads 0.10 to 0.22 dB above the transistor chain at every corner (row model_agreement).
 - The model's signal-band noise figure adds the mixer's and the IF buffer's noise by the Friis formula. Its single-sideband figure also adds the source's and the LNA's noise at the image frequency (51 GHz), through the LNA's gain there and the mixer's conversion of the image, which costs 1.69 to 1.83 dB. The mixer's and buffer's part is an estimate from .noise with the LO stopped and the quad at its balanced point, because ngspice has no periodic noise analysis, and it is on the high side. No row judges either figure. The LNA's own noise figure (row noise_figure) is .noise at 61 GHz on the extracted core.
 - The input 1 dB point adds each block's own point, referred to the input, as powers. The mixer limits at every corner. The IF buffer did not compress within the sweep at any corner, so its largest input level stands in as its point and the model's figure is a lower bound.
-- The supply power is 85.9 mW at tt (row supply_power), and 77.9, 79.0 and 94.9 mW at ss_hot, ss_cold and ff_cold (chain bench).
+- The supply power is 86.0 mW at tt (row supply_power), and 77.9, 79.1 and 95.1 mW at ss_hot, ss_cold and ff_cold (chain bench).
 
 ## Block design
 
@@ -134,18 +145,18 @@ The LO runs 5 GHz below the RF, so the image of each channel lies 10 GHz below i
 
 | Corner | Gain 57 / 61 / 66 GHz (dB) | Image gain 47 / 51 / 56 GHz (dB) | Image rejection 57 / 61 / 66 GHz (dB) |
 |---|---|---|---|
-| tt | 26.11 / 26.29 / 25.47 | 22.51 / 24.37 / 25.87 | 3.60 / 1.92 / -0.40 |
-| ss_hot | 22.03 / 21.56 / 20.01 | 19.13 / 20.83 / 21.90 | 2.90 / 0.73 / -1.89 |
-| ss_cold | 26.12 / 26.03 / 24.84 | 22.64 / 24.50 / 25.91 | 3.48 / 1.52 / -1.07 |
-| ff_cold | 28.91 / 29.49 / 29.36 | 25.18 / 26.98 / 28.64 | 3.73 / 2.52 / 0.72 |
+| tt | 26.12 / 26.30 / 25.47 | 22.52 / 24.38 / 25.87 | 3.60 / 1.92 / -0.40 |
+| ss_hot | 22.04 / 21.56 / 20.02 | 19.14 / 20.84 / 21.91 | 2.90 / 0.73 / -1.89 |
+| ss_cold | 26.12 / 26.03 / 24.85 | 22.65 / 24.51 / 25.91 | 3.47 / 1.52 / -1.07 |
+| ff_cold | 28.92 / 29.50 / 29.36 | 25.19 / 26.98 / 28.64 | 3.73 / 2.52 / 0.72 |
 
 A negative rejection means that the image converts more strongly than the signal. At 66 GHz the gain falls at the top of the band while 56 GHz lies in the middle of the LNA's pass band. The row image_rejection prints the worst of the three at each corner and has no limit.
 
 ## Electrical characteristics
 
-Every row of the specification and every row of our own, at each corner, from `.ci/run` in a clean clone of 8631d89 (12 minutes 45 seconds on 8 cores). Conversion gain is the transducer gain from the 100 ohm source into both 50 ohm loads, on tones coherent with 1 GHz, after the trim search. The Mismatch column is the worst of 30 fixed-seed samples at tt, with the count of samples that gave a value, or the mean less and plus three sigma. Transistor rows simulate the LNA core from its layout with extracted wiring capacitance and every other block from its schematic. The logic rows run once: the logic bench in Icarus, and the flow's routing and its timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+Every row of the specification and every row of our own, at each corner, from `.ci/run` in a clean clone of 6aef91d (25 minutes 21 seconds on 8 cores). Conversion gain is the transducer gain from the 100 ohm source into both 50 ohm loads, on tones coherent with 1 GHz, after the trim search. The Mismatch column is the worst of 30 fixed-seed samples at tt, with the count of samples that gave a value, or the mean less and plus three sigma. Transistor rows simulate the LNA core from its layout with extracted wiring capacitance and every other block from its schematic. The logic rows run once: the logic bench in Icarus, and the flow's routing and its timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
 
-Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 8631d89.
+Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 6aef91d.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source |
 |---|---|---|---|---|---|---|---|
@@ -153,45 +164,57 @@ Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean c
 | conversion_gain_stretch | at least 20 dB | 26.3 | 21.6 | 26 | 29.5 |  | transistors, lna_core extracted |
 | device_limits | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
 | device_limits_hot | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
-| forward_junction | at most 0.2 V | 0.0788 | 0.134 | 0.16 | 0.00481 |  | transistors, lna_core extracted |
+| device_limits_standby | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| device_limits_standby_hot | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| device_limits_wake | at most 0 | 9 | 9 | 11 | 9 |  | transistors, lna_core extracted |
+| forward_junction | at most 0.2 V | 0.0789 | 0.136 | 0.159 | 0.00344 |  | transistors, lna_core extracted |
 | function_tt | at least 15 dB | 26.3 |  |  |  |  | transistors, lna_core extracted |
-| gain_ripple | at most 3 dB | 0.845 | 2.02 | 1.36 | 0.637 |  | transistors, lna_core extracted |
-| ground_bond_insensitive | at most 0.5 dB | 5.33e-15 | 0 | 0 | 0 |  | transistors, lna_core extracted |
-| ground_bond_mismatch | at most 0.5 dB |  |  |  |  | 0.0115 (30) | transistors, lna_core extracted |
-| ground_bond_single_ended | no limit | 0.189 | 0.0356 | 0.0568 | 0.219 |  | transistors, lna_core extracted |
-| image_rejection | no limit | -0.4 | -1.89 | -1.07 | 0.719 |  | transistors, lna_core extracted |
+| gain_ripple | at most 3 dB | 0.847 | 2.02 | 1.36 | 0.638 |  | transistors, lna_core extracted |
+| ground_bond_insensitive | at most 0.5 dB | 0 | 1.78e-15 | 0 | 0 |  | transistors, lna_core extracted |
+| ground_bond_mismatch | at most 0.5 dB |  |  |  |  | 0.0063 (30) | transistors, lna_core extracted |
+| ground_bond_single_ended | no limit | 0.201 | 0.0551 | 0.0704 | 0.225 |  | transistors, lna_core extracted |
+| image_rejection | no limit | -0.4 | -1.89 | -1.07 | 0.72 |  | transistors, lna_core extracted |
 | input_match | at most -7 dB | -11.3 | -12.4 | -11.9 | -10.1 |  | transistors, lna_core extracted |
 | input_match_band | no limit | -10.9 | -12.1 | -11.5 | -9.81 |  | transistors, lna_core extracted |
-| input_p1db_stretch | at least -30 dBm | -26.8 | -23.8 | -26.8 | -29.2 |  | model, from block runs on transistors, lna_core extracted |
+| input_p1db_stretch | at least -30 dBm | -26.7 | -23.8 | -26.8 | -29.2 |  | model, from block runs on transistors, lna_core extracted |
 | iref_headroom | at least 0.4 V | 1.36 | 1.24 | 1.15 | 1.48 |  | transistors, lna_core extracted |
-| kick_decay | at most 0.3 | 0.228 | 0.237 | 0.289 | 0.174 |  | transistors, lna_core extracted |
-| kick_idle | at most 1 mV | 7e-07 | 5e-07 | 5e-07 | 8e-07 |  | transistors, lna_core extracted |
+| kick_decay | at most 0.3 | 0.226 | 0.233 | 0.288 | 0.173 |  | transistors, lna_core extracted |
+| kick_idle | at most 1 mV | 1.82e-09 | 3.99e-09 | 7e-07 | 5.81e-09 |  | transistors, lna_core extracted |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus, one run |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus, one run |
 | logic_route | at most 0 | 0 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
-| logic_slack_fast | at least 0 ns | 0.0756 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
-| logic_slack_slow | at least 0 ns | 0.0217 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
-| model_agreement | at most 1.5 dB | 0.147 | 0.221 | 0.217 | 0.1 |  | model, from block runs on transistors, lna_core extracted |
-| model_tail_current | at most 5 % | 0.353 | 0.339 | 0.643 | 0.768 |  | model, from block runs on transistors, lna_core extracted |
+| logic_slack_fast | at least 0 ns | 0.0649 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
+| logic_slack_slow | at least 0 ns | 0.0039 |  |  |  |  | routed logic, stock OpenROAD flow, one run |
+| model_agreement | at most 1.5 dB | 0.145 | 0.221 | 0.216 | 0.0951 |  | model, from block runs on transistors, lna_core extracted |
+| model_tail_current | at most 5 % | 0.35 | 0.32 | 0.633 | 0.773 |  | model, from block runs on transistors, lna_core extracted |
 | noise_figure | at most 8 dB | 4.45 | 6.08 | 4.41 | 3.29 |  | transistors, lna_core extracted |
-| search_margin | at least 2 ns | 14.4 | 13.4 | 6.32 | 16.5 |  | transistors, lna_core extracted |
-| search_margin_ripple | at least 2 ns | 14.4 | 13.3 | 6.32 | 16.4 |  | transistors, lna_core extracted |
-| slow_ramp_trim | at most 5 % | 1.14 | 1.59 | 0.657 | 1.95 |  | transistors, lna_core extracted |
+| search_margin | at least 2 ns | 15.4 | 26.4 | 6.32 | 17.5 |  | transistors, lna_core extracted |
+| search_margin_ripple | at least 2 ns | 15.4 | 26.4 | 6.32 | 17.5 |  | transistors, lna_core extracted |
+| slow_ramp_trim | at most 5 % | 1.14 | 1.57 | 0.649 | 1.96 |  | transistors, lna_core extracted |
 | stability_delta_cm | at most 1 | 0.753 | 0.777 | 0.774 | 0.726 |  | transistors, lna_core extracted |
 | stability_delta_dm | at most 1 | 0.748 | 0.757 | 0.757 | 0.736 |  | transistors, lna_core extracted |
-| stability_k_cm | at least 1 | 1.83 | 1.8 | 1.81 | 1.86 |  | transistors, lna_core extracted |
+| stability_k_cm | at least 1 | 1.84 | 1.81 | 1.82 | 1.88 |  | transistors, lna_core extracted |
 | stability_k_dm | at least 1 | 2.5e+03 | 2.36e+03 | 1.87e+03 | 3e+03 |  | transistors, lna_core extracted |
-| supply_power | at most 100 mW | 85.9 |  |  |  |  | transistors, lna_core extracted |
-| tail_current | at most 5 % | 0.354 | 1.64 | 0.643 | 0.768 |  | transistors, lna_core extracted |
-| tail_current_cold_trim | at most 5 % | 0.581 | 2.46 | 2.46 | 1.25 |  | transistors, lna_core extracted |
-| tail_current_hot_trim | at most 5 % | 0.414 | 2.43 | 2.43 | 1.05 |  | transistors, lna_core extracted |
-| tail_current_mismatch | at most 5 % |  |  |  |  | 2.61 (30) | transistors, lna_core extracted |
-| tail_error_untrimmed | no limit | 0.366 | 3.67 | 1.99 | 2.22 |  | transistors, lna_core extracted |
-| tail_spread_untrimmed | no limit |  |  |  |  | -1.21 to 4.75 (3 sigma) | transistors, lna_core extracted |
+| standby_current | at most 10 uA | 0.0553 | 0.146 | 0.0904 | 0.0321 |  | transistors, lna_core extracted |
+| standby_current_after_use | at most 10 uA | 1.6 | 2.33 | 1.48 | 1.34 |  | transistors, lna_core extracted |
+| standby_current_hot | at most 10 uA | 0.0861 | 0.146 | 0.146 | 0.0749 |  | transistors, lna_core extracted |
+| standby_current_no_vddl | at most 10 uA | 0.0576 | 0.15 | 0.0927 | 0.034 |  | transistors, lna_core extracted |
+| standby_vddl_current | no limit | 0.00214 | 0.00472 | 0.000112 | 0.00193 |  | transistors, lna_core extracted |
+| supply_power | at most 100 mW | 86 |  |  |  |  | transistors, lna_core extracted |
+| tail_current | at most 5 % | 0.349 | 1.61 | 0.632 | 0.773 |  | transistors, lna_core extracted |
+| tail_current_cold_trim | at most 5 % | 0.588 | 2.47 | 2.47 | 1.26 |  | transistors, lna_core extracted |
+| tail_current_hot_trim | at most 5 % | 0.422 | 2.45 | 2.45 | 1.05 |  | transistors, lna_core extracted |
+| tail_current_mismatch | at most 5 % |  |  |  |  | 2.81 (30) | transistors, lna_core extracted |
+| tail_error_untrimmed | no limit | 0.364 | 3.88 | 1.99 | 2.23 |  | transistors, lna_core extracted |
+| tail_spread_untrimmed | no limit |  |  |  |  | -2.2 to 5.68 (3 sigma) | transistors, lna_core extracted |
+| wake_code_held | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| wake_done_held | at most 0 | 0 | 0 | 0 | 0 |  | transistors, lna_core extracted |
+| wake_gain | at most 0.5 dB | 5.14e-06 | 0.000156 | 0.000151 | 6.17e-06 |  | transistors, lna_core extracted |
+| wake_vce_conducting | no limit | 2.51 | 2.38 | 2.38 | 2.63 |  | transistors, lna_core extracted |
 
-In the same run the LNA core's own configuration (signoff/lna_core.toml) found no DRC violation, matched 105 devices and 19 ports in LVS, and gave these rows:
+In the same run the LNA core's own configuration (signoff/lna_core.toml) found no DRC violation, matched 106 devices and 20 ports in LVS, and gave these rows:
 
-Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 8631d89.
+Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean clone of 6aef91d.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Mismatch | Source |
 |---|---|---|---|---|---|---|---|
@@ -200,18 +223,19 @@ Generated by tools/corner_table.py from the values.csv of `.ci/run` in a clean c
 | tail1_sense_wiring | at most 0.3 % | 0.0891 |  |  |  |  | drawn layout at typical sheet and via resistances, one run |
 | tail2_port_wiring | at most 0.3 % | 0.222 |  |  |  |  | drawn layout at typical sheet and via resistances, one run |
 
-The wiring rows are the drawn widths, lengths and via counts solved as a resistor network at the kit's typical sheet and via resistances (design note on tail sensing), since the sign-off extracts capacitance only. Both configurations end SIGNOFF PASS.
+The wiring rows are the drawn widths, lengths and via counts solved as a resistor network at the kit's typical sheet and via resistances (design note on tail sensing), since the sign-off extracts capacitance only. signoff/lna_core.toml ends SIGNOFF PASS. signoff/cloak.toml ends SIGNOFF OPEN, with every row met but our own row device_limits_wake, which stands in signoff/pending (Known limitations).
 
-In the same run the search logic is 87 cells of sg13g2_stdcell (1744 um2 of cells) after the stock flow, with 21.7 ps of setup slack at the slow corner and 75.6 ps of hold slack at the fast corner. Its testbench made 1204 checks with no failure and saw no unknown output after reset.
+In the same run the search logic is 117 cells of sg13g2_stdcell (2440 um2 of cells) after the stock flow, with 3.9 ps of setup slack at the slow corner and 64.9 ps of hold slack at the fast corner. Its testbench made 1710 checks with no failure and saw no unknown output after reset.
 
 Planted faults, each a patch applied to a copy by the sign-off and caught in the same run:
 
 | Fault | Caught by | Figure with the fault |
 |---|---|---|
 | base and degeneration coil values exchanged | input_match | S11 -3.8 to -2.7 dB over the four corners |
-| comparator inputs crossed | tail_current | the search walks to 0000, tail error 9.96 to 12.9% |
-| the same, seen by the model | model_tail_current | tail error at the model's code 9.96 to 12.9% |
-| search clears a bit on cmp low | logic_bench | 561 failed checks |
+| comparator inputs crossed | tail_current | the search walks to 0000, tail error 10.0 to 12.9% |
+| the same, seen by the model | model_tail_current | tail error at the model's code 10.0 to 12.9% |
+| search clears a bit on cmp low | logic_bench | 827 of 1710 checks fail |
+| LO divider left without its standby switch | standby_current | 358 to 485 uA in standby over the four corners |
 | a via left out of the core's wiring | lvs (lna_core) | 33 nets in the layout against 32 in the schematic |
 
 ## Curves
@@ -262,9 +286,11 @@ Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Fro
 
 - The image band (47 to 56 GHz) is converted within a few dB of the signal and must be filtered ahead of the IP (Image response).
 - done and the trim code are valid only while ready is high. ready reaches the search through two flops, so if ready falls within two clocks of the last decision, done can rise for one clock before the search restarts.
-- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 2.61% against 5%).
+- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 2.81% against 5%).
 - Under signal the quad's smallest VCE at the receiver's 1 dB point is 0.22 to 0.28 V, below the model's valid range of about 0.4 V, while the RF pair keeps 0.70 V or more (gain plan, Headroom). The compression figures come from simulating the quad as it is.
-- kick_decay is 0.289 at ss_cold against 0.3, the thinnest margin of any row (design note on kicks through the new bias lines).
+- kick_decay is 0.288 at ss_cold against 0.3, the thinnest margin of any row (design note on kicks through the new bias lines).
+- At a wake each stack of HBTs turns on with vcc already up, and the device under the node that floated up in standby carries current above vce_max until that node has come down: 9 HBTs at every corner (11 at ss_cold), for up to 2.3 ns each, at up to 2.63 V (ff_cold), the line followers xqb and xqm2 the worst. No device is beyond its limits in standby itself or at power-up, where vcc ramps. Our row device_limits_wake stands in the pending list with these figures (design note on the order of the standby switches).
+- The search logic closes the slow corner's timing with 3.9 ps of setup slack, at 45% utilization of its core (design note on setup slack with standby).
 - At the crossed corner with slow passives and fast HBTs, run once outside CI, the quad is 0.198 V forward base to collector at DC, against the row's 0.2 V at the locked corners.
 - The tail wiring figures hold at the kit's typical sheet and via resistances. The coils reach tail1 and tail2 from outside the core, and their own vias are not in the figures.
 - The noise of the mixer and the IF buffer is an estimate (see above), and the input 1 dB point is the model's, not a transistor figure.
