@@ -195,6 +195,17 @@ LISTING_ROW = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 NODE_ROW = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
+def finite_number(text, what):
+    """text as a finite number; what names it in the error."""
+    try:
+        number = float(text)
+    except ValueError:
+        raise MeasureError(f"{what} is '{text}'") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{what} is {text}")
+    return number
+
+
 def read_bipolar_terminals(text):
     """Collector, base and emitter node of each bipolar device in ngspice's expanded listing."""
     devices = {}
@@ -220,12 +231,7 @@ def read_node_voltages(text):
         name, value = match.group(1).lower(), match.group(2)
         if "#" in name or name.startswith("@"):
             continue
-        try:
-            nodes[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"node {name} is '{value}'") from None
-        if not math.isfinite(nodes[name]):
-            raise MeasureError(f"node {name} is {value}")
+        nodes[name] = finite_number(value, f"node {name}")
     if not nodes:
         raise MeasureError("no node voltages")
     return nodes
@@ -274,13 +280,7 @@ def read_bipolar_currents(text):
         if not match:
             continue
         name, kind, value = match.group(1).lower(), match.group(2).lower(), match.group(3)
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"current {kind} of {name} is '{value}'") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"current {kind} of {name} is {value}")
-        currents.setdefault(name, {})[kind] = number
+        currents.setdefault(name, {})[kind] = finite_number(value, f"current {kind} of {name}")
     if not currents:
         raise MeasureError("no bipolar currents, so the deck did not save them")
     return currents

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from cloak import measure, post
-from cloak.measure import MeasureError
+from cloak.measure import MeasureError, finite_number
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -89,12 +89,7 @@ def read_printed(path, names):
         if not match or match.group(1) not in names:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}: {name} is '{text}'") from None
-        if not np.isfinite(value):
-            raise MeasureError(f"{path}: {name} is '{text}'")
+        value = finite_number(text, f"{path}: {name}")
         if name in found and found[name] != value:
             raise MeasureError(f"{path}: {name} is printed twice, as {found[name]:g} and {value:g}")
         found[name] = value
