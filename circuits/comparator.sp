@@ -1,4 +1,4 @@
-.subckt comparator tail rep cmp enh sbh vcc vddl gnd
+.subckt comparator tail rep cmp enq sbq vcc vddl gnd
 
 * INPUT FILTERS
 * The tail node carries 61 GHz and its harmonics. Both inputs get the same RC so
@@ -17,9 +17,9 @@ xrref pb refsw gnd rppd w=0.5u l=13.5u b=4
 * STANDBY
 * The reference opens and pb rises to vcc, which turns every stage off. o1 is
 * then undriven, so it is clamped and the vddl stage stays off too.
-xmref_off refsw enh gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
-xmpb_off pb enh vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
-xmo1_off o1 sbh gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmref_off refsw enq gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=4.8e-12 ad=4.8e-12 ps=30u pd=30u
+xmpb_off pb enq vcc vcc sg13_hv_pmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
+xmo1_off o1 sbq gnd gnd sg13_hv_nmos w=1u l=0.5u as=0.34e-12 ad=0.34e-12 ps=2.7u pd=2.7u
 
 * PREAMP
 * Thin-oxide pair, 40 um2 each, whose gates never see more than the 0.4 V tail drop.

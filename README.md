@@ -129,7 +129,7 @@ rtl/trim_sar.sv is checked by a self-checking testbench in Icarus around a model
 
 enable low puts the IP in standby. trim_sar synchronises it and turns the bias block off through bias_enable, whose level shifter drives two pairs of vcc-level lines: one stops every current (the slave's emitter, the comparator's reference, the ready detector's sense path, clamps on every HBT base line) and, about 10 ns later, the other opens the LNA's cascode divider and the mixer's LO divider and pulls the PMOS gate lines and the IF follower emitters up. A keeper takes the level shifter to standby when vddl is absent. After a wake with done high the code and done hold until ready has been high for two clocks, so no search runs (datasheet, Standby, and design notes on standby).
 
-In the CI run below the IP draws at most 0.15 uA from vcc in standby at any corner and at 85 C (rows standby_current and standby_current_hot, at most 10 uA), at most 0.15 uA with vddl absent, and 1.3 to 2.3 uA at the end of a 100 ns standby entered after use. 100 ns after enable rises the conversion gain is within 0.0002 dB of its value 50 ns later at every corner, and done and the code never move (rows wake_gain, wake_done_held and wake_code_held). No device is beyond its limits in standby at any corner or at 85 C. The wake itself is not clean: while each stack turns on with vcc already up, 9 HBTs (11 at ss_cold) carry current above vce_max for up to 2.5 ns, at up to 2.63 V (row device_limits_wake, which stands in signoff/pending, design note on the order of the standby switches).
+In the CI run below (transistors, LNA core extracted) the IP draws at most 0.15 uA from vcc in standby at any corner and at 85 C (rows standby_current and standby_current_hot, at most 10 uA), at most 0.15 uA with vddl absent, and 1.3 to 2.3 uA at the end of a 100 ns standby entered after use. 100 ns after enable rises the conversion gain is within 0.0002 dB of its value 50 ns later at every corner, and done and the code never move (rows wake_gain, wake_done_held and wake_code_held). No device is beyond its limits in standby at any corner or at 85 C. The wake itself is not clean: while each stack turns on with vcc already up, 9 HBTs (11 at ss_cold) carry current above vce_max for up to 2.5 ns, at up to 2.63 V (row device_limits_wake, which stands in signoff/pending, design note on the order of the standby switches).
 
 ### Crossed corners
 
