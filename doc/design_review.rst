@@ -196,7 +196,8 @@ benches, or the whole CI run that the README names.
      - serious
      - A detector that compares the diode stack's excess current with an
        eighth of the slave copy, and a sink switched in once tripped.
-       Hysteresis 60 to 75 mV over the four corners.
+       Hysteresis 60 to 75 mV over the four corners with vcc swept at
+       1 mV/ns, less for slower changes.
      - block testbench ready_trips at every corner; row slow_ramp_trim at
        every corner
    * - 19
@@ -756,3 +757,22 @@ while standby was built.
        standby).
      - flow bench, rows logic_slack_slow and logic_slack_fast
 
+Findings of the power-up runs
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 63
+     - With iref's 0.5 pF to chip ground instead of vcc, ready rose before
+       the tails settled, and one tt mismatch sample trimmed stage 2 5.33%
+       low.
+     - serious
+     - The datasheet names the iref and power-up conditions of the trim.
+     - runs outside CI

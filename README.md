@@ -18,7 +18,7 @@ Cloak is a 60 GHz receive front end for a short-range WPAN radio on IHP SG13G2. 
 | rfp, rfn | input | AC | RF, 100 ohm differential |
 | lop, lon | input | AC | LO, 0 dBm from 100 ohm differential |
 | ifp, ifn | output | AC | 5 GHz IF into 50 ohm per side |
-| iref | input | 100 uA | reference current from a PMOS mirror on vcc |
+| iref | input | 100 uA | reference current from a PMOS mirror on vcc, with 0.5 pF from the pin to vcc (datasheet, Power-up and trim) |
 | enable | input | 0 or vddl | standby pin of trim_sar, low for standby |
 | clk, rst_n | input | 0 or vddl | trim_sar's 1 GHz clock and reset |
 | done | output | 0 or vddl | trim_sar's search finished |
@@ -105,7 +105,7 @@ In the same CI run DRC found no violation, LVS matched 106 devices and 20 ports 
 
 ### Gain and compression by block
 
-The gain plan gives each block's gain and compression at the four corners. In the CI run the model bench (model figures, from block runs with the LNA core extracted and the other blocks as schematics) gives the LNA 17.2 to 22.0 dB (source to mixer input), the mixer 6.9 to 9.0 dB and the IF buffer -2.4 to -1.5 dB, and its cascade lies 0.10 to 0.22 dB above the transistor chain that the same bench runs (row model_agreement). The linearity bench adds the blocks' own compression points as powers and gives -26.7, -23.8, -26.8 and -29.2 dBm at tt, ss_hot, ss_cold and ff_cold, so the stretch row on compression (-30 dBm) keeps 0.8 dB at ff_cold. The same sweep of the whole receiver compresses at -27.6 to -20.5 dBm, 1.6 to 3.3 dB above the model's figure. The datasheet gives the block figures at each corner.
+The gain plan gives each block's gain and compression at the four corners. In the CI run the model bench (model figures, from block runs with the LNA core extracted and the other blocks as schematics) gives the LNA 17.2 to 22.0 dB (source to mixer input), the mixer 6.9 to 9.0 dB and the IF buffer -2.4 to -1.5 dB, and its cascade lies 0.10 to 0.22 dB above the transistor chain that the same bench runs (row model_agreement). The linearity bench adds the blocks' own compression points as powers and gives -26.7, -23.8, -26.8 and -29.2 dBm at tt, ss_hot, ss_cold and ff_cold, so the stretch row on compression (-30 dBm) keeps 0.8 dB at ff_cold. The same sweep of the whole receiver compresses at -27.6 to -24.7 dBm at tt, ss_cold and ff_cold, 1.6 to 2.0 dB above the model's figure. Its -20.5 dBm at ss_hot is optimistic, because at the sweep's 1 ps step the LNA's gain reads 1.43 dB low there (datasheet, Gain, noise and compression by block). The datasheet gives the block figures at each corner.
 
 ### Margins the rows do not see
 

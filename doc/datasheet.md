@@ -40,7 +40,7 @@ The figures come from `.ci/run` in a clean clone of e0917ec, on transistors with
 | rfp, rfn | input | AC, DC-blocked inside | RF from a 100 ohm differential source through the bump |
 | lop, lon | input | AC, DC-blocked inside | LO, 0 dBm available from 100 ohm differential |
 | ifp, ifn | output | AC-coupled inside | IF into 50 ohm per side |
-| iref | input | 100 uA into the pin | reference current from a PMOS mirror on vcc |
+| iref | input | 100 uA into the pin | reference current from a PMOS mirror on vcc, with 0.5 pF from the pin to vcc (Power-up and trim) |
 | trim3 to trim0 | input | 0 or vddl | trim code, binary, trim3 is the MSB |
 | cmp | output | 0 or vddl | high when the stage-1 tail current exceeds its target |
 | ready | output | 0 or vddl | high once vcc and the bias chain are up |
@@ -77,12 +77,12 @@ The corners simulated are tt (2.5 V, 27 C), ss_hot (slow models and passives, 2.
 
 ## Power-up and trim
 
-1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range.
-2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 1.95% once vcc is up (row slow_ramp_trim).
+1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range. The trim is verified with iref from a PMOS mirror on vcc with 0.5 pF from the pin to vcc, vddl up first, vcc ramping in 10 ns and rst_n released 1 ns after the ramp (row tail_current also releases it 1 ns before vcc starts to ramp). With the pin's capacitance to ground instead, ready can rise before the tail currents have settled after power-up, and the search can then end more than 5% from target.
+2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis when vcc sweeps at 1 mV/ns, and less for slower changes (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 1.95% once vcc is up (row slow_ramp_trim).
 3. After eight clocks of ready the search sets each bit from the MSB down, waits ten clocks for the bias and the comparator to settle, and clears the bit if cmp is high.
 4. done rises 50 clocks after ready reaches the search (73.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
 
-The DAC steps both LNA tail currents by 1.5% of the target per code, with a range of about -12 to +10.5% around code 1000. The targets are 50 and 60 times the current that enters iref.
+The DAC's design step is 1.5% of the target per code on both LNA tail currents. On the receiver the steps are smaller, most of all below code 1000 and at ss_hot (runs outside CI with the code held on the trim pins). The targets are 50 and 60 times the current that enters iref.
 
 ## Standby
 
@@ -129,6 +129,7 @@ The system model (cloak/model.py) cascades the blocks at 61 GHz from their own s
 - The model reads 0.10 to 0.22 dB above the transistor chain at every corner (row model_agreement).
 - The model's signal-band noise figure adds the mixer's and the IF buffer's noise by the Friis formula. Its single-sideband figure also adds the source's and the LNA's noise at the image frequency (51 GHz), through the LNA's gain there and the mixer's conversion of the image, which costs 1.69 to 1.83 dB. The mixer's and buffer's part is an estimate from .noise with the LO stopped and the quad at its balanced point, because ngspice has no periodic noise analysis, and it is on the high side. No row judges either figure. The LNA's own noise figure (row noise_figure) is .noise at 61 GHz on the extracted core.
 - The input 1 dB point adds each block's own point, referred to the input, as powers. The mixer limits at every corner. The IF buffer did not compress within the sweep at any corner, so its largest input level stands in as its point and the model's figure is a lower bound.
+- The receiver's own 1 dB point comes from the linearity bench's sweep of the whole receiver, which steps at 1 ps. At that step the LNA's gain reads 1.43 dB below its small-signal figure at ss_hot, so the receiver's point reads high by about as much, and the ss_hot figure is optimistic (`signoff sim signoff/cloak.toml linearity --corner ss_hot --samples 0 -j 1` on 4466cb9, transistors with the LNA core extracted, which gives the same -20.5 dBm).
 - The supply power is 86.0 mW at tt (row supply_power), and 77.9, 79.1 and 95.1 mW at ss_hot, ss_cold and ff_cold (chain bench).
 
 ## Block design
@@ -275,7 +276,7 @@ Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Fro
 | Topic | Published receiver | Cloak | Why |
 |---|---|---|---|
 | Devices | HBTs of 200/200 GHz fT/fmax, one to eight fingers | npn13G2, about 345 GHz fT and 445 GHz fmax at tt (device tables in doc/devices) | 61 GHz now sits near a sixth of fT, so each stage has gain to spare. We spend it on degeneration for linearity and on low-Q loads for flatness over the corners. |
-| Supply | 3.3 V for the LNA, 3.5 V for the mixer and buffer | one 2.5 V rail, 2.375 to 2.625 V | npn13G2 allows 1.6 V of VCE in the model's limits, against about 2 V of breakdown before. The stack was rebuilt for 2.375 V at -20 C, and no device exceeds its limits at 2.625 V and 85 C. |
+| Supply | 3.3 V for the LNA, 3.5 V for the mixer and buffer | one 2.5 V rail, 2.375 to 2.625 V | npn13G2 allows 1.6 V of VCE in the model's limits, against about 2 V of breakdown before. The stack was rebuilt for 2.375 V at -20 C, and no device exceeds its limits at DC at 2.625 V and 85 C. |
 | LNA topology | single-ended two-stage cascode with microstrip-line matching (the differential design was the three-stage common-emitter LNA) | differential two-stage cascode with emitter degeneration, resistive tails and lumped coils of Q 15 | The differential LNA's virtual ground keeps its signal current out of the 250 pH ground bond, which the thesis names as a cause of oscillation in a single-ended 60 GHz amplifier (Section 4.3). A resistor tail leaves the cascode the headroom that a tail transistor would take at 2.375 V. |
 | Band shaping | three resonators, maximally flat, 56 to 65 GHz at 3 dB (Section 4.4) | three stagger-tuned resonators at a loaded Q of 2 to 3, highest centre last | The band must stay within 3 dB of ripple at every process, supply and temperature corner, where the tanks move by 5 to 6%. |
 | Bias and trim | bias integrated into each stage from vcc, no trim | npn13G2 mirror from a 100 uA reference, 4-bit DAC, replica comparator and a power-up search | The specification holds the LNA tail current within 5% at every corner and over mismatch. The search compares the real tail resistor's drop with a replica, so the trim is independent of the HBT's VBE spread. |
@@ -286,10 +287,10 @@ Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Fro
 
 - The image band (47 to 56 GHz) is converted within a few dB of the signal and must be filtered ahead of the IP (Image response).
 - done and the trim code are valid only while ready is high. ready reaches the search through two flops, so if ready falls within two clocks of the last decision, done can rise for one clock before the search restarts.
-- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 2.81% against 5%).
+- Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (a design step of 1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 2.81% against 5%).
 - Under signal the quad's smallest VCE at the receiver's 1 dB point is 0.22 to 0.28 V, below the model's valid range of about 0.4 V, while the RF pair keeps 0.70 V or more (gain plan, Headroom). The compression figures come from simulating the quad as it is.
 - kick_decay is 0.288 at ss_cold against 0.3, the thinnest margin of any row (design note on kicks through the new bias lines).
-- At a wake each stack of HBTs turns on with vcc already up, and the device under the node that floated up in standby carries current above vce_max until that node has come down: 9 HBTs at every corner (11 at ss_cold), for up to 2.5 ns each, at up to 2.63 V (ff_cold), the line followers xqb and xqm2 the worst. No device is beyond its limits in standby itself or at power-up, where vcc ramps. Our row device_limits_wake stands in the pending list with these figures (design note on the order of the standby switches).
+- At a wake each stack of HBTs turns on with vcc already up, and the device under the node that floated up in standby carries current above vce_max until that node has come down: 9 HBTs at every corner (11 at ss_cold), for up to 2.5 ns each, at up to 2.63 V (ff_cold), the line followers xqb and xqm2 the worst. No device is beyond its limits in standby itself. At power-up, devices also pass vce_max while carrying current (the IF followers for 0.5 ns at the end of the 10 ns ramp), and a slower ramp does not avoid it (a 1 us ramp still takes xqb briefly past 1.6 V at ss_cold, in a run outside CI). A power-up with vcc ahead of vddl or iref is a wake, with the figures of device_limits_wake. Our row device_limits_wake stands in the pending list with these figures (design note on the order of the standby switches).
 - The search logic closes the slow corner's timing with 3.9 ps of setup slack, at 45% utilization of its core (design note on setup slack with standby).
 - At the crossed corner with slow passives and fast HBTs, run once outside CI, the quad is 0.198 V forward base to collector at DC, against the row's 0.2 V at the locked corners.
 - The tail wiring figures hold at the kit's typical sheet and via resistances. The coils reach tail1 and tail2 from outside the core, and their own vias are not in the figures.

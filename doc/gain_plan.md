@@ -2,7 +2,7 @@
 
 The first cut spends its gain where the receiver needs linearity. At tt it gives 35.7 dB of conversion gain and compresses by 1 dB at -38.1 dBm input, 8 dB short of the stretch row. The mixer's RF pair runs out of current first, at every corner, so each dB of gain ahead of the mixer costs a dB of input compression. The gain also moves by 11 dB between ss_hot and ff_cold, and the corner with the most gain is the one that compresses first.
 
-We therefore take about 10 dB out of the LNA, mostly by degenerating its second stage, which also reduces its spread over the corners, and we give the mixer and the IF buffer more current so that the receiver's output can swing further. The larger currents take headroom from the IF followers, the switching quad and the buffer's sinks, so the build adds a collector drop to the followers and moves the quad's LO bias. A later round gives the buffer thick-oxide NMOS sinks and rebalances the mixer's stack, so that no HBT of the LNA core, mixer or buffer is more than 0.2 V forward base to collector at DC. As built, with the extracted LNA core, the chain bench gives 21.6 to 29.5 dB of conversion gain, and the receiver compresses at -27.6 to -20.7 dBm input over the four corners. Both stretch rows hold at every corner, with 1.6 dB of margin on gain (ss_hot) and 2.4 dB on compression (ff_cold). The compression margin we carry is 0.85 dB, the figure that the cascade of the blocks' own compression points gives at ff_cold.
+We therefore take about 10 dB out of the LNA, mostly by degenerating its second stage, which also reduces its spread over the corners, and we give the mixer and the IF buffer more current so that the receiver's output can swing further. The larger currents take headroom from the IF followers, the switching quad and the buffer's sinks, so the build adds a collector drop to the followers and moves the quad's LO bias. A later round gives the buffer thick-oxide NMOS sinks and rebalances the mixer's stack, so that no HBT of the LNA core, mixer or buffer is more than 0.2 V forward base to collector at DC. As built, with the extracted LNA core, the chain bench gives 21.6 to 29.5 dB of conversion gain, and receiver_levels puts the receiver's 1 dB point at -27.6 to -20.7 dBm input over the four corners, a figure that is optimistic at ss_hot (Budget as built). Both stretch rows hold at every corner, with 1.6 dB of margin on gain (ss_hot) and 2.4 dB on compression (ff_cold). The compression margin we carry is 0.85 dB, the figure that the cascade of the blocks' own compression points gives at ff_cold.
 
 ## Counting levels
 
@@ -98,7 +98,7 @@ Figures at 61 GHz, -40 dBm, from receiver_levels with the extracted LNA core, on
 | input 1 dB point, dBm | -24.7 | -20.7 | -25.0 | -27.6 |
 | output 1 dB point, dBm | 0.0 | -1.5 | -0.6 | 0.7 |
 
-receiver_levels steps at 2 ps, and its LNA gain reads 0.8 dB below the model bench's small-signal figure at tt and 1.4 dB below at ss_hot, because gear integration damps 61 GHz at that step, so its conversion gain reads low. The chain bench, which steps at 0.25 ps with its search in the loop, gives 26.3, 21.6, 26.0 and 29.5 dB, and the stretch row on gain (20 dB) keeps 1.6 dB at ss_hot. On the circuits before changes 8 to 12 the same receiver_levels run at tt gives 25.8 dB and compresses at -25.5 dBm, so the changes cost 0.1 dB of gain there, almost all of it in the IF buffer, and move the compression point up by 0.8 dB. The spread of the conversion gain is 9.0 dB by receiver_levels and 7.9 dB by the chain bench. The mixer is still the first block to compress.
+receiver_levels steps at 2 ps, and its LNA gain reads 0.8 dB below the model bench's small-signal figure at tt and 1.4 dB below at ss_hot, because gear integration damps 61 GHz at that step, so its conversion gain reads low. Its input 1 dB point reads high by about as much, most of all at ss_hot. The chain bench, which steps at 0.25 ps with its search in the loop, gives 26.3, 21.6, 26.0 and 29.5 dB, and the stretch row on gain (20 dB) keeps 1.6 dB at ss_hot. On the circuits before changes 8 to 12 the same receiver_levels run at tt gives 25.8 dB and compresses at -25.5 dBm, so the changes cost 0.1 dB of gain there, almost all of it in the IF buffer, and move the compression point up by 0.8 dB. The spread of the conversion gain is 9.0 dB by receiver_levels and 7.9 dB by the chain bench. The mixer is still the first block to compress.
 
 | Supply current at tt (mA) | First cut | Before changes 8 to 12 | As built |
 |---|---|---|---|

@@ -27,7 +27,7 @@ The trip lies at 2 VBE plus the copy times R. It follows 2 VBE, as the headroom 
 | ss_cold | 2.271 V | 2.203 V | 68 mV |
 | ff_cold | 2.161 V | 2.101 V | 60 mV |
 
-From the block testbench benches/blocks/ready_trips.sp (`signoff sim benches/blocks/blocks.toml ready_trips --corner C`, schematic), which sweeps vcc at 1 mV/ns up to the corner's supply and back.
+From the block testbench benches/blocks/ready_trips.sp (`signoff sim benches/blocks/blocks.toml ready_trips --corner C`, schematic), which sweeps vcc at 1 mV/ns up to the corner's supply and back. The detector lags that sweep by tens of mV, so the hysteresis is 60 to 75 mV when vcc sweeps at 1 mV/ns, and less for slower changes.
 
 ## Trip against the supply at ss_cold
 
