@@ -148,7 +148,7 @@ Slow models at -20 C with 2.625 V, fast models at 85 C with 2.375 V, and slow pa
 
 ## Run time
 
-The whole of CI (`.ci/run` in a fresh clone of e0917ec with an empty HOME, on 8 cores) took 15 minutes 47 seconds and 84 CPU-minutes. Of that, the sign-off's spec check of signoff/cloak.toml took 9 minutes 5 seconds and its faults 5 minutes 30 seconds, of which the model bench with crossed comparator inputs takes the longest (328 s), and signoff/lna_core.toml (DRC, LVS, extraction, noise, wiring and its fault) under a minute. The same machine ran `.ci/run` on db57f83, the last commit before standby, in 8 minutes 39 seconds an hour earlier. The speed of machines of this kind moves by up to 1.7 times, and the same machine's did by about 2 times within this work (a CI run of 6aef91d, with the same circuits and benches, took 25 minutes 21 seconds), so on the slower ones this CI may take about 27 minutes.
+The whole of CI (`.ci/run` in a fresh clone of e0917ec with an empty HOME, on 8 cores) took 15 minutes 47 seconds and 84 CPU-minutes. Of that, the sign-off's spec check of signoff/cloak.toml took 9 minutes 5 seconds and its faults 5 minutes 30 seconds, of which the model bench with crossed comparator inputs takes the longest (328 s), and signoff/lna_core.toml (DRC, LVS, extraction, noise, wiring and its fault) under a minute. The same machine ran `.ci/run` on db57f83, the last commit before standby, in 8 minutes 39 seconds an hour earlier. The speed of machines of this kind moves by up to 1.7 times, and the same machine's did by about 2 times within this work (a CI run of 6aef91d, with the same circuits and benches, took 25 minutes 21 seconds). A CI run of 7738820, whose changes from e0917ec are in documents alone, took 30 minutes 11 seconds in a fresh clone on 8 cores (spec check 17 minutes 40 seconds, faults 10 minutes 21 seconds) and gave every row the same figure, so on the slower machines of this kind CI takes about 30 minutes.
 
 Standby added 46 thick- and thin-oxide MOS to the 75 of the receiver's decks (the level shifter, the order of the standby lines, the switches and clamps), and each step of a transient costs about a quarter more: the kick bench at tt took 45.4 s alone against 35.9 s before standby, with the same 11 640 time points (`signoff sim signoff/cloak.toml kick --corner tt --samples 0 -j 1` on 6aef91d and db57f83, the two run side by side). The standby and wake benches add 453 s of run time, and the standby fault 74 s of wall time beside the other faults.
 
