@@ -77,12 +77,12 @@ The corners simulated are tt (2.5 V, 27 C), ss_hot (slow models and passives, 2.
 
 ## Power-up and trim
 
-1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range. The trim is verified with iref from a PMOS mirror on vcc with 0.5 pF from the pin to vcc, vddl up first, vcc ramping in 10 ns and rst_n released 1 ns after the ramp (row tail_current also releases it 1 ns before vcc starts to ramp). With the pin's capacitance to ground instead, ready can rise before the tail currents have settled after power-up, and the search can then end more than 5% from target.
+1. The host holds rst_n low while vcc and vddl come up. The code is 1000, the middle of the DAC's range. The trim is verified with iref from a PMOS mirror on vcc with 0.5 pF from the pin to vcc, vddl up first, vcc ramping in 10 ns and rst_n released 1 ns after the ramp (row tail_current also releases it 1 ns before vcc starts to ramp). With the pin's capacitance to ground instead, ready can rise before the tail currents have settled after power-up, and the search can then end more than 5% from target (runs outside CI, transistors with the LNA core extracted, not committed).
 2. The bias block raises ready once vcc and its own bias chain are up. Its rising trip follows two VBE and lies at most 2.313 V at ss_cold in 10 mismatch samples, with 60 to 75 mV of hysteresis when vcc sweeps at 1 mV/ns, and less for slower changes (design note on the ready detector). A search made with vcc just above the trip still holds the tail within 1.95% once vcc is up (row slow_ramp_trim).
 3. After eight clocks of ready the search sets each bit from the MSB down, waits ten clocks for the bias and the comparator to settle, and clears the bit if cmp is high.
 4. done rises 50 clocks after ready reaches the search (73.6 ns after power-up at tt in the chain bench). If ready falls during the search, the search returns to its reset state and starts again once ready is back.
 
-The DAC's design step is 1.5% of the target per code on both LNA tail currents. On the receiver the steps are smaller, most of all below code 1000 and at ss_hot (runs outside CI with the code held on the trim pins). The targets are 50 and 60 times the current that enters iref.
+The DAC's design step is 1.5% of the target per code on both LNA tail currents. On the receiver the steps are smaller, most of all below code 1000 and at ss_hot (runs outside CI with the code held on the trim pins of the whole receiver, not committed). The targets are 50 and 60 times the current that enters iref.
 
 ## Standby
 
@@ -290,7 +290,7 @@ Cloak starts from the receiver of Design of an Integrated 60 GHz Transceiver Fro
 - Within about 2.5 mV of a trip the comparator can decide after the logic has sampled it, and the search then ends one LSB (a design step of 1.5% of tail current) from the static answer. The tail current rows include this (worst mismatch sample 2.81% against 5%).
 - Under signal the quad's smallest VCE at the receiver's 1 dB point is 0.22 to 0.28 V, below the model's valid range of about 0.4 V, while the RF pair keeps 0.70 V or more (gain plan, Headroom). The compression figures come from simulating the quad as it is.
 - kick_decay is 0.288 at ss_cold against 0.3, the thinnest margin of any row (design note on kicks through the new bias lines).
-- At a wake each stack of HBTs turns on with vcc already up, and the device under the node that floated up in standby carries current above vce_max until that node has come down: 9 HBTs at every corner (11 at ss_cold), for up to 2.5 ns each, at up to 2.63 V (ff_cold), the line followers xqb and xqm2 the worst. No device is beyond its limits in standby itself. At power-up, devices also pass vce_max while carrying current (the IF followers for 0.5 ns at the end of the 10 ns ramp), and a slower ramp does not avoid it (a 1 us ramp still takes xqb briefly past 1.6 V at ss_cold, in a run outside CI). A power-up with vcc ahead of vddl or iref is a wake, with the figures of device_limits_wake. Our row device_limits_wake stands in the pending list with these figures (design note on the order of the standby switches).
+- At a wake each stack of HBTs turns on with vcc already up, and the device under the node that floated up in standby carries current above vce_max until that node has come down: 9 HBTs at every corner (11 at ss_cold), for up to 2.5 ns each, at up to 2.63 V (ff_cold), the line followers xqb and xqm2 the worst. Our row device_limits_wake stands in the pending list with these figures (design note on the order of the standby switches). A power-up with vcc ahead of vddl or iref is such a wake. At power-up with the 10 ns ramp the IF followers also pass vce_max while carrying current, for 0.5 ns at the end of the ramp (wake bench at tt, transistors with the LNA core extracted), and a slower ramp does not avoid it (a 1 us ramp took xqb briefly past 1.6 V at ss_cold in a run outside CI that is not committed). No device is beyond its limits in standby itself.
 - The search logic closes the slow corner's timing with 3.9 ps of setup slack, at 45% utilization of its core (design note on setup slack with standby).
 - At the crossed corner with slow passives and fast HBTs, run once outside CI, the quad is 0.198 V forward base to collector at DC, against the row's 0.2 V at the locked corners.
 - The tail wiring figures hold at the kit's typical sheet and via resistances. The coils reach tail1 and tail2 from outside the core, and their own vias are not in the figures.

@@ -25,6 +25,6 @@ Attempt 3 also left the receiver without gain 20 ns after enable rose (row wake_
 
 ## Cause
 
-Each of these devices sits under a node that floats up in standby: the cascode emitters to a VBE below the cascode bases at vcc, the mixer's quad emitters likewise, vp to vcc through its pull-up, and the follower collectors at vcc while their emitters are clamped to ground. At a wake that node can only come down through the device's own current, so the device carries current with nearly all of vcc across it until the node has settled. The order of the switches does not change that, since a divider settles in under 1 ns and the node above the device does not move until current flows. At power-up the same stacks come up with vcc itself. The wake bench checks its power-up the same way from 12 ns to standby and finds no device over its limits there, but the IF followers pass 1.6 V while carrying current for 0.5 ns at the end of the 10 ns ramp, before that window. A slower ramp does not avoid it (a 1 us ramp still takes xqb briefly past 1.6 V at ss_cold, in a run outside CI), and a power-up with vcc ahead of vddl or iref is a wake.
+Each of these devices sits under a node that floats up in standby: the cascode emitters to a VBE below the cascode bases at vcc, the mixer's quad emitters likewise, vp to vcc through its pull-up, and the follower collectors at vcc while their emitters are clamped to ground. At a wake that node can only come down through the device's own current, so the device carries current with nearly all of vcc across it until the node has settled. The order of the switches does not change that, since a divider settles in under 1 ns and the node above the device does not move until current flows. At power-up the same stacks come up with vcc itself. The wake bench checks its power-up the same way from 12 ns to standby and finds no device over its limits there, but the IF followers pass 1.6 V while carrying current for 0.5 ns at the end of the 10 ns ramp, before that window. A slower ramp does not avoid it (a 1 us ramp took xqb briefly past 1.6 V at ss_cold in a run outside CI that is not committed), and a power-up with vcc ahead of vddl or iref is a wake.
 
 A wake that held every device under vce_max would need a switch in the LNA's and the mixer's supply, which is in the signal path, and power-up, where vcc ramps, passes vce_max as well. No fix is built, and row device_limits_wake stands in the pending list with these figures.
